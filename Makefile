@@ -1,0 +1,34 @@
+# Vbe sampling front-end: sized sampler netlist, tests and sign-off
+
+TCLSH   ?= tclsh
+SIGNOFF ?= signoff
+
+SIZES     := sizes/sampler.tcl
+SCHEMATIC := xschem/sampler.sch
+NETLIST   := build/netlist/sampler.spice
+
+TOOLS := bin/write-sizes bin/netlist xschem/xschemrc \
+         $(wildcard lib/sizes/*.tcl lib/xschem_batch/*.tcl)
+
+.PHONY: all test check clean
+.DELETE_ON_ERROR:
+
+all: $(NETLIST)
+
+# Sizes go into the schematic first, then xschem netlists it. The writer leaves the
+# schematic untouched when its sizes already agree.
+$(NETLIST): $(SIZES) $(SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
+	bin/write-sizes $(SIZES) $(SCHEMATIC)
+	bin/netlist $(SCHEMATIC) $@
+
+test:
+	$(TCLSH) tests/all.tcl
+
+# Kept in order with sub-makes, so that make -j can't start the sign-off early
+check:
+	$(MAKE) test
+	$(MAKE) all
+	$(SIGNOFF) run signoff/frontend.toml
+
+clean:
+	rm -rf build

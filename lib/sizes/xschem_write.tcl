@@ -1,0 +1,117 @@
+# Sets the sizes inside xschem (--script), started by bin/write-sizes
+# xschem's exit code does not follow a script error. We write every outcome to the
+# status file named in ::write_sizes instead, and an empty one counts as a failure.
+
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
+
+proc write_sizes_status {status} {
+    set channel [open [dict get $::write_sizes status] w]
+    puts $channel $status
+    close $channel
+}
+
+proc write_sizes_instances {} {
+    set instances {}
+    for {set index 0} {$index < [xschem get instances]} {incr index} {
+        set name [xschem getprop instance $index name]
+        set symbol [xschem getprop instance $index cell::name]
+        set type [xschem getprop instance $index cell::type]
+        dict set instances $name [list symbol $symbol type $type]
+    }
+    return $instances
+}
+
+proc write_sizes_run {} {
+    set sizes_path [dict get $::write_sizes sizes]
+    set path [dict get $::write_sizes schematic]
+    set schematic [dict get $::write_sizes name]
+    set new [dict get $::write_sizes new]
+
+    if {[file normalize [xschem get schname]] ne $path} {
+        error "xschem did not load $schematic"
+    }
+
+    # Instances and their kinds
+    set instances [write_sizes_instances]
+    set kinds {}
+    dict for {name instance} $instances {
+        set symbol [dict get $instance symbol]
+        if {[dict get $instance type] in {"" missing}} {
+            error "$schematic: symbol $symbol of $name was not found (is the kit under \$PDK_ROOT?)"
+        }
+        set kind [sizes::kind_of $symbol]
+        if {$kind ne ""} {
+            dict set kinds $name $kind
+        }
+    }
+
+    set sizes [sizes::read $sizes_path $kinds]
+
+    # Both lists must agree
+    set unplaced {}
+    dict for {name entry} $sizes {
+        if {![dict exists $instances $name]} {
+            lappend unplaced $name
+        } elseif {![dict exists $kinds $name]} {
+            error "$schematic: $name is a [dict get $instances $name symbol], which takes no sizes"
+        }
+    }
+    if {[llength $unplaced]} {
+        error "$schematic: no instance [join $unplaced {, }] for the sizes in $sizes_path"
+    }
+    set unsized {}
+    dict for {name kind} $kinds {
+        if {![dict exists $sizes $name]} {
+            lappend unsized $name
+        }
+    }
+    if {[llength $unsized]} {
+        error "$sizes_path: no sizes for [join $unsized {, }] of $schematic"
+    }
+
+    # Properties
+    set wanted {}
+    dict for {name entry} $sizes {
+        dict for {parameter value} $entry {
+            dict set wanted $name $parameter [sizes::schematic_value $parameter $value]
+        }
+    }
+    set changed 0
+    dict for {name parameters} $wanted {
+        dict for {parameter value} $parameters {
+            if {[xschem getprop instance $name $parameter] ne $value} {
+                xschem setprop instance $name $parameter $value fast
+                incr changed
+            }
+        }
+    }
+    if {$changed == 0} {
+        return [list result ok changed 0]
+    }
+
+    # Save, then read the copy back before it may replace the schematic
+    xschem saveas $new schematic
+    if {![file exists $new]} {
+        error "xschem did not save $new"
+    }
+    xschem load $new
+    set saved [write_sizes_instances]
+    if {[dict keys $saved] ne [dict keys $instances]} {
+        error "the saved copy of $schematic lost instances"
+    }
+    dict for {name parameters} $wanted {
+        dict for {parameter value} $parameters {
+            set found [xschem getprop instance $name $parameter]
+            if {$found ne $value} {
+                error "the saved copy of $schematic has $parameter=$found on $name, not $value"
+            }
+        }
+    }
+    return [list result ok changed $changed]
+}
+
+if {[catch {write_sizes_run} message]} {
+    write_sizes_status [list result error message $message]
+} else {
+    write_sizes_status $message
+}

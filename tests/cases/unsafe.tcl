@@ -1,0 +1,2 @@
+set sizes {}
+exec true

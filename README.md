@@ -1,0 +1,66 @@
+# Vbe sampling front-end on IHP SG13G2
+
+This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell. We also write hydragate-sizer, a Tcl tool that sizes the sampler.
+
+Every device size of the sampler lives in `sizes/sampler.tcl`. The sizes are written into the xschem schematic `xschem/sampler.sch`, and xschem then netlists the schematic into `build/netlist/sampler.spice`. That netlist is the one the testbenches instantiate by name and the one that LVS compares with the layout.
+
+## Set-up
+
+The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds the `ihp-sg13g2` kit.
+
+| Tool | Used for |
+| --- | --- |
+| ngspice | testbenches |
+| xschem | schematics, size writing and netlists |
+| Magic | layout and extraction |
+| netgen | LVS |
+| KLayout | DRC |
+| tclsh with tcllib | our scripts, hydragate-sizer and the tests |
+| signoff | sign-off of the whole front-end |
+| GNU make | the build |
+| patch | the fault runs of signoff |
+
+| Command | What it does |
+| --- | --- |
+| `make` | writes the sizes into the schematic and builds `build/netlist/sampler.spice` |
+| `make test` | runs the tcltest suite, which closes with a line such as `47 passed, 0 failed` |
+| `make check` | runs the tests, the build and then `signoff run signoff/frontend.toml` |
+
+The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
+
+## Sizes file
+
+The file is plain Tcl that sets `sizes` to a dict keyed by the schematic's instance names. For example:
+
+    set sizes {
+        MS  {w 0.2 l 0.13 ng 1 m 1}
+        CH  {w 28.0 l 28.0 m 4}
+    }
+
+| Symbol (sg13g2_pr) | Parameters |
+| --- | --- |
+| sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos | w, l, ng, m |
+| cap_cmim | w, l, m |
+
+Lengths are in um and must lie on the 5 nm grid, so 0.2 is accepted and 0.203 is refused. The grid test is done in integer nanometres. `ng` and `m` are positive integers. The file is evaluated in a safe interpreter, and the reader (`lib/sizes`, package `sizes`) refuses it with the file name and the reason when anything is wrong. The layout script reads the same file by sourcing `lib/sizes/sizes.tcl` in Magic and calling `sizes::read`.
+
+## Writing sizes and netlisting
+
+    bin/write-sizes sizes/sampler.tcl xschem/sampler.sch
+    bin/netlist xschem/sampler.sch build/netlist/sampler.spice
+
+`write-sizes` runs xschem in batch mode and sets the properties with xschem's own commands (`xschem setprop instance`), so values land as the symbols expect them (`w=0.2u l=0.13u`). It fails when a sized instance is not in the schematic, or when a MOS or cap_cmim of the schematic has no sizes. The new schematic is saved to a scratch file and read back, and it replaces the old one only when it is complete and different. A schematic whose sizes already agree is left byte for byte as it was.
+
+`netlist` runs this command and then checks the result:
+
+    xschem -q -x -r --rcfile xschem/xschemrc \
+        --tcl 'set undo_type memory; set top_is_subckt 1' \
+        -n -s -o build/netlist -N sampler.spice xschem/sampler.sch
+
+The `.sym` beside the schematic sets the port order of the `.subckt` line, and its ports are ipin, opin and iopin. The netlist is refused when it holds an ideal element (anything but the kit's X devices) or a missing symbol. `xschem/xschemrc` sources the kit's own xschemrc with `PDK` pinned to ihp-sg13g2, because the environment may name another kit.
+
+Note that xschem exits 0 after most failures, so both scripts read its log and their own status file instead of trusting the exit code. They also create `$HOME/.xschem` first, because xschem in batch can exit 1 without it.
+
+## Tests
+
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` in its own tclsh. The inputs are under `tests/cases/`, including a toy cell (one sg13_lv_nmos, one cap_cmim, ports a, b, g and vss) that proves the writer and the netlist command. The tests work from any folder, use an empty scratch HOME and write only to scratch folders.
