@@ -6,6 +6,8 @@ SIGNOFF ?= signoff
 SIZES     := sizes/sampler.tcl
 SCHEMATIC := xschem/sampler.sch
 NETLIST   := build/netlist/sampler.spice
+LAYOUT    := build/gds/sampler.gds
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 TOOLS := bin/write-sizes bin/netlist xschem/xschemrc \
          $(wildcard lib/sizes/*.tcl lib/xschem_batch/*.tcl)
@@ -13,13 +15,17 @@ TOOLS := bin/write-sizes bin/netlist xschem/xschemrc \
 .PHONY: all test check clean
 .DELETE_ON_ERROR:
 
-all: $(NETLIST)
+all: $(NETLIST) $(LAYOUT)
 
 # Sizes go into the schematic first, then xschem netlists it. The writer leaves the
 # schematic untouched when its sizes already agree.
 $(NETLIST): $(SIZES) $(SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
 	bin/write-sizes $(SIZES) $(SCHEMATIC)
 	bin/netlist $(SCHEMATIC) $@
+
+# Magic works in build/layout and writes the GDS there from the same sizes
+$(LAYOUT): layout/sampler.tcl layout/draw.tcl $(SIZES) $(wildcard lib/sizes/*.tcl)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl </dev/null
 
 test:
 	$(TCLSH) tests/all.tcl

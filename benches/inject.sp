@@ -9,7 +9,8 @@ vsample sample 0 pwl(0 0 200n 0 201n {vdd} 2u {vdd} 2.001u 0 3.5u 0 3.501u {vdd}
 
 .control
 set num_threads=1
-tran 1n 4.2u
+* the run starts from the unpowered state (every node at 0 V), as vdd ramps from zero
+tran 1n 4.2u uic
 meas tran settled find v(vbe) at=3.999u
 meas tran held find v(vout) at=4.15u
 let error = (held - settled) * 1e6

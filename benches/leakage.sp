@@ -17,8 +17,14 @@ foreach level 0.55 0.70
     alterparam vin_level = $level
     alterparam vout_share = $share
     reset
+    * a failed op leaves current at -1, so it can't pass as a small leak
+    let current = -1
     op
     let current = abs(i(vin)) * 1e9
+    if current < 0
+      echo "leakage: no operating point at vin $level V, vout at $share vdd"
+      quit 1
+    end
     echo "vin $level V, vout at $share vdd: $&current nA"
     if current > worst
       let worst = current

@@ -1,7 +1,7 @@
 # Sampler sizes, set by hand from the first estimates (switch 0.2/0.13 um, C_H 4.8 pF, C_B 1 pF); hydragate-sizer will write this file.
 set sizes {
     Mswitch     {w 0.2  l 0.13 ng 1 m 1}
-    Mdummy      {w 0.17 l 0.13 ng 1 m 1}
+    Mdummy      {w 0.15 l 0.13 ng 1 m 1}
     Mbottom_in  {w 0.3  l 0.45 ng 1 m 1}
     Mbottom_off {w 0.5  l 0.13 ng 1 m 1}
     Mcharge     {w 1.0  l 0.45 ng 1 m 1}

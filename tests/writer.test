@@ -137,4 +137,12 @@ test writer-ideal-left-alone {instances that take no sizes are left alone} -body
     list [dict get $outcome code] [lsearch -inline -all [split [slurp $schematic] \n] value=*]
 } -result {0 value=1k}
 
+# The schematic in the repository must already carry the sizes file's values
+test writer-sampler-current {the committed sampler schematic holds the committed sizes} -body {
+    set folder [scratch]
+    file copy [file join $::root xschem sampler.sch] [file join $::root xschem sampler.sym] $folder
+    set outcome [write_sizes [file join $::root sizes sampler.tcl] [file join $folder sampler.sch]]
+    list [dict get $outcome code] [dict get $outcome untouched]
+} -result {0 1}
+
 finish

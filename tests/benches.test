@@ -1,0 +1,41 @@
+# The leakage bench's pick of the worst operating point, on stand-in cells
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# Run benches/leakage.sp on a stand-in sampler at vdd = 1.2 V; signoff supplies vdd the same way
+proc leakage {standin} {
+    set folder [scratch]
+    set deck [file join $folder deck.sp]
+    set bench [split [slurp [file join $::root benches leakage.sp]] \n]
+    spill $deck [join [list "* leakage on [file tail $standin]" ".param vdd=1.2" [slurp $standin] {*}[lrange $bench 1 end]] \n]
+    set here [pwd]
+    cd $folder
+    try {
+        set outcome [run ngspice -b $deck]
+    } finally {
+        cd $here
+    }
+    set figures [regexp -all -inline -line {^ileak_na = \S+} [dict get $outcome stdout]]
+    return [list [dict get $outcome code] $figures]
+}
+
+# Hand values: first.cir draws (vin - 2 V)/1 G plus 1 nS times vout, last.cir vin/1 G plus 1 nS times vout
+test leakage-worst-first {the largest magnitude is taken when it comes first and every current is negative} -body {
+    leakage [case leakage_first.cir]
+} -result {0 {{ileak_na = 1.45}}}
+
+test leakage-worst-last {the largest magnitude is taken when it comes last} -body {
+    leakage [case leakage_last.cir]
+} -result {0 {{ileak_na = 1.9}}}
+
+test leakage-no-cell {a deck without the sampler fails and prints no figure} -body {
+    lassign [leakage [case leakage_no_sampler.cir]] code figures
+    list [expr {$code != 0}] $figures
+} -result {1 {}}
+
+test leakage-no-op {a point without an operating point fails and prints no figure} -body {
+    lassign [leakage [case leakage_no_op.cir]] code figures
+    list [expr {$code != 0}] $figures
+} -result {1 {}}
+
+finish

@@ -1,0 +1,4 @@
+* stand-in without a sampler subcircuit
+.subckt other a b
+rother a b 1g
+.ends
