@@ -2,7 +2,7 @@
 
 This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell. We also write hydragate-sizer, a Tcl tool that sizes the sampler.
 
-Every device size of the sampler lives in `sizes/sampler.tcl`. The sizes are written into the xschem schematic `xschem/sampler.sch`, and xschem then netlists the schematic into `build/netlist/sampler.spice`. That netlist is the one the testbenches instantiate by name and the one that LVS compares with the layout.
+Every device size of the sampler lives in `sizes/sampler.tcl`. The sizes are written into the xschem schematic `xschem/sampler.sch`, and xschem then netlists the schematic into `build/netlist/sampler.spice`. That netlist is the one that LVS compares with the layout. The Magic script `layout/sampler.tcl` draws the layout from the same sizes file into `build/gds/sampler.gds`, so a change of sizes moves schematic and layout together. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The design and its results are in `doc/sampler.rst`, and the review findings with their tests in `doc/design_review.rst`.
 
 ## Set-up
 
@@ -22,8 +22,8 @@ The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds 
 
 | Command | What it does |
 | --- | --- |
-| `make` | writes the sizes into the schematic and builds `build/netlist/sampler.spice` |
-| `make test` | runs the tcltest suite, which closes with a line such as `47 passed, 0 failed` |
+| `make` | writes the sizes into the schematic, builds `build/netlist/sampler.spice` and draws `build/gds/sampler.gds` |
+| `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
 | `make check` | runs the tests, the build and then `signoff run signoff/frontend.toml` |
 
 The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
@@ -33,8 +33,8 @@ The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed o
 The file is plain Tcl that sets `sizes` to a dict keyed by the schematic's instance names. For example:
 
     set sizes {
-        MS  {w 0.2 l 0.13 ng 1 m 1}
-        CH  {w 28.0 l 28.0 m 4}
+        Mswitch {w 0.2 l 0.13 ng 1 m 1}
+        Chold   {w 28.3 l 28.3 m 4}
     }
 
 | Symbol (sg13g2_pr) | Parameters |
