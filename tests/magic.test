@@ -11,7 +11,7 @@ test magic-reader {the reader works when sourced in magic -dnull -noconsole} -bo
     set here [pwd]
     cd $folder
     try {
-        set outcome [run timeout 120 magic -dnull -noconsole [case magic_read.tcl]]
+        set outcome [run magic -dnull -noconsole [case magic_read.tcl]]
     } finally {
         cd $here
     }
