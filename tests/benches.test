@@ -1,4 +1,4 @@
-# The leakage bench's pick of the worst operating point, on stand-in cells
+# The leakage and inject benches on stand-in cells
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -29,12 +29,44 @@ test leakage-worst-last {the largest magnitude is taken when it comes last} -bod
 } -result {0 {{ileak_na = 1.9}}}
 
 test leakage-no-cell {a deck without the sampler fails and prints no figure} -body {
-    lassign [leakage [case leakage_no_sampler.cir]] code figures
+    lassign [leakage [case no_sampler.cir]] code figures
     list [expr {$code != 0}] $figures
 } -result {1 {}}
 
 test leakage-no-op {a point without an operating point fails and prints no figure} -body {
     lassign [leakage [case leakage_no_op.cir]] code figures
+    list [expr {$code != 0}] $figures
+} -result {1 {}}
+
+# Run benches/inject.sp on a stand-in sampler, with the kit's typical npn13G2 for Q1
+proc inject {standin} {
+    set folder [scratch]
+    set deck [file join $folder deck.sp]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerHBT.lib]
+    set bench [split [slurp [file join $::root benches inject.sp]] \n]
+    spill $deck [join [list "* inject on [file tail $standin]" ".lib $models hbt_typ" ".param vdd=1.2" [slurp $standin] {*}[lrange $bench 1 end]] \n]
+    set here [pwd]
+    cd $folder
+    try {
+        set outcome [run ngspice -b $deck]
+    } finally {
+        cd $here
+    }
+    set figures [regexp -all -inline -line {^error_uv = \S+} [dict get $outcome stdout]]
+    return [list [dict get $outcome code] $figures]
+}
+
+# The stand-ins hold vout 50 uV above or 30 uV below vin, so the held error is exactly that
+test inject-above {a hold node above the Q1 node gives a positive error in uV} -body {
+    inject [case inject_above.cir]
+} -result {0 {{error_uv = 50}}}
+
+test inject-below {a hold node below the Q1 node gives a negative error in uV} -body {
+    inject [case inject_below.cir]
+} -result {0 {{error_uv = -30}}}
+
+test inject-no-cell {a deck without the sampler fails and prints no figure} -body {
+    lassign [inject [case no_sampler.cir]] code figures
     list [expr {$code != 0}] $figures
 } -result {1 {}}
 
