@@ -2,12 +2,13 @@
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# Run benches/leakage.sp on a stand-in sampler at vdd = 1.2 V; signoff supplies vdd the same way
-proc leakage {standin} {
+# Run a bench on a stand-in sampler at vdd = 1.2 V, as signoff supplies vdd, and
+# return the exit code and the lines that print the figure
+proc bench {name figure standin {models {}}} {
     set folder [scratch]
     set deck [file join $folder deck.sp]
-    set bench [split [slurp [file join $::root benches leakage.sp]] \n]
-    spill $deck [join [list "* leakage on [file tail $standin]" ".param vdd=1.2" [slurp $standin] {*}[lrange $bench 1 end]] \n]
+    set body [lrange [split [slurp [file join $::root benches $name.sp]] \n] 1 end]
+    spill $deck [join [list "* $name on [file tail $standin]" {*}$models ".param vdd=1.2" [slurp $standin] {*}$body] \n]
     set here [pwd]
     cd $folder
     try {
@@ -15,8 +16,18 @@ proc leakage {standin} {
     } finally {
         cd $here
     }
-    set figures [regexp -all -inline -line {^ileak_na = \S+} [dict get $outcome stdout]]
+    set figures [regexp -all -inline -line "^$figure = \\S+" [dict get $outcome stdout]]
     return [list [dict get $outcome code] $figures]
+}
+
+proc leakage {standin} {
+    bench leakage ileak_na $standin
+}
+
+# Q1 is the kit's typical npn13G2
+proc inject {standin} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerHBT.lib]
+    bench inject error_uv $standin [list ".lib $models hbt_typ"]
 }
 
 # Hand values: first.cir draws (vin - 2 V)/1 G plus 1 nS times vout, last.cir vin/1 G plus 1 nS times vout
@@ -37,24 +48,6 @@ test leakage-no-op {a point without an operating point fails and prints no figur
     lassign [leakage [case leakage_no_op.cir]] code figures
     list [expr {$code != 0}] $figures
 } -result {1 {}}
-
-# Run benches/inject.sp on a stand-in sampler, with the kit's typical npn13G2 for Q1
-proc inject {standin} {
-    set folder [scratch]
-    set deck [file join $folder deck.sp]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models cornerHBT.lib]
-    set bench [split [slurp [file join $::root benches inject.sp]] \n]
-    spill $deck [join [list "* inject on [file tail $standin]" ".lib $models hbt_typ" ".param vdd=1.2" [slurp $standin] {*}[lrange $bench 1 end]] \n]
-    set here [pwd]
-    cd $folder
-    try {
-        set outcome [run ngspice -b $deck]
-    } finally {
-        cd $here
-    }
-    set figures [regexp -all -inline -line {^error_uv = \S+} [dict get $outcome stdout]]
-    return [list [dict get $outcome code] $figures]
-}
 
 # The stand-ins hold vout 50 uV above or 30 uV below vin, so the held error is exactly that
 test inject-above {a hold node above the Q1 node gives a positive error in uV} -body {
