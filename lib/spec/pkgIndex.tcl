@@ -1,0 +1,1 @@
+package ifneeded spec 1.0 [list source [file join $dir spec.tcl]]
