@@ -1,0 +1,1 @@
+package ifneeded jobs 1.0 [list source [file join $dir jobs.tcl]]
