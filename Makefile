@@ -12,10 +12,25 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 TOOLS := bin/write-sizes bin/netlist xschem/xschemrc \
          $(wildcard lib/sizes/*.tcl lib/xschem_batch/*.tcl)
 
-.PHONY: all test check clean
+SPEC  := spec/frontend.spec
+CHAR  := build/char/.done
+SIZER := bin/hydragate-sizer \
+         $(wildcard lib/spec/*.tcl lib/ngspice/*.tcl lib/jobs/*.tcl lib/characterise/*.tcl)
+
+# ngspice runs side by side in the characterisation; empty means one a core
+JOBS ?=
+
+.PHONY: all char test check clean
 .DELETE_ON_ERROR:
 
-all: $(NETLIST) $(LAYOUT)
+all: $(CHAR) $(NETLIST) $(LAYOUT)
+
+char: $(CHAR)
+
+# Device tables for the sizing steps, rebuilt when the tool or the specification changes
+$(CHAR): $(SPEC) $(SIZER)
+	bin/hydragate-sizer characterise $(if $(JOBS),--jobs $(JOBS)) $(SPEC)
+	touch $@
 
 # Sizes go into the schematic first, then xschem netlists it. The writer leaves the
 # schematic untouched when its sizes already agree.

@@ -1,0 +1,134 @@
+hydragate-sizer
+===============
+
+hydragate-sizer is our Tcl tool that sizes the Vbe sampling front-end. It reads the specification in ``spec/frontend.spec``, simulates the kit's devices with ngspice into tables, and will size the sampler and the bias cell from those tables. Today it reads the specification and characterises the devices. The sizing commands are not built yet.
+
+It is a Tcl 8.6 program with tcllib, in packages under ``lib/`` with one namespace each.
+
+=============  ===========================================================
+package        job
+=============  ===========================================================
+spec           reads and checks the specification
+ngspice        writes a run folder, runs ngspice in it and reads the figures
+jobs           runs many run folders side by side with GNU parallel
+characterise   writes the device decks and turns their output into tables
+table          loads the tables and interpolates in them
+=============  ===========================================================
+
+Commands
+--------
+
+=========================================  =========================================================
+command                                    what it does
+=========================================  =========================================================
+``hydragate-sizer characterise SPEC``      simulates every device into ``build/char``
+``hydragate-sizer help``                   lists the commands and options
+``make char``                              the same characterisation, rebuilt only when the tool or the specification changes
+=========================================  =========================================================
+
+``characterise`` takes ``--jobs N`` (ngspice runs side by side, one a core by default), ``--out`` and ``--runs`` for the two folders, and ``--devices``, ``--corners``, ``--temps`` and ``--lengths`` to narrow the work to part of the grid. The tests use the narrowing options; ``make`` always builds the whole set. Progress is printed as jobs finish, a line for every twentieth of them.
+
+Specification
+-------------
+
+The specification is read in a safe interpreter in which only its own keys exist. Each line gives a key and its value, and every value that has a unit must carry it as a separate word (``track_time 500 ns``). An unknown or missing key, a value without its unit or with a unit of the wrong kind, a value out of range and a line that does not parse are refused with the file, the line and the reason, for example::
+
+    spec/frontend.spec:16: 500 has no unit (give one of s, ms, us, ns, ps)
+
+==============  ===========  ======================  ==================================================
+key             kind         range                   note
+==============  ===========  ======================  ==================================================
+supply          voltage      0.9 V to 1.5 V          nominal vdd, between supply_min and supply_max
+supply_min      voltage      0.9 V to 1.5 V
+supply_max      voltage      0.9 V to 1.5 V
+temp_min        temperature  -40 C to 125 C          the characterised range
+temp_max        temperature  -40 C to 125 C          above temp_min
+unit_current    current      1 uA to 8 uA            p I_u at 125 C stays inside the npn13G2 table
+units           count        2 to 8                  unit current sources
+ratios          counts       1 to 8                  the values of p, rising from 1, none above units
+track_time      time         50 ns to 10 us
+period          time         100 ns to 100 us        one conversion, longer than track_time
+==============  ===========  ======================  ==================================================
+
+A corner line names the corner and gives its process (tt, ss, ff, sf, fs), vdd and temp, and optionally the res, cap and hbt corners (typ, bcs, wcs; typ when left out). Its vdd must lie in the supply range and its temperature in the temperature range.
+
+A limit line names a row of the specification and gives min and/or max with the row's unit, and where the row has them its temp, samples, statistic, corners and the word stretch. Every row of the locked limits file must be there and no other. The test ``spec-project-limits`` holds each limit equal to its locked row (read with python3's tomllib), and ``spec-project-corners`` does the same for the corners.
+
+Characterisation
+----------------
+
+Each device is simulated at every corner and temperature of the table below, one ngspice job for each corner, temperature and (for MOS) length. A job has its own folder under ``build/runs/char`` with its deck, a ``.spiceinit`` that loads the kit's OSDI models and sets one thread, and the ngspice log. A job fails when ngspice exits non-zero, when its log holds an error line, or when it prints no value where one is expected, and the command then fails with the job's folder named. A missing ngspice or GNU parallel stops the command before any job starts.
+
+==============  ==========================  ===============================================================================
+device          corners and temperatures    sweep
+==============  ==========================  ===============================================================================
+sg13_lv_nmos    tt ss ff sf fs;             w 0.15, 0.2, 0.3, 0.5, 1, 2, 5 um; l 0.13, 0.18, 0.25, 0.5, 1, 2, 5 um;
+sg13_lv_pmos    -40, 27, 85, 125 C          vgs -0.8 V to 1.4 V in 0.1 V; vds 0 to 1.4 V (10 points); vsb 0 to 0.9 V in 0.15 V
+sg13_hv_nmos    tt ss ff sf fs;             w 0.15, 0.3, 0.5, 1, 2, 5 um; l 0.45, 0.6, 1, 2, 5 um;
+sg13_hv_pmos    -40, 27, 85, 125 C          vgs -0.8 V to 1.6 V in 0.1 V; vds 0 to 2.2 V (12 points); vsb as above
+npn13G2         typ bcs wcs; same temps     Nx 1, 2, 4, 8; collector current 1 uA to 60 uA (17 points)
+rppd            typ bcs wcs; same temps     w 0.5, 1, 2 um; l 1 um to 50 um (6 points)
+cap_cmim        typ bcs wcs; same temps     w and l 5 um to 50 um (5 points each)
+==============  ==========================  ===============================================================================
+
+The MOS grid reaches vgs = -0.8 V and vsb = 0.9 V, because the vin-side switch device holds its source at vin (0.55 V to 0.88 V) with its gate at 0 V. The thick-oxide drains reach 2.2 V, because the bootstrap lifts its nodes to vin plus vdd.
+
+Tables
+------
+
+The tables are CSV files written through tcllib's csv package, in one folder for each device and kind of table, with one file for each corner, temperature and length (``build/char/sg13_lv_nmos/iv/ff_t125_l0.13.csv``). Every file starts with a line naming the generator, the kit's model file and section, and the sweep, followed by three lines that the lookup reads:
+
+* ``# at:`` the corner, temperature and length that the file holds,
+* ``# axes:`` the columns that span the grid inside the file, outermost first,
+* ``# log:`` the axes and columns that are interpolated on a log scale.
+
+=========================  ===============================  =====================================================
+folder                     axes                             columns
+=========================  ===============================  =====================================================
+MOS ``iv``                 w_um, vsb_v, vds_v, vgs_v        terminal currents id, ig, is, ib; gm, gds, gmb; vth,
+                                                            vdsat; cgg, cgs, cgd, cgb; junctions cjs, cjd
+MOS ``ron``                w_um, vsb_v, vgs_v               ron_ohm, 1/gds at vds = 0
+MOS ``off``                w_um, vsb_v, vds_v               id, ig, is, ib at vgs = 0
+npn13G2 ``vbe``            nx, ic_a                         vbe_v, ib_a, diode-connected (vce = vbe)
+rppd ``r``                 w_um, l_um                       r_ohm, driven with 0.1 V
+cap_cmim ``c``             w_um, l_um                       c_f, from the current at 1 MHz
+=========================  ===============================  =====================================================
+
+A few conventions to note:
+
+* A pmos is driven with every voltage mirrored, so its rows read like an nmos's: vgs is Vs - Vg, vds is Vs - Vd, vsb is Vb - Vs, and the currents flow out of each terminal. PSP reports its own values in the same mirrored sense.
+* PSP's own cgg, cgs and cgd leave out the overlap capacitance. The tables add cgsol and cgdol back, so cgg_f is all the capacitance that the gate drives.
+* The npn13G2 is swept in vbe and the table is read off that sweep at each collector current, with ln(ic) straight between points 0.5 mV apart. A diode fed from a current source stalls the solver at 85 C. The kit's npn13G2 also prints a singular matrix at 85 C and above in its first operating point, which dynamic gmin stepping clears, so that warning does not void a run. An operating point that no stepping clears does.
+
+Lookup
+------
+
+``table::value FOLDER COLUMN POINT`` gives a column at a point, a dict that names every axis of the folder (corner, temp_c and l_um across files, then the axes inside them). Between grid points it interpolates on every axis at once. Log axes (w, l, Nx, collector current) are weighed by the logarithm of the coordinate, and log columns (currents, conductances, capacitances and resistances) are blended on a log scale when every neighbour has one sign, and on a straight line otherwise. The log scale keeps a subthreshold current right between two vgs points 0.1 V apart, where a straight line would read up to twice too high. A point outside any axis is refused with the axis and the value, and a corner that the folder lacks is refused by name. A garbled file is refused with its name and line.
+
+Checks
+------
+
+``tests/characterise.test`` characterises part of the grid and compares one point of each kind of table with a direct ngspice operating point or a hand calculation. The margins below are from a run of the test on this machine.
+
+===============================================  ============================================  ===========  =========
+figure                                           against                                       limit        margin
+===============================================  ============================================  ===========  =========
+off current, w 0.15 and 0.2 um, l 0.13 um,       direct operating point                        2 %          0.0 %
+ff, 125 C, vgs 0, vds 0.7 V (iv and off)
+ron, w 0.2 um, ss, 125 C, vgs 1.07 V, vs 0.6 V   chord over 1 mV of a direct operating point   2 %          0.5 %
+pmos id, w 1 um, tt, 27 C, vgs 0.8 V, vds 0.6 V  the pmos driven the right way up              2 %          0.2 %
+hv nmos off current, w 0.3 um, ff, 125 C         direct operating point                        2 %          0.0 %
+cgg, w 1 um, l 1 um, vgs 1 V                     gate current of an ac run                     2 %          0.0 %
+cjd plus cgd, channel off, ss, 125 C             drain current of an ac run                    5 %          0.1 %
+vbe of npn13G2 at 6 uA, typ, 27 C                a diode fed with 6 uA                         0.5 mV       below
+ron, w 1 um, l 1 um, vgs 0.8 V                   1/(uCox (W/L)(vgs - vth)), uCox from gm       30 %         1.7 %
+vbe at Nx 1 less Nx 8                            kT/q ln 8                                     5 %          2.6 %
+rppd, w 2 um, l 50 um, typ                       260 ohm a square                              5 %          0.1 %
+cap_cmim, 30 um by 30 um, typ                    1.5 fF/um2                                    3 %          0.4 %
+off current at 125 C over 27 C, ff               more than ten times (the deck runs hot)
+===============================================  ============================================  ===========  =========
+
+Run time
+--------
+
+The whole characterisation is 516 jobs. BENCHMARK

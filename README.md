@@ -1,6 +1,6 @@
 # Vbe sampling front-end on IHP SG13G2
 
-This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell. We also write hydragate-sizer, a Tcl tool that sizes the sampler.
+This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell. We also write hydragate-sizer, a Tcl tool that will size both. Today the tool reads the specification (`spec/frontend.spec`) and characterises the kit's devices into tables; its sizing commands are not built yet, and the sampler's sizes are still set by hand.
 
 Every device size of the sampler lives in `sizes/sampler.tcl`. The sizes are written into the xschem schematic `xschem/sampler.sch`, and xschem then netlists the schematic into `build/netlist/sampler.spice`. That netlist is the one that LVS compares with the layout. The Magic script `layout/sampler.tcl` draws the layout from the same sizes file into `build/gds/sampler.gds`, so a change of sizes moves schematic and layout together. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The design and its results are in `doc/sampler.rst`, and the review findings with their tests in `doc/design_review.rst`.
 
@@ -16,17 +16,27 @@ The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds 
 | netgen | LVS |
 | KLayout | DRC |
 | tclsh with tcllib | our scripts, hydragate-sizer and the tests |
+| GNU parallel | the characterisation's ngspice jobs |
+| python3 | the test that holds the specification to the locked limits |
 | signoff | sign-off of the whole front-end |
 | GNU make | the build |
 | patch | the fault runs of signoff |
 
 | Command | What it does |
 | --- | --- |
-| `make` | writes the sizes into the schematic, builds `build/netlist/sampler.spice` and draws `build/gds/sampler.gds` |
+| `make char` | characterises the kit's devices into `build/char` (516 ngspice jobs, a few minutes on 8 cores) |
+| `make` | runs `make char`, writes the sizes into the schematic, builds `build/netlist/sampler.spice` and draws `build/gds/sampler.gds` |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
 | `make check` | runs the tests, the build and then `signoff run signoff/frontend.toml` |
 
 The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
+
+## hydragate-sizer
+
+    bin/hydragate-sizer characterise spec/frontend.spec
+    bin/hydragate-sizer help
+
+`characterise` simulates sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd and cap_cmim over the kit's corners and -40, 27, 85 and 125 C, one ngspice job a corner, temperature and length, run side by side by GNU parallel (`--jobs N`, or `make char JOBS=N`). Each job has its own folder under `build/runs/char`, and the tables go to `build/char` as CSV. `make char` reruns it only when the tool or the specification changes. The specification's keys, the tables and the lookup are described in `doc/hydragate-sizer.rst`.
 
 ## Sizes file
 
@@ -63,4 +73,4 @@ Note that xschem exits 0 after most failures, so both scripts read its log and t
 
 ## Tests
 
-`make test` runs `tests/all.tcl`, which runs every `tests/*.test` in its own tclsh. The inputs are under `tests/cases/`, including a toy cell (one sg13_lv_nmos, one cap_cmim, ports a, b, g and vss) that proves the writer and the netlist command. The tests work from any folder, use an empty scratch HOME and write only to scratch folders.
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` in its own tclsh. The inputs are under `tests/cases/`, including a toy cell (one sg13_lv_nmos, one cap_cmim, ports a, b, g and vss) that proves the writer and the netlist command. The characterisation tests run a part of the grid into a scratch folder and hold one point of each kind of table against a direct ngspice run or a hand calculation. The tests work from any folder, use an empty scratch HOME and write only to scratch folders.
