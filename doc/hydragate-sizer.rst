@@ -59,17 +59,29 @@ Characterisation
 
 Each device is simulated at every corner and temperature of the table below, one ngspice job for each corner, temperature and (for MOS) length. A job has its own folder under ``build/runs/char`` with its deck, a ``.spiceinit`` that loads the kit's OSDI models and sets one thread, and the ngspice log. A job fails when ngspice exits non-zero, when its log holds an error line, or when it prints no value where one is expected, and the command then fails with the job's folder named. A missing ngspice or GNU parallel stops the command before any job starts.
 
-==============  ==========================  ===============================================================================
-device          corners and temperatures    sweep
-==============  ==========================  ===============================================================================
-sg13_lv_nmos    tt ss ff sf fs;             w 0.15, 0.2, 0.3, 0.5, 1, 2, 5 um; l 0.13, 0.18, 0.25, 0.5, 1, 2, 5 um;
-sg13_lv_pmos    -40, 27, 85, 125 C          vgs -0.8 V to 1.4 V in 0.1 V; vds 0 to 1.4 V (10 points); vsb 0 to 0.9 V in 0.15 V
-sg13_hv_nmos    tt ss ff sf fs;             w 0.15, 0.3, 0.5, 1, 2, 5 um; l 0.45, 0.6, 1, 2, 5 um;
-sg13_hv_pmos    -40, 27, 85, 125 C          vgs -0.8 V to 1.6 V in 0.1 V; vds 0 to 2.2 V (12 points); vsb as above
-npn13G2         typ bcs wcs; same temps     Nx 1, 2, 4, 8; collector current 1 uA to 60 uA (17 points)
-rppd            typ bcs wcs; same temps     w 0.5, 1, 2 um; l 1 um to 50 um (6 points)
-cap_cmim        typ bcs wcs; same temps     w and l 5 um to 50 um (5 points each)
-==============  ==========================  ===============================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - corners
+     - sweep
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - tt ss ff sf fs
+     - w 0.15, 0.2, 0.3, 0.5, 1, 2, 5 um; l 0.13, 0.18, 0.25, 0.5, 1, 2, 5 um; vgs -0.8 V to 1.4 V in 0.1 V; vds 0 to 1.4 V (10 points); vsb 0 to 0.9 V in 0.15 V
+   * - sg13_hv_nmos, sg13_hv_pmos
+     - tt ss ff sf fs
+     - w 0.15, 0.3, 0.5, 1, 2, 5 um; l 0.45, 0.6, 1, 2, 5 um; vgs -0.8 V to 1.6 V in 0.1 V; vds 0 to 2.2 V (12 points); vsb as above
+   * - npn13G2
+     - typ bcs wcs
+     - Nx 1, 2, 4, 8; collector current 1 uA to 60 uA (17 points)
+   * - rppd
+     - typ bcs wcs
+     - w 0.5, 1, 2 um; l 1 um to 50 um (6 points)
+   * - cap_cmim
+     - typ bcs wcs
+     - w and l 5 um to 50 um (5 points each)
+
+Every device is simulated at -40, 27, 85 and 125 C.
 
 The MOS grid reaches vgs = -0.8 V and vsb = 0.9 V, because the vin-side switch device holds its source at vin (0.55 V to 0.88 V) with its gate at 0 V. The thick-oxide drains reach 2.2 V, because the bootstrap lifts its nodes to vin plus vdd.
 
@@ -108,27 +120,83 @@ Lookup
 Checks
 ------
 
-``tests/characterise.test`` characterises part of the grid and compares one point of each kind of table with a direct ngspice operating point or a hand calculation. The margins below are from a run of the test on this machine.
+``tests/characterise.test`` characterises part of the grid and compares one point of each kind of column with a direct ngspice run or with a hand calculation from the same table. Points on the grid are chosen where the check is about the column and not the interpolation. The errors below are from a run of the test on this machine, on the commit that added it.
 
-===============================================  ============================================  ===========  =========
-figure                                           against                                       limit        margin
-===============================================  ============================================  ===========  =========
-off current, w 0.15 and 0.2 um, l 0.13 um,       direct operating point                        2 %          0.0 %
-ff, 125 C, vgs 0, vds 0.7 V (iv and off)
-ron, w 0.2 um, ss, 125 C, vgs 1.07 V, vs 0.6 V   chord over 1 mV of a direct operating point   2 %          0.5 %
-pmos id, w 1 um, tt, 27 C, vgs 0.8 V, vds 0.6 V  the pmos driven the right way up              2 %          0.2 %
-hv nmos off current, w 0.3 um, ff, 125 C         direct operating point                        2 %          0.0 %
-cgg, w 1 um, l 1 um, vgs 1 V                     gate current of an ac run                     2 %          0.0 %
-cjd plus cgd, channel off, ss, 125 C             drain current of an ac run                    5 %          0.1 %
-vbe of npn13G2 at 6 uA, typ, 27 C                a diode fed with 6 uA                         0.5 mV       below
-ron, w 1 um, l 1 um, vgs 0.8 V                   1/(uCox (W/L)(vgs - vth)), uCox from gm       30 %         1.7 %
-vbe at Nx 1 less Nx 8                            kT/q ln 8                                     5 %          2.6 %
-rppd, w 2 um, l 50 um, typ                       260 ohm a square                              5 %          0.1 %
-cap_cmim, 30 um by 30 um, typ                    1.5 fF/um2                                    3 %          0.4 %
-off current at 125 C over 27 C, ff               more than ten times (the deck runs hot)
-===============================================  ============================================  ===========  =========
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - against
+     - limit
+     - error
+   * - id, w 0.15 and 0.2 um, l 0.13 um, ff, 125 C, vgs 0, vds 0.7 V (iv and off tables)
+     - direct operating point
+     - 2 %
+     - 0.0 %
+   * - ron, w 0.2 um, ss, 125 C, vgs 1.07 V with the source at 0.6 V
+     - chord over 1 mV of a direct operating point
+     - 2 %
+     - 0.5 %
+   * - pmos id, w 1 um, tt, 27 C, vgs 0.8 V, vds 0.6 V
+     - the pmos driven the right way up
+     - 2 %
+     - 0.2 %
+   * - hv nmos id, w 0.3 um, ff, 125 C, vgs 0, vds 0.7 V
+     - direct operating point
+     - 2 %
+     - 0.0 %
+   * - ig, is, ib, w 1 um, ff, 125 C, vgs 0, vsb 0.3 V
+     - direct operating point
+     - 2 %
+     - 0.0 %
+   * - gm, gds, gmb, w 1 um, tt, 27 C, vgs 0.8 V, vds 0.7 V, vsb 0.3 V
+     - differences of operating points 5 mV apart
+     - 3 %
+     - 0.8 %
+   * - cgg, w 1 um, l 1 um, tt, 27 C, vgs 1 V
+     - gate current of an ac run
+     - 2 %
+     - 0.0 %
+   * - cgs, cgd, cgb, w 1 um, l 1 um, tt, 27 C, vgs 0.8 V
+     - gate current with one terminal driven
+     - 3 %
+     - 0.0 %
+   * - cjd plus cgd, channel off, ss, 125 C
+     - drain current of an ac run
+     - 5 %
+     - 0.1 %
+   * - vbe and ib of npn13G2 at 6 uA, typ, 27 C
+     - a diode fed with 6 uA
+     - 0.5 mV and 2 %
+     - 0.04 mV (the diode's base current), 0.1 %
+   * - ron, w 1 um, l 1 um, tt, 27 C, vgs 0.8 V
+     - 1/(uCox (W/L)(vgs - vth)), uCox from gm at vds 50 mV
+     - 30 %
+     - 1.7 %
+   * - vdsat, w 1 um, l 1 um, tt, 27 C, vgs 0.8 V
+     - (vgs - vth)/n, n from the weak-inversion slope
+     - 30 %
+     - 2.4 %
+   * - vbe at Nx 1 less Nx 8, typ, 27 C
+     - kT/q ln 8
+     - 5 %
+     - 2.6 %
+   * - rppd, w 2 um, l 50 um, typ, 27 C
+     - 260 ohm a square
+     - 5 %
+     - 0.1 %
+   * - cap_cmim, 30 um by 30 um, typ, 27 C
+     - 1.5 fF/um2
+     - 3 %
+     - 0.4 %
+   * - id at 125 C over id at 27 C, ff, vgs 0
+     - more than ten times, so the deck runs hot
+     - 
+     - held
 
 Run time
 --------
 
-The whole characterisation is 516 jobs. BENCHMARK
+The whole characterisation is 516 ngspice jobs: 280 thin-oxide and 200 thick-oxide MOS jobs, and 12 each for npn13G2, rppd and cap_cmim. ``make char`` from empty ``build/char`` and ``build/runs`` took 2 min 20 s on this machine's 8 cores (GNU time, whole process, on commit dfb947c), with 1045 s of user time, so two cores need about 9 minutes. The tables take 1.1 GB, most of it in the MOS ``iv`` folders, and the run folders about 20 MB, because each MOS job deletes its raw sweep once its tables are written.
+
+This is a benchmark figure, not a test. Nothing in CI is timed.

@@ -124,14 +124,77 @@ test characterise-junction-capacitance {cjd plus cgd at w 1 um, ss, 125 C, vgs -
         [dict get $figures cdd] 0.05
 } -result ok
 
-test characterise-vbe {npn13G2 vbe at 6 uA, typ, 27 C against a diode fed with that current} -body {
+# Small-signal columns against differences of direct operating points 5 mV apart
+test characterise-conductances {gm, gds and gmb at w 1 um, tt, 27 C, vgs 0.8 V, vds 0.7 V, vsb 0.3 V against differences of direct operating points} -body {
+    set lines [list "* conductances" ".lib [models cornerMOSlv.lib] mos_tt" ".temp 27"]
+    set names {base gate drain bulk}
+    set steps {{0 0 0} {0.005 0 0} {0 0.005 0} {0 0 0.005}}
+    foreach name $names step $steps {
+        lassign $step gate drain bulk
+        lappend lines "xm$name d$name g$name 0 b$name sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
+            "vd$name d$name 0 [expr {0.7 + $drain}]" "vg$name g$name 0 [expr {0.8 + $gate}]" \
+            "vb$name b$name 0 [expr {-0.3 + $bulk}]"
+    }
+    lappend lines ".control" "op"
+    foreach name $names {
+        lappend lines "let id$name = -i(vd$name)" "echo \"id$name = \$&id$name\""
+    }
+    lappend lines ".endc" ".end"
+    set figures [direct [join $lines \n] [lmap name $names {string cat id $name}]]
+    set point {corner tt temp_c 27 l_um 0.13 w_um 1 vsb_v 0.3 vds_v 0.7 vgs_v 0.8}
+    set base [dict get $figures idbase]
+    list [close_within [mos sg13_lv_nmos iv gm_s {*}$point] [expr {([dict get $figures idgate] - $base) / 0.005}] 0.03] \
+        [close_within [mos sg13_lv_nmos iv gds_s {*}$point] [expr {([dict get $figures iddrain] - $base) / 0.005}] 0.03] \
+        [close_within [mos sg13_lv_nmos iv gmb_s {*}$point] [expr {([dict get $figures idbulk] - $base) / 0.005}] 0.03]
+} -result {ok ok ok}
+
+test characterise-terminal-currents {gate, source and bulk currents at w 1 um, ff, 125 C, vgs 0, vds 0.7 V, vsb 0.3 V against a direct operating point} -body {
+    set figures [direct [join [list "* terminal currents" \
+        ".lib [models cornerMOSlv.lib] mos_ff" ".temp 125" \
+        "xm d g s b sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
+        "vd d 0 0.7" "vg g 0 0" "vs s 0 0" "vb b 0 -0.3" \
+        ".control" "op" "let ig = -i(vg)" "let is = -i(vs)" "let ib = -i(vb)" \
+        {echo "ig = $&ig"} {echo "is = $&is"} {echo "ib = $&ib"} ".endc" ".end"] \n] {ig is ib}]
+    set point {corner ff temp_c 125 l_um 0.13 w_um 1 vsb_v 0.3 vds_v 0.7}
+    lmap column {ig_a is_a ib_a} name {ig is ib} {
+        close_within [mos sg13_lv_nmos off $column {*}$point] [dict get $figures $name] 0.02
+    }
+} -result {ok ok ok}
+
+# With one terminal driven, the gate current gives the gate's capacitance to that terminal
+test characterise-gate-transcapacitance {cgs, cgd and cgb at w 1 um, l 1 um, tt, 27 C, vgs 0.8 V, vds 0.7 V against gate currents of an ac run} -body {
+    set lines [list "* gate to each terminal" ".lib [models cornerMOSlv.lib] mos_tt" ".temp 27"]
+    foreach name {s d b} {
+        lappend lines "xm$name d$name g$name s$name b$name sg13_lv_nmos w=1u l=1u ng=1 m=1" \
+            "vg$name g$name 0 0.8" \
+            "vs$name s$name 0 dc 0 [expr {$name eq "s" ? "ac 1" : ""}]" \
+            "vd$name d$name 0 dc 0.7 [expr {$name eq "d" ? "ac 1" : ""}]" \
+            "vb$name b$name 0 dc 0 [expr {$name eq "b" ? "ac 1" : ""}]"
+    }
+    lappend lines ".control" "ac lin 1 1e6 1e6"
+    foreach name {s d b} {
+        lappend lines "let cg$name = imag(i(vg$name)) / (2 * pi * 1e6)" "echo \"cg$name = \$&cg$name\""
+    }
+    lappend lines ".endc" ".end"
+    set figures [direct [join $lines \n] {cgs cgd cgb}]
+    set point {corner tt temp_c 27 l_um 1 w_um 1 vsb_v 0 vds_v 0.7 vgs_v 0.8}
+    lmap column {cgs_f cgd_f cgb_f} name {cgs cgd cgb} {
+        close_within [mos sg13_lv_nmos iv $column {*}$point] [dict get $figures $name] 0.03
+    }
+} -result {ok ok ok}
+
+# The diode's collector carries 6 uA less its base current, a shift of a few uV in vbe
+test characterise-vbe {npn13G2 vbe and base current at 6 uA, typ, 27 C against a diode fed with that current} -body {
     set figures [direct [join [list "* vbe" \
         ".lib [models cornerHBT.lib] hbt_typ" ".temp 27" \
-        "i1 0 c dc 6u" "xq c c 0 0 npn13G2 Nx=1" \
-        ".control" "op" "let vbe = v(c)" {echo "vbe = $&vbe"} ".endc" ".end"] \n] vbe]
-    set table [table::value [file join $char npn13G2 vbe] vbe_v {corner typ temp_c 27 nx 1 ic_a 6e-6}]
-    expr {abs($table - [dict get $figures vbe]) < 0.5e-3 ? "ok" : "$table against [dict get $figures vbe]"}
-} -result ok
+        "i1 0 c dc 6u" "vb c b 0" "xq c b 0 0 npn13G2 Nx=1" \
+        ".control" "op" "let vbe = v(c)" "let ib = i(vb)" {echo "vbe = $&vbe"} {echo "ib = $&ib"} \
+        ".endc" ".end"] \n] {vbe ib}]
+    set point {corner typ temp_c 27 nx 1 ic_a 6e-6}
+    set table [table::value [file join $char npn13G2 vbe] vbe_v $point]
+    list [expr {abs($table - [dict get $figures vbe]) < 0.5e-3 ? "ok" : "$table against [dict get $figures vbe]"}] \
+        [close_within [table::value [file join $char npn13G2 vbe] ib_a $point] [dict get $figures ib] 0.02]
+} -result {ok ok}
 
 # Hand calculations
 test characterise-hand-on-resistance {on-resistance at w 1 um, l 1 um, tt, 27 C, vgs 0.8 V against 1/(uCox (W/L)(vgs - vth)), uCox from gm at vds 50 mV} -body {
@@ -141,6 +204,15 @@ test characterise-hand-on-resistance {on-resistance at w 1 um, l 1 um, tt, 27 C,
     set mobility [expr {$gm / 0.05}]
     close_within [mos sg13_lv_nmos ron ron_ohm {*}$point vgs_v 0.8] \
         [expr {1.0 / ($mobility * (0.8 - $threshold))}] 0.3
+} -result ok
+
+# n from the weak-inversion slope at vgs 0, where gm = Id / (n kT/q)
+test characterise-hand-vdsat {vdsat at w 1 um, l 1 um, tt, 27 C, vgs 0.8 V against (vgs - vth)/n, n from the same table} -body {
+    set point {corner tt temp_c 27 l_um 1 w_um 1 vsb_v 0 vds_v 0.7}
+    set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set slope [expr {[mos sg13_lv_nmos iv id_a {*}$point vgs_v 0] / ([mos sg13_lv_nmos iv gm_s {*}$point vgs_v 0] * $thermal)}]
+    set threshold [mos sg13_lv_nmos iv vth_v {*}$point vgs_v 0.8]
+    close_within [mos sg13_lv_nmos iv vdsat_v {*}$point vgs_v 0.8] [expr {(0.8 - $threshold) / $slope}] 0.3
 } -result ok
 
 test characterise-hand-vbe-ratio {vbe of Nx 1 less Nx 8 at 6 uA, 27 C, against kT/q ln 8} -body {
