@@ -246,6 +246,10 @@ test spec-limit-order {a limit whose min is not below its max is refused} -body 
     variant_refusal {^limit settling\s+max 50 uV$} {limit settling min 60 uV max 50 uV}
 } -result {variant.spec:32: limit settling: min is not below max}
 
+test spec-limit-temp {a limit's temperature past the characterised range is refused} -body {
+    variant_refusal {^limit leakage\s+max 2.0 nA\s+temp 125 C$} {limit leakage max 2.0 nA temp 125.5 C}
+} -result {variant.spec:29: limit leakage: temp 125.5 C is out of range (-40 C to 125 C)}
+
 test spec-unknown-limit {an unknown limit is refused} -body {
     variant_refusal {^limit settling\s+max 50 uV$} {limit settle max 50 uV}
 } -result {variant.spec:32: unknown limit "settle"}

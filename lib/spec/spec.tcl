@@ -243,6 +243,7 @@ proc spec::corner {name args} {
 }
 
 proc spec::limit {name args} {
+    variable inputs
     variable limits
     variable statistics
     variable samples_range
@@ -276,7 +277,7 @@ proc spec::limit {name args} {
             temp {
                 set words [lassign $words number unit]
                 set value [quantity temperature $number $unit]
-                check_range "limit $name: temp" temperature $value -40 125
+                check_range "limit $name: temp" temperature $value {*}[lrange [dict get $inputs temp_min] 1 2]
                 dict set entry temp $value
             }
             samples {

@@ -14,7 +14,7 @@ proc table::fail {where message} {
     return -code error -errorcode [list TABLE $where] "$where: $message"
 }
 
-# Lines of a table file that start with "# key:", as a dict, and the count of header lines
+# The "# key: value" lines of a table file as a dict, the number of lines read, and the column names
 proc table::header {path channel} {
     set head {}
     set count 0
@@ -108,7 +108,7 @@ proc table::set_of {folder} {
         dict set axes $key [list $numeric $values]
     }
     set result [dict create slices $slices outer $axes inner [lindex $first 1] \
-        columns [split [lindex $first 2] ,]]
+        columns [csv::split [lindex $first 2]]]
     dict set sets $folder $result
     return $result
 }
