@@ -197,6 +197,6 @@ Checks
 Run time
 --------
 
-The whole characterisation is 516 ngspice jobs: 280 thin-oxide and 200 thick-oxide MOS jobs, and 12 each for npn13G2, rppd and cap_cmim. ``make char`` from empty ``build/char`` and ``build/runs`` took 2 min 20 s on this machine's 8 cores (GNU time, whole process, on commit dfb947c), with 1045 s of user time, so two cores need about 9 minutes. The tables take 1.1 GB, most of it in the MOS ``iv`` folders, and the run folders about 20 MB, because each MOS job deletes its raw sweep once its tables are written.
+The whole characterisation is 516 ngspice jobs: 280 thin-oxide and 200 thick-oxide MOS jobs, and 12 each for npn13G2, rppd and cap_cmim. ``make char`` from empty ``build/char`` and ``build/runs`` took 2 min 20 s on this machine's 8 cores (GNU time, whole process, on commit dfb947c), with 1045 s of user time. Held to two cores (``taskset -c 0,1``), the characterisation took 8 min 2 s of a whole ``.ci/run`` that took 9 min 14 s on commit d0da8a0. The tables take 1.1 GB, most of it in the MOS ``iv`` folders, and the run folders about 20 MB, because each MOS job deletes its raw sweep once its tables are written.
 
 This is a benchmark figure, not a test. Nothing in CI is timed.
