@@ -61,12 +61,26 @@ namespace eval characterise {
     # at every temperature instead of reaching amperes when hot.
     variable npn_sweep {0.3 0.95 0.0005}
     variable npn_top_slope 0.0012
-    variable rppd {w {0.5 1 2} l {1 2 5 10 20 50}}
-    variable cmim {w {5 10 20 30 50} l {5 10 20 30 50}}
 
-    # Small drive of the resistors, so that rppd's field dependence stays out
-    variable rppd_volts 0.1
-    variable cmim_hertz 1e6
+    # rppd and cap_cmim: one element and its source for each w and l, and one figure
+    # each, in which @ stands for the element's number. rppd is driven with 0.1 V,
+    # so that its field dependence stays out.
+    variable passives {
+        rppd {
+            library cornerRES.lib section res table r column r_ohm what resistance
+            w {0.5 1 2} l {1 2 5 10 20 50}
+            source 0.1 nodes {0 0} parameters {b=0 m=1}
+            analysis op figure {0.1 / (-i(v@))}
+            about "driven with 0.1 V"
+        }
+        cap_cmim {
+            library cornerCAP.lib section cap table c column c_f what capacitance
+            w {5 10 20 30 50} l {5 10 20 30 50}
+            source {dc 0 ac 1} nodes 0 parameters m=1
+            analysis {ac lin 1 1e6 1e6} figure {-imag(i(v@)) / (2 * pi * 1e6)}
+            about "from the current at 1e6 Hz"
+        }
+    }
 }
 
 # Values of {first last step}, rounded so that 0.1 steps stay on the grid
@@ -96,7 +110,8 @@ proc characterise::grid {device key} {
 # The kit's device names that characterise knows
 proc characterise::devices {} {
     variable mos
-    return [concat [dict keys $mos] npn13G2 rppd cap_cmim]
+    variable passives
+    return [concat [dict keys $mos] npn13G2 [dict keys $passives]]
 }
 
 # Jobs of a selection: a dict of devices, corners, temps and lengths, each a list
@@ -267,50 +282,41 @@ proc characterise::npn_deck {job} {
     return [join $lines \n]\n
 }
 
-proc characterise::rppd_deck {job} {
-    variable rppd
-    variable rppd_volts
+proc characterise::passive_deck {job} {
+    variable passives
     dict with job {}
-    set lines [list "* rppd at res_$corner, $temp C, driven with $rppd_volts V" \
-        ".lib [file join [ngspice::models] cornerRES.lib] res_$corner" \
+    set passive [dict get $passives $device]
+    dict with passive {}
+    set lines [list "* $device at ${section}_$corner, $temp C, $about" \
+        ".lib [file join [ngspice::models] $library] ${section}_$corner" \
         ".temp $temp"]
     set index 0
-    foreach width [dict get $rppd w] {
-        foreach length [dict get $rppd l] {
+    foreach width $w {
+        foreach length $l {
             incr index
-            lappend lines "v$index a$index 0 $rppd_volts" \
-                "xr$index a$index 0 0 rppd w=${width}u l=${length}u b=0 m=1"
+            lappend lines "v$index a$index 0 $source" \
+                "x$index a$index $nodes $device w=${width}u l=${length}u $parameters"
         }
     }
-    lappend lines ".control" "op"
-    for {set item 1} {$item <= $index} {incr item} {
-        lappend lines "let r = $rppd_volts / (-i(v$item))" "echo \"r_$item = \$&r\""
+    lappend lines ".control" $analysis
+    foreach name [passive_names $device] {
+        set item [lindex [split $name _] end]
+        lappend lines "let value = [string map [list @ $item] $figure]" "echo \"$name = \$&value\""
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
 
-proc characterise::cmim_deck {job} {
-    variable cmim
-    variable cmim_hertz
-    dict with job {}
-    set lines [list "* cap_cmim at cap_$corner, $temp C, from the current at $cmim_hertz Hz" \
-        ".lib [file join [ngspice::models] cornerCAP.lib] cap_$corner" \
-        ".temp $temp"]
-    set index 0
-    foreach width [dict get $cmim w] {
-        foreach length [dict get $cmim l] {
-            incr index
-            lappend lines "v$index a$index 0 dc 0 ac 1" \
-                "xc$index a$index 0 cap_cmim w=${width}u l=${length}u m=1"
-        }
+# Figures that a passive deck prints, one for each w and l
+proc characterise::passive_names {device} {
+    variable passives
+    set passive [dict get $passives $device]
+    set count [expr {[llength [dict get $passive w]] * [llength [dict get $passive l]]}]
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names [dict get $passive table]_$index
     }
-    lappend lines ".control" "ac lin 1 $cmim_hertz $cmim_hertz"
-    for {set item 1} {$item <= $index} {incr item} {
-        lappend lines "let c = -imag(i(v$item)) / (2 * pi * $cmim_hertz)" "echo \"c_$item = \$&c\""
-    }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
+    return $names
 }
 
 # Tables
@@ -518,25 +524,23 @@ proc characterise::npn_table {job out folder figures} {
         {nx ic_a vbe_v ib_a} $rows
 }
 
-proc characterise::passive_table {device table library section variable job out folder figures} {
-    variable $variable
+proc characterise::passive_table {job out folder figures} {
+    variable passives
     dict with job {}
-    set grid [set $variable]
+    set passive [dict get $passives $device]
+    dict with passive {}
     set rows {}
-    set index 0
-    set prefix [string index $table 0]
-    foreach width [dict get $grid w] {
-        foreach length [dict get $grid l] {
-            incr index
-            set value [dict get $figures ${prefix}_$index]
+    set names [passive_names $device]
+    foreach width $w {
+        foreach length $l {
+            set names [lassign $names name]
+            set value [dict get $figures $name]
             if {$value <= 0} {
                 return -code error "$device w $width l $length gives $value"
             }
             lappend rows [list $width $length [format %.6g $value]]
         }
     }
-    set column [expr {$table eq "r" ? "r_ohm" : "c_f"}]
-    set what [expr {$table eq "r" ? "resistance" : "capacitance"}]
     write_table [table_path $out $device $table $corner $temp] \
         [list "[kit_line $library ${section}_$corner]: $device $what at $temp C, over w and l" \
             "at: corner $corner temp_c $temp" "axes: w_um l_um" "log: w_um l_um $column"] \
@@ -546,9 +550,6 @@ proc characterise::passive_table {device table library section variable job out 
 # Run folder and deck of every job, then the jobs
 proc characterise::run {selection runs out {count {}}} {
     variable mos
-    variable npn
-    variable rppd
-    variable cmim
 
     set plan [plan $selection]
     jobs::tools characterise
@@ -566,20 +567,9 @@ proc characterise::run {selection runs out {count {}}} {
             set expect points
             set post [list characterise::npn_table $job $out]
         } else {
-            set prefix [expr {$device eq "rppd" ? "r" : "c"}]
-            set grid [expr {$device eq "rppd" ? $rppd : $cmim}]
-            set size [expr {[llength [dict get $grid w]] * [llength [dict get $grid l]]}]
-            set expect {}
-            for {set index 1} {$index <= $size} {incr index} {
-                lappend expect ${prefix}_$index
-            }
-            if {$device eq "rppd"} {
-                set deck [rppd_deck $job]
-                set post [list characterise::passive_table rppd r cornerRES.lib res rppd $job $out]
-            } else {
-                set deck [cmim_deck $job]
-                set post [list characterise::passive_table cap_cmim c cornerCAP.lib cap cmim $job $out]
-            }
+            set deck [passive_deck $job]
+            set expect [passive_names $device]
+            set post [list characterise::passive_table $job $out]
         }
         jobs::define $folder $deck $expect characterise $post
         lappend folders $folder
