@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Bootstrapped sampler: Mswitch tracks vin while sample is high, Cboost lifts its gate to vin + vdd.} 60 -800 0 0 0.4 0.4 {}
+T {Bootstrapped sampler: the series switch Mswitch_in and Mswitch_out tracks vin while sample is high, Cboost lifts its gate to vin + vdd;
+in hold Mpullup and Mpullup_late hold the middle node at vdd.} 60 -840 0 0 0.4 0.4 {}
 N 100 -570 100 -550 {lab=sample_n}
 N 100 -650 100 -630 {lab=vdd}
 N 40 -600 60 -600 {lab=sample}
@@ -29,6 +30,22 @@ N 280 -250 280 -230 {lab=sample_late}
 N 280 -170 280 -150 {lab=vss}
 N 220 -200 240 -200 {lab=delay1}
 N 280 -200 300 -200 {lab=vss}
+N 100 -10 100 10 {lab=delay3}
+N 100 -90 100 -70 {lab=vdd}
+N 40 -40 60 -40 {lab=sample_late}
+N 100 -40 120 -40 {lab=vdd}
+N 100 30 100 50 {lab=delay3}
+N 100 110 100 130 {lab=vss}
+N 40 80 60 80 {lab=sample_late}
+N 100 80 120 80 {lab=vss}
+N 280 -10 280 10 {lab=pullup_late}
+N 280 -90 280 -70 {lab=vdd}
+N 220 -40 240 -40 {lab=delay3}
+N 280 -40 300 -40 {lab=vdd}
+N 280 30 280 50 {lab=pullup_late}
+N 280 110 280 130 {lab=vss}
+N 220 80 240 80 {lab=delay3}
+N 280 80 300 80 {lab=vss}
 N 460 -610 460 -590 {lab=nor_mid}
 N 460 -690 460 -670 {lab=vdd}
 N 400 -640 420 -640 {lab=sample}
@@ -65,14 +82,26 @@ N 920 -270 920 -250 {lab=boost_bottom}
 N 920 -190 920 -170 {lab=vss}
 N 860 -220 880 -220 {lab=bottom_off}
 N 920 -220 940 -220 {lab=vss}
-N 1140 -550 1140 -530 {lab=vout}
+N 1140 -550 1140 -530 {lab=middle}
 N 1140 -470 1140 -450 {lab=vin}
 N 1080 -500 1100 -500 {lab=gate}
 N 1140 -500 1160 -500 {lab=vss}
+N 1140 -690 1140 -670 {lab=vout}
+N 1140 -610 1140 -590 {lab=middle}
+N 1080 -640 1100 -640 {lab=gate}
+N 1140 -640 1160 -640 {lab=vss}
 N 1140 -410 1140 -390 {lab=vout}
 N 1140 -330 1140 -310 {lab=vout}
 N 1080 -360 1100 -360 {lab=sample_n}
 N 1140 -360 1160 -360 {lab=vss}
+N 1140 -170 1140 -150 {lab=pullup_stack}
+N 1140 -250 1140 -230 {lab=vdd}
+N 1080 -200 1100 -200 {lab=sample}
+N 1140 -200 1160 -200 {lab=vdd}
+N 1140 -30 1140 -10 {lab=middle}
+N 1140 -110 1140 -90 {lab=pullup_stack}
+N 1080 -60 1100 -60 {lab=pullup_late}
+N 1140 -60 1160 -60 {lab=vdd}
 N 900 -610 900 -590 {lab=boost_top}
 N 900 -530 900 -510 {lab=boost_bottom}
 N 1320 -550 1320 -530 {lab=vout}
@@ -120,6 +149,38 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -200 0 0 {name=Mdelay2_n
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -40 0 0 {name=Mdelay3_p
+l=2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 80 0 0 {name=Mdelay3_n
+l=2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -40 0 0 {name=Mdelay4_p
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 80 0 0 {name=Mdelay4_n
 l=0.13u
 w=0.15u
 ng=1
@@ -191,25 +252,49 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -220 0 0 {name=Mbottom_off
-l=0.13u
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -220 0 0 {name=Mbottom_off
+l=0.45u
 w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -500 0 0 {name=Mswitch_in
+l=0.13u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -500 0 0 {name=Mswitch
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -640 0 0 {name=Mswitch_out
 l=0.13u
-w=0.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -200 0 0 {name=Mpullup
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -60 0 0 {name=Mpullup_late
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -360 0 0 {name=Mdummy
 l=0.13u
-w=0.15u
+w=0.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -301,7 +386,7 @@ C {devices/lab_pin.sym} 920 -270 0 0 {name=l57 sig_type=std_logic lab=boost_bott
 C {devices/lab_pin.sym} 920 -170 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 -220 0 0 {name=l59 sig_type=std_logic lab=bottom_off}
 C {devices/lab_pin.sym} 940 -220 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1140 -550 0 0 {name=l61 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1140 -550 0 0 {name=l61 sig_type=std_logic lab=middle}
 C {devices/lab_pin.sym} 1140 -450 0 0 {name=l62 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1080 -500 0 0 {name=l63 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1160 -500 0 1 {name=l64 sig_type=std_logic lab=vss}
@@ -315,3 +400,31 @@ C {devices/lab_pin.sym} 1320 -550 0 1 {name=l71 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 1320 -450 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=l73 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 100 10 0 0 {name=l75 sig_type=std_logic lab=delay3}
+C {devices/lab_pin.sym} 100 -90 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 40 -40 0 0 {name=l77 sig_type=std_logic lab=sample_late}
+C {devices/lab_pin.sym} 120 -40 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 30 0 0 {name=l79 sig_type=std_logic lab=delay3}
+C {devices/lab_pin.sym} 100 130 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 40 80 0 0 {name=l81 sig_type=std_logic lab=sample_late}
+C {devices/lab_pin.sym} 120 80 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 10 0 0 {name=l83 sig_type=std_logic lab=pullup_late}
+C {devices/lab_pin.sym} 280 -90 0 0 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 -40 0 0 {name=l85 sig_type=std_logic lab=delay3}
+C {devices/lab_pin.sym} 300 -40 0 1 {name=l86 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 30 0 0 {name=l87 sig_type=std_logic lab=pullup_late}
+C {devices/lab_pin.sym} 280 130 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 80 0 0 {name=l89 sig_type=std_logic lab=delay3}
+C {devices/lab_pin.sym} 300 80 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -690 0 0 {name=l91 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 1140 -590 0 0 {name=l92 sig_type=std_logic lab=middle}
+C {devices/lab_pin.sym} 1080 -640 0 0 {name=l93 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1160 -640 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1140 -150 0 0 {name=l95 sig_type=std_logic lab=pullup_stack}
+C {devices/lab_pin.sym} 1140 -250 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l97 sig_type=std_logic lab=sample}
+C {devices/lab_pin.sym} 1160 -200 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 -10 0 0 {name=l99 sig_type=std_logic lab=middle}
+C {devices/lab_pin.sym} 1140 -110 0 0 {name=l100 sig_type=std_logic lab=pullup_stack}
+C {devices/lab_pin.sym} 1080 -60 0 0 {name=l101 sig_type=std_logic lab=pullup_late}
+C {devices/lab_pin.sym} 1160 -60 0 1 {name=l102 sig_type=std_logic lab=vdd}
