@@ -14,10 +14,17 @@ namespace eval sampler {
         Mnor_pb     sg13_lv_pmos
         Mnor_na     sg13_lv_nmos
         Mnor_nb     sg13_lv_nmos
-        Mswitch     sg13_lv_nmos
+        Mdelay3_p   sg13_lv_pmos
+        Mdelay3_n   sg13_lv_nmos
+        Mdelay4_p   sg13_lv_pmos
+        Mdelay4_n   sg13_lv_nmos
+        Mswitch_out sg13_lv_nmos
+        Mswitch_in  sg13_lv_nmos
         Mdummy      sg13_lv_nmos
+        Mpullup      sg13_hv_pmos
+        Mpullup_late sg13_hv_pmos
         Mbottom_in  sg13_hv_nmos
-        Mbottom_off sg13_lv_nmos
+        Mbottom_off sg13_hv_nmos
         Mcharge     sg13_hv_pmos
         Mpass       sg13_hv_pmos
         Mgate_off   sg13_hv_nmos
@@ -26,10 +33,12 @@ namespace eval sampler {
         Cin         cap_cmim
     }
 
-    # least column pitches, and least gap between thin and thick oxide
+    # least column pitches, least gap between thin and thick oxide, and least
+    # gap between the vdd and boost_top wells
     variable lv_pitch 2.0
     variable hv_pitch 3.0
     variable oxide_gap 5.0
+    variable well_gap 2.5
 
     # columns, left to right
     # Orientation 0 puts a p-row drain left of its gate, and v does so on the n row.
@@ -39,8 +48,13 @@ namespace eval sampler {
         delay2  {Mdelay2_p p 0 Mdelay2_n n v}
         delay1  {Mdelay1_p p 0 Mdelay1_n n v}
         clock   {Mclock_p p 0  Mclock_n n v}
+        delay3  {Mdelay3_p p 0 Mdelay3_n n v}
+        delay4  {Mdelay4_p p 0 Mdelay4_n n v}
         dummy   {Mdummy n v}
-        switch  {Mswitch n v}
+        switch_out  {Mswitch_out n v}
+        switch_in   {Mswitch_in n v}
+        pullup      {Mpullup p h}
+        pullup_late {Mpullup_late p h}
         pass    {Mpass p 0     Mgate_off n v}
         charge  {Mcharge p h   Mbottom_in n 180}
         bottom  {Mbottom_off n v}
@@ -48,8 +62,8 @@ namespace eval sampler {
 
     # p-row diffusion top, channel tracks, n-row diffusion bottom
     variable yp 0.0
-    variable tracks {1.1 1.7 2.3 2.9 3.5}
-    variable yn 4.2
+    variable tracks {1.1 1.7 2.3 2.9 3.5 4.1 4.7}
+    variable yn 5.4
 }
 
 proc sampler::size {inst parameter} {
@@ -185,12 +199,13 @@ proc sampler::draw {} {
     variable lv_pitch
     variable hv_pitch
     variable oxide_gap
+    variable well_gap
     variable columns
     variable yp
     variable tracks
     variable yn
 
-    lassign $tracks L1 L2 L3 L4 L5
+    lassign $tracks L1 L2 L3 L4 L5 L6 L7
     set gds [file join $root build gds sampler.gds]
     file delete -force $gds
 
@@ -245,12 +260,27 @@ proc sampler::draw {} {
     set pitch [expr {max($hv_pitch, $side(pass) + $side(charge) + 1.0)}]
     set x(pass) [draw::snap [expr {$x_tap - $pitch / 2.0}]]
     set x(charge) [draw::snap [expr {$x_tap + $pitch / 2.0}]]
-    set x(switch) [draw::snap [expr {$x(pass) - max($oxide_gap, $side(switch) + $side(pass) + 3.0)}]]
-    set x(bottom) [draw::snap [expr {$x(charge) + max($oxide_gap, $side(charge) + $side(bottom) + 3.0)}]]
-    set right switch
-    foreach column {dummy clock delay1 delay2 nor_a nor_b} {
+    set x(pullup_late) [draw::snap [expr {$x(pass) - max($hv_pitch, $side(pullup_late) + $side(pass) + 0.7 + $well_gap)}]]
+    set x(pullup) [draw::snap [expr {$x(pullup_late) - max($hv_pitch, $side(pullup) + $side(pullup_late) + 1.0)}]]
+    set x(switch_in) [draw::snap [expr {$x(pullup) - max($oxide_gap, $side(switch_in) + $side(pullup) + 3.0)}]]
+    set x(bottom) [draw::snap [expr {$x(charge) + max($hv_pitch, $side(charge) + $side(bottom) + 1.0)}]]
+    set right switch_in
+    foreach column {switch_out dummy delay4 delay3 clock delay1 delay2 nor_a nor_b} {
         set x($column) [draw::snap [expr {$x($right) - max($lv_pitch, $side($column) + $side($right) + 0.4)}]]
         set right $column
+    }
+
+    # Cin and Cboost move right where the strip would start left of the cell's edge
+    set shift [draw::snap [expr {max(0.0, 1.5 - ($x(nor_b) - $side(nor_b)))}]]
+    if {$shift > 0} {
+        foreach column [array names x] {
+            set x($column) [draw::snap [expr {$x($column) + $shift}]]
+        }
+        draw::shift Cin $shift 0
+        draw::shift Cboost $shift 0
+        lassign [draw::bbox Cin] in_x1 in_y1 in_x2 in_y2
+        lassign [draw::bbox Cboost] boost_x1 boost_y1 boost_x2 boost_y2
+        set x_tap [draw::snap [expr {$x_tap + $shift}]]
     }
     dict for {column devices} $columns {
         foreach {inst row orient} $devices {
@@ -281,13 +311,18 @@ proc sampler::draw {} {
     # The thick-oxide columns have their own ties, several um from the thin
     # ones, so that the ThickGateOx that Magic grows never reaches a thin device.
     set logic_x1 [expr {$x(nor_b) - $side(nor_b)}]
-    set logic_x2 [expr {$x(clock) + $side(clock)}]
+    set logic_x2 [expr {$x(delay4) + $side(delay4)}]
     draw::rect nwell [expr {$logic_x1 - 0.4}] [expr {$vdd_y - 0.5}] [expr {$logic_x2 + 0.4}] [expr {$yp + 0.7}]
     draw::tap well $logic_x1 [expr {$vdd_y - 0.08}] $logic_x2 [expr {$vdd_y + 0.08}]
     draw::tap sub $logic_x1 [expr {$vss_y - 0.08}] $logic_x2 [expr {$vss_y + 0.08}]
-    draw::tap sub [expr {$x(dummy) - 0.5}] [expr {$vss_y - 0.08}] [expr {$x(switch) + 0.5}] [expr {$vss_y + 0.08}]
-    draw::tap sub [expr {$x(bottom) - 0.5}] [expr {$vss_y - 0.08}] [expr {$x(bottom) + 0.5}] [expr {$vss_y + 0.08}]
-    draw::tap hvsub [expr {$x(pass) - 1.0}] [expr {$vss_y - 0.08}] [expr {$x(charge) + 1.0}] [expr {$vss_y + 0.08}]
+    draw::tap sub [expr {$x(dummy) - 0.5}] [expr {$vss_y - 0.08}] [expr {$x(switch_in) + 0.5}] [expr {$vss_y + 0.08}]
+    draw::tap hvsub [expr {$x(pullup) - 1.0}] [expr {$vss_y - 0.08}] [expr {$x(bottom) + 0.5}] [expr {$vss_y + 0.08}]
+
+    # pull-up well on vdd
+    set pullup_x1 [expr {$x(pullup) - $side(pullup)}]
+    set pullup_x2 [expr {$x(pullup_late) + $side(pullup_late)}]
+    draw::rect nwell [expr {$pullup_x1 - 0.35}] [expr {$vdd_y - 0.9}] [expr {$pullup_x2 + 0.35}] [expr {$yp + 0.7}]
+    draw::tap hvwell [expr {$pullup_x1 + 0.4}] [expr {$vdd_y - 0.08}] [expr {$pullup_x2 - 0.4}] [expr {$vdd_y + 0.08}]
 
     # boost_top well and its tie
     draw::rect nwell [expr {$x(pass) - $side(pass) - 0.35}] [expr {$p_bottom - 0.7}] \
@@ -299,11 +334,11 @@ proc sampler::draw {} {
     draw::tap hvwell [expr {$x_tap - 0.08}] $tie_y1 [expr {$x_tap + 0.08}] $tie_y2
 
     # sources on the rails
-    foreach inst {Mnor_pa Mdelay2_p Mdelay1_p Mclock_p} {
+    foreach inst {Mnor_pa Mdelay2_p Mdelay1_p Mclock_p Mdelay3_p Mdelay4_p Mpullup} {
         to_rail $inst S $vdd_y
     }
     to_rail Mcharge D $vdd_y
-    foreach inst {Mnor_nb Mnor_na Mdelay2_n Mdelay1_n Mclock_n Mgate_off Mbottom_off} {
+    foreach inst {Mnor_nb Mnor_na Mdelay2_n Mdelay1_n Mclock_n Mdelay3_n Mdelay4_n Mgate_off Mbottom_off} {
         to_rail $inst S $vss_y
     }
 
@@ -312,6 +347,8 @@ proc sampler::draw {} {
     gate_column Mdelay1_p Mdelay1_n $L3
     gate_column Mnor_pa Mnor_na $L3
     track $L3 0.1 $sample_end
+    draw::stack $sample_end $L7 1 3
+    track $L7 $sample_end [gate_to_track Mpullup $L7]
 
     # sample_n
     set drain [drain_column Mclock_p Mclock_n [expr {$x(clock) - $side(clock)}] $L4]
@@ -323,8 +360,33 @@ proc sampler::draw {} {
     track $L1 [gate_column Mdelay2_p Mdelay2_n $L1] $drain
 
     # sample_late
-    set drain [drain_column Mdelay2_p Mdelay2_n [expr {$x(delay2) - $side(delay2)}] $L2]
-    track $L2 [gate_column Mnor_pb Mnor_nb $L2] $drain
+    drain_column Mdelay2_p Mdelay2_n [expr {$x(delay2) - $side(delay2)}] $L2
+    track $L2 [gate_column Mnor_pb Mnor_nb $L2] [gate_column Mdelay3_p Mdelay3_n $L2]
+
+    # delay3
+    set drain [drain_column Mdelay3_p Mdelay3_n [expr {$x(delay3) - $side(delay3)}] $L1]
+    track $L1 $drain [gate_column Mdelay4_p Mdelay4_n $L1]
+
+    # pullup_late
+    set drain [drain_column Mdelay4_p Mdelay4_n [expr {$x(delay4) - $side(delay4)}] $L6]
+    track $L6 $drain [gate_to_track Mpullup_late $L6]
+
+    # pullup_stack
+    lassign [draw::pin Mpullup D] xa ya
+    lassign [draw::pin Mpullup_late S] xb yb
+    set middle [expr {($xa + $xb) / 2.0}]
+    draw::path metal1 [list $xa $ya $middle $ya $middle $yb $xb $yb]
+
+    # middle
+    lassign [draw::pin Mswitch_out S] xa ya
+    lassign [draw::pin Mswitch_in D] xb yb
+    set middle [draw::snap [expr {($xa + $xb) / 2.0}]]
+    draw::path metal1 [list $xa $ya $middle $ya $middle $yb $xb $yb]
+    set y_middle [draw::snap [expr {($ya + $yb) / 2.0}]]
+    draw::via 1 $middle $y_middle
+    set left [to_track [list $middle $y_middle] $L1]
+    set right [to_track [side_via Mpullup_late D [expr {$x(pullup_late) + $side(pullup_late)}]] $L1]
+    track $L1 $left $right
 
     # nor_mid
     lassign [draw::pin Mnor_pb S] xa ya
@@ -339,12 +401,13 @@ proc sampler::draw {} {
 
     # gate
     drain_column Mpass Mgate_off [expr {$x(pass) - $side(pass)}] $L2
-    track $L2 [gate_to_track Mswitch $L2] [gate_column Mcharge Mbottom_in $L2]
+    gate_to_track Mswitch_in $L2
+    track $L2 [gate_to_track Mswitch_out $L2] [gate_column Mcharge Mbottom_in $L2]
 
     # vin
     # The Cin stack sits as far right on Cin as the TopMetal1 spacing (1.64 um)
     # to the boost_top strap allows.
-    set left [to_track [side_via Mswitch S [expr {$x(switch) + $side(switch)}]] $L3]
+    set left [to_track [side_via Mswitch_in S [expr {$x(switch_in) + $side(switch_in)}]] $L3]
     set right [to_track [side_via Mbottom_in S [expr {$x(charge) - $side(charge)}]] $L3]
     set x_vin [draw::snap [expr {max($left + 1.3, min($in_x2 - 0.8 - 1.12, $x_tap - 1.64 - 1.64 - 0.3))}]]
     track $L3 $left $right
@@ -364,11 +427,11 @@ proc sampler::draw {} {
     draw::stack $x_tap $y_boost_top 1 6
 
     # vout
-    set x_vout [draw::snap [expr {($x(dummy) + $x(switch)) / 2.0}]]
-    set y_vout [expr {$yn + max([size Mdummy w], [size Mswitch w]) + 0.35}]
+    set x_vout [draw::snap [expr {($x(dummy) + $x(switch_out)) / 2.0}]]
+    set y_vout [expr {$yn + max([size Mdummy w], [size Mswitch_out w]) + 0.35}]
     lassign [draw::pin Mdummy D] xa ya
     lassign [draw::pin Mdummy S] xb yb
-    lassign [draw::pin Mswitch D] xc yc
+    lassign [draw::pin Mswitch_out D] xc yc
     draw::path metal1 [list $xa $ya $xa $y_vout $x_vout $y_vout]
     draw::path metal1 [list $xb $yb $x_vout $yb]
     draw::path metal1 [list $xc $yc $x_vout $yc]
@@ -432,8 +495,8 @@ proc sampler::draw {} {
     strap metal6 1.64 $x_vout $y_vout_stack $y_vout_stack [expr {$hold_x1 + 0.8}] [expr {$hold_x2 - 0.8}] [expr {$hold_y1 + 1.8}]
 
     # vss to the Chold and Cin bottom plates
-    draw::stack 0.7 $vss_y 1 5
-    draw::rect metal5 0.2 [expr {$in_y2 - 0.5}] 1.2 [expr {$hold_y1 + 0.5}]
+    draw::stack [expr {$in_x1 + 0.7}] $vss_y 1 5
+    draw::rect metal5 [expr {$in_x1 + 0.2}] [expr {$in_y2 - 0.5}] [expr {$in_x1 + 1.2}] [expr {$hold_y1 + 0.5}]
     set x_vss [expr {min($x_right, [lindex $boxes end 2]) - 0.7}]
     draw::stack $x_vss $vss_y 1 5
     draw::rect metal5 [expr {$x_vss - 0.5}] [expr {$vss_y - 0.2}] [expr {$x_vss + 0.5}] [expr {$hold_y1 + 0.5}]
