@@ -2,7 +2,7 @@
 set sizes {
     Mswitch_in   {w 0.9  l 0.13 ng 1 m 1}
     Mswitch_out  {w 0.3  l 0.13 ng 1 m 1}
-    Mdummy       {w 0.4  l 0.13 ng 1 m 1}
+    Mdummy       {w 0.45 l 0.13 ng 1 m 1}
     Mpullup      {w 0.3  l 0.45 ng 1 m 1}
     Mpullup_late {w 0.3  l 0.45 ng 1 m 1}
     Mbottom_in   {w 0.3  l 0.45 ng 1 m 1}

@@ -294,7 +294,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -360 0 0 {name=Mdummy
 l=0.13u
-w=0.4u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
