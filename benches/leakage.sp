@@ -1,12 +1,13 @@
-* leakage: sampler in hold, current drawn from vin
-* vin at the ends of the 125 C range, vout at 0 V and at vdd
-.param vin_level=0.55 vout_share=0
+* leakage: current drawn from vin by the sampler, in hold and at the end of a track phase
+* vin at the ends of the 125 C range, vout at 0 V and at vdd in hold
+.param vin_level=0.55 vout_share=0 rout=1
 xdut vin vout sample vdd vss sampler
 vdd vdd 0 {vdd}
 vss vss 0 0
-vsample sample 0 0
+vsample sample 0 pwl(0 0 10n 0 11n {vdd} 510n {vdd} 511n 0 2010n 0 2011n {vdd} 2510n {vdd} 2511n 0)
 vin vin 0 {vin_level}
-vout vout 0 {vout_share*vdd}
+vout vout_force 0 {vout_share*vdd}
+rout vout_force vout {rout}
 
 .control
 set num_threads=1
@@ -36,6 +37,41 @@ if points < 4
   echo "leakage: only $&points of 4 operating points ran"
   quit 1
 end
+
+* track runs, sample clocked
+* vout is left on the hold capacitor, because a source there would take up part of any
+* current into the middle node. The 1e18 ohm tie carries about 1e-18 A, nine orders under the 2 nA limit.
+setplot const
+let track_worst = 0
+alterparam rout = 1e18
+foreach level 0.55 0.70
+  alterparam vin_level = $level
+  reset
+  * a tran that stores no plot would leave the last run's plot current
+  setplot new
+  tran 1n 2.52u uic
+  * ngspice averages a window past the end of a cut-short run to 0, so the end is checked first
+  let finish = 0
+  let finish = time[length(time)-1]
+  if finish < 2.505u
+    echo "leakage: the track run at vin $level V stopped at $&finish s"
+    quit 1
+  end
+  * a failed measure leaves itrack at 1e30 A
+  let itrack = 1e30
+  meas tran itrack avg i(vin) from=2.4u to=2.505u
+  if not (abs(itrack) < 1e20)
+    echo "leakage: no track current measured at vin $level V"
+    quit 1
+  end
+  let average = itrack * 1e9
+  echo "track at vin $level V: $&average nA"
+  if abs(average) > track_worst
+    let track_worst = abs(average)
+  end
+end
+
 echo "ileak_na = $&worst"
+echo "track_na = $&track_worst"
 .endc
 .end

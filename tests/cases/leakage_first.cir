@@ -3,4 +3,6 @@
 vtwo two vss 2
 rtwo vin two 1g
 gout vin vss vout vss 1n
+gtrack vin vss sample vss 0.5n
+chold vout vss 1p
 .ends

@@ -1,4 +1,4 @@
-* stand-in: vin tied to vout by a source, so no operating point exists
+* stand-in: vin tied to vss by a source, so no operating point exists
 .subckt sampler vin vout sample vdd vss
-vtie vin vout 0
+vtie vin vss 0
 .ends
