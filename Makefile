@@ -1,13 +1,26 @@
-# Vbe sampling front-end: sized sampler netlist, tests and sign-off
+# Sampler build and sign-off
 
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
+
+# Every target stops here without the kit, because Magic and xschem would only fail
+# later with messages that don't name it.
+KIT       := $(PDK_ROOT)/ihp-sg13g2
+KIT_FILES := $(addprefix $(KIT)/libs.tech/,magic/ihp-sg13g2.magicrc xschem/xschemrc ngspice/models/cornerMOSlv.lib)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set, and every target needs the ihp-sg13g2 kit under it)
+endif
+ifneq ($(wildcard $(KIT_FILES)),$(KIT_FILES))
+$(error PDK_ROOT ($(PDK_ROOT)) holds no ihp-sg13g2 kit)
+endif
 
 SIZES     := sizes/sampler.tcl
 SCHEMATIC := xschem/sampler.sch
 NETLIST   := build/netlist/sampler.spice
 LAYOUT    := build/gds/sampler.gds
-MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC   := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICLOG  := build/layout/magic.log
+TABLE     := build/signoff/frontend/spec/table.md
 
 TOOLS := bin/write-sizes bin/netlist xschem/xschemrc \
          $(wildcard lib/sizes/*.tcl lib/xschem_batch/*.tcl)
@@ -38,18 +51,31 @@ $(NETLIST): $(SIZES) $(SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
 	bin/write-sizes $(SIZES) $(SCHEMATIC)
 	bin/netlist $(SCHEMATIC) $@
 
-# Magic works in build/layout and writes the GDS there from the same sizes
+# Magic works in build/layout and writes the GDS there from the same sizes. Its output
+# goes to the log, and we print the size line, or the log's errors when Magic fails.
 $(LAYOUT): layout/sampler.tcl layout/draw.tcl $(SIZES) $(wildcard lib/sizes/*.tcl)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl </dev/null
+	@mkdir -p $(dir $(MAGICLOG))
+	@if magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl </dev/null >$(MAGICLOG) 2>&1; then \
+	    grep '^sampler: ' $(MAGICLOG) || { echo "magic printed no size line, see $(MAGICLOG)" >&2; exit 1; }; \
+	else \
+	    echo "magic failed on layout/sampler.tcl, see $(MAGICLOG):" >&2; \
+	    grep -i -E 'error|invalid|couldn.t|can.t|^sampler layout:' $(MAGICLOG) >&2 || tail -n 20 $(MAGICLOG) >&2; \
+	    exit 1; \
+	fi
 
 test:
 	$(TCLSH) tests/all.tcl
 
-# Kept in order with sub-makes, so that make -j can't start the sign-off early
+# Kept in order with sub-makes, so that make -j can't start the sign-off early. The
+# spec table is printed whatever the verdict, and signoff's exit status is kept.
 check:
 	$(MAKE) test
 	$(MAKE) all
-	$(SIGNOFF) run signoff/frontend.toml
+	@echo "$(SIGNOFF) run signoff/frontend.toml"
+	@status=0; $(SIGNOFF) run signoff/frontend.toml || status=$$?; \
+	if [ -f $(TABLE) ]; then echo; echo "== $(TABLE)"; cat $(TABLE); \
+	else echo "signoff left no $(TABLE)" >&2; fi; \
+	exit $$status
 
 clean:
 	rm -rf build

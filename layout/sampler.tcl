@@ -517,9 +517,66 @@ proc sampler::draw {} {
           [format %.0f [expr {($cell_x2 - $cell_x1) * ($cell_y2 - $cell_y1)}]] um2,\
           [drc list count total] Magic DRC errors"
 
+    # GDS with fixed dates
+    # Magic takes the library's creation date from gds datestamp, but stamps every
+    # record's modification date from the clock in local time. We pin TZ and copy
+    # the creation date over all the others, so the same sources give the same bytes.
+    set ::env(TZ) UTC
+    gds datestamp 0
     gds write $gds
     if {![file exists $gds]} {
         error "Magic wrote no $gds"
+    }
+    fix_dates $gds
+}
+
+# Every date of a GDS file (two in BGNLIB and in each BGNSTR) set to the library's creation date
+proc sampler::fix_dates {path} {
+    set channel [open $path rb]
+    try {
+        set data [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set length [string length $data]
+    set offset 0
+    set stamp {}
+    set ended 0
+    while {$offset < $length} {
+        if {[binary scan $data @${offset}Sucu size type] != 2 || $size < 4 || $offset + $size > $length} {
+            error "$path: GDS record at byte $offset is cut short or garbled"
+        }
+        if {$type == 1 || $type == 5} {
+            if {$size != 28} {
+                error "$path: GDS date record at byte $offset is $size bytes long, not 28"
+            }
+            if {$stamp eq ""} {
+                if {$type != 1} {
+                    error "$path: GDS cell record at byte $offset comes before the library record"
+                }
+                set stamp [string range $data $offset+4 $offset+15]
+            }
+            set data [string replace $data $offset+4 $offset+27 $stamp$stamp]
+        }
+        incr offset $size
+        if {$type == 4} {
+            set ended 1
+            break
+        }
+    }
+    if {$stamp eq ""} {
+        error "$path: no GDS library record"
+    }
+    if {!$ended} {
+        error "$path: GDS file ends without its end-of-library record"
+    }
+
+    set channel [open $path wb]
+    try {
+        puts -nonewline $channel $data
+    } finally {
+        close $channel
     }
 }
 

@@ -36,7 +36,19 @@ test reader-folder {a folder is refused} -body {
 
 test reader-syntax {a Tcl syntax error is refused with its line} -body {
     refusal syntax_error.tcl
-} -result {syntax_error.tcl: script error at line 1: missing close-brace}
+} -result {syntax_error.tcl: the file ends inside the braces opened at lines 1 and 3}
+
+test reader-truncated {a file cut off in the middle names the braces it ends inside} -body {
+    refusal truncated.tcl
+} -result {truncated.tcl: the file ends inside the braces opened at lines 2 and 4}
+
+test reader-no-last-brace {a file without its last brace names that brace, not one in a comment or quotes} -body {
+    refusal no_last_brace.tcl
+} -result {no_last_brace.tcl: the file ends inside the brace opened at line 3}
+
+test reader-open-quote {a quote left open keeps the line of its command} -body {
+    refusal open_quote.tcl
+} -result {open_quote.tcl: script error at line 2: missing "}
 
 test reader-odd-list {a list of odd length is refused} -body {
     refusal odd_list.tcl

@@ -33,7 +33,7 @@ test writer-missing-file {a missing sizes file is refused} -body {
 
 test writer-syntax {a Tcl syntax error is refused} -body {
     refused [case syntax_error.tcl]
-} -result {1 1 1 0 {write-sizes: syntax_error.tcl: script error at line 1: missing close-brace}}
+} -result {1 1 1 0 {write-sizes: syntax_error.tcl: the file ends inside the braces opened at lines 1 and 3}}
 
 test writer-odd-list {a list of odd length is refused} -body {
     refused [case odd_list.tcl]

@@ -98,6 +98,58 @@ proc sizes::schematic_value {parameter value} {
     return [count $value]
 }
 
+# Lines of the braces still open at the end of a script. Inside braces only a
+# backslash escapes a brace. Outside them, braces in quoted words and comment lines
+# don't count.
+proc sizes::open_braces {script} {
+    set open {}
+    set line 1
+    set word_start 1
+    set line_start 1
+    set comment 0
+    set quoted 0
+    set length [string length $script]
+    for {set index 0} {$index < $length} {incr index} {
+        set char [string index $script $index]
+        if {$char eq "\\"} {
+            incr index
+            if {[string index $script $index] eq "\n"} {
+                incr line
+            }
+            set word_start 0
+            set line_start 0
+            continue
+        }
+        if {$char eq "\n"} {
+            incr line
+        }
+        if {$comment} {
+            set comment [expr {$char ne "\n"}]
+            set word_start [expr {!$comment}]
+            set line_start [expr {!$comment}]
+            continue
+        }
+        if {$quoted} {
+            set quoted [expr {$char ne "\""}]
+            continue
+        }
+
+        set outside [expr {[llength $open] == 0}]
+        if {$outside && $line_start && $char eq "#"} {
+            set comment 1
+        } elseif {$outside && $word_start && $char eq "\""} {
+            set quoted 1
+        } elseif {$char eq "\{"} {
+            lappend open $line
+        } elseif {$char eq "\}" && !$outside} {
+            set open [lrange $open 0 end-1]
+        }
+        set word_start [string is space $char]
+        set line_start [expr {$char in {"\n" ";"} || ($line_start && [string is space $char])}]
+    }
+    return $open
+}
+
 proc sizes::fail {path message} {
     return -code error -errorcode [list SIZES $path] "$path: $message"
 }
@@ -152,6 +204,17 @@ proc sizes::read {path {kinds {}}} {
         if {$code == 1} {
             set message [interp eval $interpreter {set ::sizes_reader_message}]
             set line [dict get [interp eval $interpreter {set ::sizes_reader_options}] -errorline]
+
+            # Tcl gives the line of the command, which may be far from the brace left open
+            if {$message eq "missing close-brace"} {
+                set open [open_braces $script]
+                if {[llength $open] == 1} {
+                    fail $path "the file ends inside the brace opened at line [lindex $open 0]"
+                }
+                if {[llength $open] > 1} {
+                    fail $path "the file ends inside the braces opened at lines [join [lrange $open 0 end-1] {, }] and [lindex $open end]"
+                }
+            }
             fail $path "script error at line $line: $message"
         }
         if {$code ni {0 2}} {
