@@ -1,12 +1,14 @@
 # Vbe sampling front-end on IHP SG13G2
 
-This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell. We also write hydragate-sizer, a Tcl tool that will size both. Today the tool reads the specification (`spec/frontend.spec`) and characterises the kit's devices into tables; its sizing commands are not built yet, and the sampler's sizes are still set by hand.
+This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell, and our Tcl tool hydragate-sizer is meant to size both.
 
-Every device size of the sampler lives in `sizes/sampler.tcl`. The sizes are written into the xschem schematic `xschem/sampler.sch`, and xschem then netlists the schematic into `build/netlist/sampler.spice`. That netlist is the one that LVS compares with the layout. The Magic script `layout/sampler.tcl` draws the layout from the same sizes file into `build/gds/sampler.gds`, so a change of sizes moves schematic and layout together. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The design and its results are in `doc/sampler.rst`, and the review findings with their tests in `doc/design_review.rst`.
+Today the sampler is built (sizes, schematic, layout and testbenches) and signed off as far as its own rows go. It is being redrawn as a series switch: two thin-oxide NMOS (Mswitch_in and Mswitch_out) on a bootstrapped gate, with a thick-oxide pull-up that holds their middle node at vdd in hold. The bias cell is not built yet. Of hydragate-sizer, the characterisation of the kit's devices is built, and the sizing commands are not, so the sampler's sizes are still set by hand.
+
+Every device size of the sampler lives in `sizes/sampler.tcl`. The sizes are written into the xschem schematic `xschem/sampler.sch`, and xschem then netlists the schematic into `build/netlist/sampler.spice`. That netlist is the one that LVS compares with the layout. The Magic script `layout/sampler.tcl` draws the layout from the same sizes file into `build/gds/sampler.gds`, so a change of sizes moves schematic and layout together. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The design and its results are described in the Sampler document, and the review findings with their tests in the Design review findings document, both under `doc/`.
 
 ## Set-up
 
-The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds the `ihp-sg13g2` kit.
+The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds the `ihp-sg13g2` kit. Every make target stops at once with one line when `PDK_ROOT` is unset or holds no ihp-sg13g2 kit.
 
 | Tool | Used for |
 | --- | --- |
@@ -14,37 +16,83 @@ The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds 
 | xschem | schematics, size writing and netlists |
 | Magic | layout and extraction |
 | netgen | LVS |
-| KLayout | DRC |
+| KLayout | DRC and viewing the layout |
 | tclsh with tcllib | our scripts, hydragate-sizer and the tests |
 | GNU parallel | the characterisation's ngspice jobs |
 | python3 | the test that holds the specification to the locked limits |
 | signoff | sign-off of the whole front-end |
 | GNU make | the build |
-| patch | the fault runs of signoff |
+| patch | the fault runs of signoff and the planted bugs of the tests |
+| git | the note that a rewritten schematic must be committed |
+
+## Building and checking
 
 | Command | What it does |
 | --- | --- |
-| `make char` | characterises the kit's devices into `build/char` (516 ngspice jobs, a few minutes on 8 cores) |
+| `make char` | characterises the kit's devices into `build/char` (516 ngspice jobs) |
 | `make` | runs `make char`, writes the sizes into the schematic, builds `build/netlist/sampler.spice` and draws `build/gds/sampler.gds` |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
-| `make check` | runs the tests, the build and then `signoff run signoff/frontend.toml` |
+| `make check` | runs the tests, the build and then `signoff run signoff/frontend.toml`, and prints signoff's spec table after the verdict |
 
-The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
+`make` prints one line for the layout, such as `sampler: 61.84 x 99.46 um, 6151 um2, 0 Magic DRC errors`. Magic's own output goes to `build/layout/magic.log`, and when Magic fails, the error lines of that log are printed. The GDS is written with fixed date stamps, so the same sources give the same bytes.
+
+The usual run times are below. The machine has 8 cores, and the 2-core figures were taken with `taskset -c 0,1`.
+
+| Run | 8 cores | 2 cores | Source |
+| --- | --- | --- | --- |
+| `make test` | 48 s | | measured on commit af8d5e1 |
+| `make` with the tables already built | 2.2 s | | measured on commit af8d5e1 |
+| `make char` from an empty `build/char` | 2 min 20 s | 8 min 2 s | the hydragate-sizer document, section Run time (commit dfb947c on 8 cores, d0da8a0 on 2 cores) |
+| whole `.ci/run` | 3 min 1 s | 9 min 14 s | an earlier CI run whose commit was not recorded (8 cores), and commit d0da8a0 (2 cores) |
+
+## Sign-off results
+
+The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it exits 0. While the bias cell and the top cell are not built, `SIGNOFF OPEN` with the rows of `signoff/pending` is the expected verdict.
+
+signoff empties `build/signoff/frontend/` at the start of every run and leaves its results there.
+
+| Path under `build/signoff/frontend/` | Contents |
+| --- | --- |
+| `spec/table.md` | the spec table, one line a row with its limit, worst value, unit, where the worst value was found, least and greatest value, and status (met, missed, not measured) |
+| `spec/values.csv` | every value behind the table, one line a run (row, where, value, unit, and whether it ran on the layout or the schematic) |
+| `report.json` | the verdict, the figures (for example `spec.leakage` and `sampler.area_um2`), and every check (lock, drc, lvs, pex, lef, spec, rebuilt, goals and faults) with its items |
+| `spec/BENCH/RUN/` | each bench run's deck (`run.sp`), cells, command line and ngspice log |
+| `cells/sampler/` | the extraction and LVS scripts, logs and netlists |
+| `netlists/sampler.spice` | the extracted netlist that the benches run on |
+| `drc/` | the KLayout DRC logs and their reports (`.lyrdb`) |
+| `faults/NAME/` | each fault run with its patch, build and run logs |
+
+The leakage figure, for example, is the `leakage` line of `spec/table.md`, the `leakage` lines of `spec/values.csv` (one a corner) and `spec.leakage` in the figures of `report.json`.
+
+## Working on the sampler
+
+The schematic opens in xschem with our rc file, which sets up the kit's symbols:
+
+    xschem --rcfile xschem/xschemrc xschem/sampler.sch
+
+The layout can be viewed in KLayout with the kit's layer properties:
+
+    klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/sampler.gds
+
+One bench can be run on the schematic netlist without a whole sign-off. The run below takes a few seconds, prints every figure of the bench and each row that it bears on, and leaves its runs in `build/signoff/frontend.sim.leakage/`.
+
+    signoff sim signoff/frontend.toml leakage --schematic
 
 ## hydragate-sizer
 
     bin/hydragate-sizer characterise spec/frontend.spec
     bin/hydragate-sizer help
 
-`characterise` simulates sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd and cap_cmim over the kit's corners and -40, 27, 85 and 125 C, one ngspice job a corner, temperature and length, run side by side by GNU parallel (`--jobs N`, or `make char JOBS=N`). Each job has its own folder under `build/runs/char`, and the tables go to `build/char` as CSV. `make char` reruns it only when the tool or the specification changes. The specification's keys, the tables and the lookup are described in `doc/hydragate-sizer.rst`.
+`characterise` simulates sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd and cap_cmim over the kit's corners and -40, 27, 85 and 125 C, one ngspice job a corner, temperature and length, run side by side by GNU parallel (`--jobs N`, or `make char JOBS=N`). Each job has its own folder under `build/runs/char`, and the tables go to `build/char` as CSV. `make char` reruns it only when the tool or the specification changes. The specification's keys, the tables and the lookup are described in the hydragate-sizer document.
 
 ## Sizes file
 
 The file is plain Tcl that sets `sizes` to a dict keyed by the schematic's instance names. For example:
 
     set sizes {
-        Mswitch {w 0.2 l 0.13 ng 1 m 1}
-        Chold   {w 28.3 l 28.3 m 4}
+        Mswitch_in  {w 0.9 l 0.13 ng 1 m 1}
+        Mswitch_out {w 0.3 l 0.13 ng 1 m 1}
+        Chold       {w 28.3 l 28.3 m 4}
     }
 
 | Symbol (sg13g2_pr) | Parameters |
@@ -52,14 +100,16 @@ The file is plain Tcl that sets `sizes` to a dict keyed by the schematic's insta
 | sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos | w, l, ng, m |
 | cap_cmim | w, l, m |
 
-Lengths are in um and must lie on the 5 nm grid, so 0.2 is accepted and 0.203 is refused. The grid test is done in integer nanometres. `ng` and `m` are positive integers. The file is evaluated in a safe interpreter, and the reader (`lib/sizes`, package `sizes`) refuses it with the file name and the reason when anything is wrong. The layout script reads the same file by sourcing `lib/sizes/sizes.tcl` in Magic and calling `sizes::read`.
+Lengths are in um and must lie on the 5 nm grid, so 0.2 is accepted and 0.203 is refused. The grid test is done in integer nanometres. `ng` and `m` are positive integers. The file is evaluated in a safe interpreter, and the reader (`lib/sizes`, package `sizes`) refuses it with the file name and the reason when anything is wrong. A file that ends inside an open brace, such as one cut off while it was copied, is refused with the line where that brace opened. The layout script reads the same file by sourcing `lib/sizes/sizes.tcl` in Magic and calling `sizes::read`.
 
 ## Writing sizes and netlisting
 
     bin/write-sizes sizes/sampler.tcl xschem/sampler.sch
     bin/netlist xschem/sampler.sch build/netlist/sampler.spice
 
-`write-sizes` runs xschem in batch mode and sets the properties with xschem's own commands (`xschem setprop instance`), so values land as the symbols expect them (`w=0.2u l=0.13u`). It fails when a sized instance is not in the schematic, or when a MOS or cap_cmim of the schematic has no sizes. The new schematic is saved to a scratch file and read back, and it replaces the old one only when it is complete and different. A schematic whose sizes already agree is left byte for byte as it was.
+Both take `--help`. The arguments must come in this order, so a sizes file (`.tcl`) goes before the schematic (`.sch`), and the schematic before the netlist (`.spice`).
+
+`write-sizes` runs xschem in batch mode and sets the properties with xschem's own commands (`xschem setprop instance`), so values land as the symbols expect them (`w=0.2u l=0.13u`). It fails when a sized instance is not in the schematic, or when a MOS or cap_cmim of the schematic has no sizes. The new schematic is saved to a scratch file and read back, and it replaces the old one only when it is complete and different. A schematic whose sizes already agree is left byte for byte as it was. When it rewrites a schematic that git tracks, such as `xschem/sampler.sch`, it says so in one line, because that schematic must then be committed with the sizes.
 
 `netlist` runs this command and then checks the result:
 
@@ -69,7 +119,7 @@ Lengths are in um and must lie on the 5 nm grid, so 0.2 is accepted and 0.203 is
 
 The `.sym` beside the schematic sets the port order of the `.subckt` line, and its ports are ipin, opin and iopin. The netlist is refused when it holds an ideal element (anything but the kit's X devices) or a missing symbol. `xschem/xschemrc` sources the kit's own xschemrc with `PDK` pinned to ihp-sg13g2, because the environment may name another kit.
 
-Note that xschem exits 0 after most failures, so both scripts read its log and their own status file instead of trusting the exit code. They also create `$HOME/.xschem` first, because xschem in batch can exit 1 without it.
+Both scripts create `$HOME/.xschem` first, because xschem in batch can exit 1 without it.
 
 ## Tests
 
