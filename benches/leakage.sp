@@ -4,7 +4,7 @@
 xdut vin vout sample vdd vss sampler
 vdd vdd 0 {vdd}
 vss vss 0 0
-vsample sample 0 pwl(0 0 10n 0 11n {vdd} 510n {vdd} 511n 0 2010n 0 2011n {vdd} 2510n {vdd} 2511n 0)
+vsample sample 0 pwl(0 0 1u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0 3u 0 3.001u {vdd} 3.5u {vdd} 3.501u 0)
 vin vin 0 {vin_level}
 vout vout_force 0 {vout_share*vdd}
 rout vout_force vout {rout}
@@ -39,6 +39,9 @@ if points < 4
 end
 
 * track runs, sample clocked
+* The first hold lasts 1 us, so that Cboost is charged before the first track, and the
+* second track is measured. At ss a first track with Cboost still empty left vout far
+* from vin, and its slow recovery read as 0.24 nA.
 * vout is left on the hold capacitor, because a source there would take up part of any
 * current into the middle node. The 1e18 ohm tie carries about 1e-18 A, nine orders under the 2 nA limit.
 setplot const
@@ -49,17 +52,17 @@ foreach level 0.55 0.70
   reset
   * a tran that stores no plot would leave the last run's plot current
   setplot new
-  tran 1n 2.52u uic
+  tran 1n 3.52u uic
   * ngspice averages a window past the end of a cut-short run to 0, so the end is checked first
   let finish = 0
   let finish = time[length(time)-1]
-  if finish < 2.505u
+  if finish < 3.495u
     echo "leakage: the track run at vin $level V stopped at $&finish s"
     quit 1
   end
   * a failed measure leaves itrack at 1e30 A
   let itrack = 1e30
-  meas tran itrack avg i(vin) from=2.4u to=2.505u
+  meas tran itrack avg i(vin) from=3.4u to=3.495u
   if not (abs(itrack) < 1e20)
     echo "leakage: no track current measured at vin $level V"
     quit 1
