@@ -1,6 +1,9 @@
 # Runs every tests/*.test in its own tclsh and adds up the counts
 
 set folder [file dirname [file normalize [info script]]]
+source [file join $folder kit.tcl]
+needs_kit
+
 set passed 0
 set failed 0
 

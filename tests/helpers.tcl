@@ -1,5 +1,8 @@
 # Shared set-up of the test files
 
+source [file join [file dirname [file normalize [info script]]] kit.tcl]
+needs_kit
+
 package require tcltest 2.5
 namespace import ::tcltest::*
 

@@ -72,21 +72,17 @@ test kit-make-present {make goes on when the kit's files are there} -body {
 }}
 
 # Test files
-# all.tcl runs on a scratch copy of the tests folder that holds only this file
-test kit-test-file {a test file that needs the kit fails with one line, and all.tcl fails} -body {
-    set folder [file join [scratch] tests]
-    file mkdir $folder
-    foreach file {all.tcl helpers.tcl kit.tcl kit.test} {
-        file copy [file join $root tests $file] $folder
-    }
-    set outcome [run env -u PDK_ROOT [info nameofexecutable] [file join $folder all.tcl]]
-    list [dict get $outcome code] [dict get $outcome stdout]
-} -result {1 {== kit.test
-kit.test: PDK_ROOT is not set, and these tests need the ihp-sg13g2 kit under it
-child process exited abnormally
-kit.test: no summary, counted as one failure
-0 passed, 1 failed
-}}
+test kit-test-runner {all.tcl stops with one line when PDK_ROOT is unset, and fails} -body {
+    set outcome [run env -u PDK_ROOT [info nameofexecutable] [file join $root tests all.tcl]]
+    list [dict get $outcome code] [dict get $outcome stdout] [dict get $outcome stderr]
+} -result {1 {all.tcl: PDK_ROOT is not set, and these tests need the ihp-sg13g2 kit under it
+} {}}
+
+test kit-test-helpers {a test file that only sources helpers.tcl fails with one line} -body {
+    set outcome [run env -u PDK_ROOT [info nameofexecutable] [file join $root tests spec.test]]
+    list [dict get $outcome code] [dict get $outcome stdout] [dict get $outcome stderr]
+} -result {1 {spec.test: PDK_ROOT is not set, and these tests need the ihp-sg13g2 kit under it
+} {}}
 
 test kit-test-file-empty {a test file fails with one line when PDK_ROOT is an empty folder} -body {
     set kit [scratch]

@@ -1,6 +1,6 @@
 # Sets the sizes inside xschem (--script), started by bin/write-sizes
-# xschem's exit code does not follow a script error. We write every outcome to the
-# status file named in ::write_sizes instead, and an empty one counts as a failure.
+# Every outcome goes to the status file named in ::write_sizes, and an empty one
+# counts as a failure (see lib/xschem_batch/batch.tcl on xschem's exit code).
 
 source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 
