@@ -1,7 +1,10 @@
 Design review findings
 ======================
 
-The first review of the front-end found seven faults in the budgets and benches before any design work. Each was fixed in the design, and each fix is held by a test or a sign-off run. A covering item marked *present* runs in CI today, one marked *to come* belongs to a cell, bench or tool step that is not built yet and has its row in ``signoff/pending``.
+The hazards of this front-end are leakage into the Q1 node, charge moved at the hold edge, settling through r_e of Q1, and benches that can pass on a broken design. Two reviews of the plan found a failing case for each. The tables give the case, the fix in the design and the test or run that covers it. A cover marked *today* runs in CI. One marked *to come* belongs to a cell, bench or tool step that is not built yet, and that step has its row in ``signoff/pending``.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +18,13 @@ The first review of the front-end found seven faults in the budgets and benches 
    * - R1
      - Leakage at ff, 125 C with a thin-oxide device on the bootstrap's vin side as well as the switch: two floors of 1.4 nA break the 2 nA row, and 0.88 V is not a vin the Q1 node reaches at 125 C.
      - high
-     - The bootstrap device on vin (Mbottom_in) is a thick-oxide sg13_hv_nmos and the switch sits at its floor (0.2/0.13 um). The leakage bench forces vin at 0.55 V and 0.70 V.
-     - leakage row at every corner at 125 C (present); wide_switch fault (present); tool test of each vin device's predicted leakage (to come); leakage agreement within 20 % (to come)
+     - The bootstrap device on vin (Mbottom_in) is a thick-oxide sg13_hv_nmos. The leakage bench forces vin at 0.55 V and 0.70 V. The switch itself is now a series pair (C1).
+     - leakage row at every corner at 125 C (today); wide_switch fault (today, a listed miss since C1); tool test of each vin device's predicted leakage (to come); leakage agreement within 20 % (to come)
    * - R2
      - Held error at ff_hot with cap bcs and 1.32 V gate drive: uncompensated injection alone is about twice its 40 uV share.
      - high
      - Charge compensation is part of the sampler: Mdummy, a shorted NMOS on vout driven by sample_n. A reservoir capacitor Cin on vin keeps the bootstrap's turn-off kick off the sampled node.
-     - sampler_injection stretch row, inject bench on the extracted sampler at every corner (present); held_error row (to come); injection agreement (to come); tool test of injection with and without compensation (to come)
+     - sampler_injection stretch row on the extracted sampler at every corner (today); held_error row (to come); injection agreement (to come); tool test of injection with and without compensation (to come)
    * - R3
      - Settling at ss_hot: cap wcs and the rppd temperature coefficient give 78 ns and 95 uV for a drawn 6.3 pF.
      - medium
@@ -36,14 +39,74 @@ The first review of the front-end found seven faults in the budgets and benches 
      - Per-width scaling from W = 1 um data misreads leakage at W = 0.15 um by 56 % and R_on by 50 %.
      - medium
      - Characterisation sweeps W from 0.15 um to 5 um and the tool interpolates, never scales.
-     - table check against direct operating points at W = 0.15 um and 0.2 um (to come); prediction agreement tests (to come)
+     - table check against direct operating points at W = 0.15 um and 0.2 um (today, ``tests/characterise.test``); prediction agreement tests (to come)
    * - R6
      - First track phase after the supply ramp at ss_hot, p = 1: C_H starts empty and the benches would measure the start-up.
      - medium
      - Every transient bench runs one unmeasured pass first. The inject bench gives its first track 1.8 us.
-     - inject bench (present); settle and hold benches print the step they measure (to come)
+     - inject bench (today); settle and hold benches print the step they measure (to come)
    * - R7
      - Ratio bench with the sampler clocked reads ratio_p5 at +0.14 % on a correct design.
      - medium
      - The ratio bench holds the sampler and averages qe over the settled end of each DEM step.
      - ratio rows and stuck_sequencer fault (to come); hand calculation of one DEM average (to come)
+
+Second review: the series switch
+--------------------------------
+
+The first sampler confirmed C1 and C2 in simulation, and the switch was redrawn as a series pair. C1 to C4 came from reading the plan, S1 to S5 from a reading of the series-switch plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Leakage over mismatch at ff, 125 C, vout at 0 V. A single thin-oxide switch at its floor leaks 1.24 nA at nominal, and a Vth only 12 mV low takes it past 2 nA. Thirty samples of the first sampler reached mean + 3 sigma of 3.35 nA, and no size of one thin-oxide device cures it.
+     - high
+     - Series pair Mswitch_in and Mswitch_out on the boosted gate, with the middle node pulled to vdd in hold, so Mswitch_in sits at Vgs = -vin. The leakage row is also taken over 30 mismatch samples (leakage_mismatch).
+     - leakage_mismatch row at ff_hot (today); wide_switch fault run, listed as a miss with its figure (today)
+   * - C2
+     - Tracking at ff, 125 C. The thin-oxide NMOS that grounds the Cboost bottom plate in hold sees vin at Vgs = 0 while tracking and draws 2.4 nA from the Q1 node. No bench compared the vin current in track.
+     - high
+     - Mbottom_off is a thick-oxide sg13_hv_nmos. Mgate_off was one already, and the middle-node pull-up is a stack of two sg13_hv_pmos.
+     - track_leakage row at every corner at 125 C (today); tool test of each vin device's predicted track leakage (to come)
+   * - C3
+     - A reader that resets vout to 0 V. At p = 1 the Q1 node then charges 4.8 pF with I_u alone, about 570 ns at tt, longer than the 500 ns track.
+     - medium
+     - The stage that reads vout is high-impedance and never resets Chold or shares charge with it. vout at 0 V stays a leakage condition for power-up.
+     - port table of ``doc/sampler.rst`` (today)
+   * - C4
+     - A bias cell whose start-up branch is dead. A 1 V/us supply ramp couples enough current into the PMOS gate line to start the core, so every bench passes, while on a 1 ms to 10 ms supply the core may stay off at ss_cold.
+     - medium
+     - Every bench of a binding frontend row ramps vdd over 10 ms with the clocks still and fails on an unbiased Q1. A startup bench repeats the slow ramp on the bias cell over mismatch.
+     - startup and startup_mismatch rows, and a start-up fault patch that must fail the ratio rows (to come with the bias cell, ``doc/bias.rst``)
+   * - S1
+     - Track leakage measured with a source on vout. Current entering the middle node splits between the vin and vout sources, so a thin-oxide pull-up read 1.79 nA at vin while Q1 carried 3.64 nA.
+     - high
+     - The leakage bench leaves vout on Chold with no source and averages the vin current over the settled end of a track phase.
+     - track_leakage row (today); bench test with a known current injected at a stand-in's middle node (today, ``tests/benches.test``)
+   * - S2
+     - Injection of a symmetric pair of 0.4 um devices with a 0.15 um dummy: -129 uV at ff_hot, -194 uV without the dummy.
+     - high
+     - Only Mswitch_out injects onto Chold, so it stays narrow (0.3 um) while Mswitch_in (0.9 um) sets most of the on-resistance. Mdummy is sized for Mswitch_out.
+     - sampler_injection row at every corner (today); held_error row, injection agreement and a tool test for the pair (to come)
+   * - S3
+     - Pull-up timing. Driven from the existing delayed hold signal, the pull-up turned on 83 ps before the boosted gate fell through vin + Vth at ff, 125 C.
+     - medium
+     - The pull-up is a stack. Mpullup turns off as soon as sample rises, and Mpullup_late turns on only after a further delay (Mdelay3 at L = 2 um and Mdelay4) in hold.
+     - pullup_on_margin and pullup_off_margin rows at every corner (today); held_error row (to come)
+   * - S4
+     - A dead start-up with only a stretch start-up row would land, because the fast ramps of the other benches start the core.
+     - medium
+     - As in C4, the binding benches ramp slowly and fail on an unbiased Q1.
+     - ratio rows under the start-up fault patch (to come)
+   * - S5
+     - track_leakage, startup and startup_mismatch were written as binding, while the specification binds only its own rows.
+     - medium
+     - They are stretch rows. leakage_mismatch stays binding, because it is the leakage row taken over mismatch.
+     - the locked limits file (today, ``signoff lock``)

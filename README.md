@@ -2,7 +2,7 @@
 
 This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell, and our Tcl tool hydragate-sizer is meant to size both.
 
-Today the sampler is built (sizes, schematic, layout and testbenches) and signed off as far as its own rows go. It is being redrawn as a series switch: two thin-oxide NMOS (Mswitch_in and Mswitch_out) on a bootstrapped gate, with a thick-oxide pull-up that holds their middle node at vdd in hold. The bias cell is not built yet. Of hydragate-sizer, the characterisation of the kit's devices is built, and the sizing commands are not, so the sampler's sizes are still set by hand.
+Today the sampler is built (sizes, schematic, layout and testbenches) and signed off as far as its own rows go: leakage in hold, over mismatch and in track, and our own injection and pull-up timing rows. Its switch is two thin-oxide NMOS (Mswitch_in and Mswitch_out) in series on a bootstrapped gate, with a thick-oxide pull-up that holds their middle node at vdd in hold. The bias cell is not built yet. Of hydragate-sizer, the characterisation of the kit's devices is built, and the sizing commands are not, so the sampler's sizes are still set by hand.
 
 Every device size of the sampler lives in `sizes/sampler.tcl`. The sizes are written into the xschem schematic `xschem/sampler.sch`, and xschem then netlists the schematic into `build/netlist/sampler.spice`. That netlist is the one that LVS compares with the layout. The Magic script `layout/sampler.tcl` draws the layout from the same sizes file into `build/gds/sampler.gds`, so a change of sizes moves schematic and layout together. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The design and its results are described in the Sampler document, and the review findings with their tests in the Design review findings document, both under `doc/`.
 
@@ -77,6 +77,10 @@ The layout can be viewed in KLayout with the kit's layer properties:
 One bench can be run on the schematic netlist without a whole sign-off. The run below takes a few seconds, prints every figure of the bench and each row that it bears on, and leaves its runs in `build/signoff/frontend.sim.leakage/`.
 
     signoff sim signoff/frontend.toml leakage --schematic
+
+The largest voltages across the sampler's devices come from a study deck that is run by hand on the extracted netlist of the last signoff run, and not in CI:
+
+    cd studies && ngspice -b device_voltages.sp
 
 ## hydragate-sizer
 
