@@ -40,10 +40,11 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 
 | Run | 8 cores | 2 cores | Source |
 | --- | --- | --- | --- |
-| `make test` | 48 s | | measured on commit af8d5e1 |
+| `make test` | 37 s | | measured on commit 00c74b1 |
 | `make` with the tables already built | 2.2 s | | measured on commit af8d5e1 |
 | `make char` from an empty `build/char` | 2 min 20 s | 8 min 2 s | the hydragate-sizer document, section Run time (commit dfb947c on 8 cores, d0da8a0 on 2 cores) |
-| whole `.ci/run` | 3 min 1 s | 9 min 14 s | an earlier CI run whose commit was not recorded (8 cores), and commit d0da8a0 (2 cores) |
+| `signoff run` alone | 51 s | | measured on commit 47ea776 |
+| whole `.ci/run` | 3 min 1 s | 15 min 2 s | commit f21e58a (8 cores, before the series switch), commit 49e3ed1 (2 cores) |
 
 ## Sign-off results
 
