@@ -1,7 +1,5 @@
 # Output of make: the layout's one line, and the spec table after the verdict of make check
 
-source [file join [file dirname [file normalize [info script]]] kit.tcl]
-needs_kit
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # make in a folder, outside any make that runs the tests

@@ -1,7 +1,5 @@
 # The sampler GDS is the same, byte for byte, from build to build
 
-source [file join [file dirname [file normalize [info script]]] kit.tcl]
-needs_kit
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # Scratch copy of the layout script and what it reads, patched with a case patch when given

@@ -1,7 +1,5 @@
 # The kit check of the Makefile and of the test files
 
-source [file join [file dirname [file normalize [info script]]] kit.tcl]
-needs_kit
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # make in a scratch folder that holds only the Makefile, outside any make that runs

@@ -1,7 +1,5 @@
 # Help, argument checks and messages of bin/write-sizes and bin/netlist
 
-source [file join [file dirname [file normalize [info script]]] kit.tcl]
-needs_kit
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 proc script {name args} {
