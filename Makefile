@@ -30,30 +30,44 @@ CHAR  := build/char/.done
 SIZER := bin/hydragate-sizer \
          $(wildcard lib/spec/*.tcl lib/ngspice/*.tcl lib/jobs/*.tcl lib/characterise/*.tcl)
 
+# The sizing step rewrites the sizes and the schematic only when they change. make
+# views clears SIZED, so that a fault build keeps its patched sizes.
+SIZED      := build/size/.done
+SIZE_TOOLS := bin/hydragate-sizer bin/write-sizes xschem/xschemrc $(wildcard lib/*/*.tcl)
+
 # ngspice runs side by side in the characterisation; empty means one a core
 JOBS ?=
 
-.PHONY: all char test check clean
+.PHONY: all char size views test check clean
 .DELETE_ON_ERROR:
 
-all: $(CHAR) $(NETLIST) $(LAYOUT)
+all: $(CHAR) $(SIZED) $(NETLIST) $(LAYOUT)
 
 char: $(CHAR)
+
+size: $(SIZED)
+
+views:
+	$(MAKE) SIZED= $(NETLIST) $(LAYOUT)
 
 # Device tables for the sizing steps, rebuilt when the tool or the specification changes
 $(CHAR): $(SPEC) $(SIZER)
 	bin/hydragate-sizer characterise $(if $(JOBS),--jobs $(JOBS)) $(SPEC)
 	touch $@
 
+$(SIZED): $(SPEC) $(CHAR) $(SIZE_TOOLS)
+	bin/hydragate-sizer size $(SPEC)
+	touch $@
+
 # Sizes go into the schematic first, then xschem netlists it. The writer leaves the
 # schematic untouched when its sizes already agree.
-$(NETLIST): $(SIZES) $(SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
+$(NETLIST): $(SIZED) $(SIZES) $(SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
 	bin/write-sizes $(SIZES) $(SCHEMATIC)
 	bin/netlist $(SCHEMATIC) $@
 
 # Magic works in build/layout and writes the GDS there from the same sizes. Its output
 # goes to the log, and we print the size line, or the log's errors when Magic fails.
-$(LAYOUT): layout/sampler.tcl layout/draw.tcl $(SIZES) $(wildcard lib/sizes/*.tcl)
+$(LAYOUT): $(SIZED) layout/sampler.tcl layout/draw.tcl $(SIZES) $(wildcard lib/sizes/*.tcl)
 	@mkdir -p $(dir $(MAGICLOG))
 	@if magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl </dev/null >$(MAGICLOG) 2>&1; then \
 	    grep '^sampler: ' $(MAGICLOG) || { echo "magic printed no size line, see $(MAGICLOG)" >&2; exit 1; }; \
@@ -67,10 +81,11 @@ test:
 	$(TCLSH) tests/all.tcl
 
 # Kept in order with sub-makes, so that make -j can't start the sign-off early. The
-# spec table is printed whatever the verdict, and signoff's exit status is kept.
+# build comes first, because the tests of the sizer read its tables. The spec table
+# is printed whatever the verdict, and signoff's exit status is kept.
 check:
-	$(MAKE) test
 	$(MAKE) all
+	$(MAKE) test
 	@echo "$(SIGNOFF) run signoff/frontend.toml"
 	@status=0; $(SIGNOFF) run signoff/frontend.toml || status=$$?; \
 	if [ -f $(TABLE) ]; then echo; echo "== $(TABLE)"; cat $(TABLE); \

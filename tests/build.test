@@ -13,7 +13,8 @@ proc make_in {folder args} {
     }
 }
 
-# Scratch copy with what the layout needs and the given sizes file
+# Scratch copy with what the layout needs and the given sizes file, built without
+# sizing (SIZED= as in make views)
 proc layout_copy {sizes} {
     set copy [scratch]
     file copy [file join $::root Makefile] [file join $::root layout] [file join $::root lib] $copy
@@ -33,7 +34,7 @@ proc check_copy {} {
         close [open [file join $copy $file] w]
         file mtime [file join $copy $file] $old
     }
-    foreach file {build/char/.done build/netlist/sampler.spice build/gds/sampler.gds} {
+    foreach file {build/char/.done build/size/.done build/netlist/sampler.spice build/gds/sampler.gds} {
         file mkdir [file dirname [file join $copy $file]]
         close [open [file join $copy $file] w]
     }
@@ -58,7 +59,7 @@ set table "| Row | Limit | Worst |\n|---|---|---|\n| leakage | at most 2 | 1.28 
 # Layout
 test build-layout-quiet {the layout prints its size line and nothing else, and Magic's output is in the log} -body {
     set copy [layout_copy [file join $root sizes sampler.tcl]]
-    set outcome [make_in $copy make build/gds/sampler.gds]
+    set outcome [make_in $copy make SIZED= build/gds/sampler.gds]
     set log [slurp [file join $copy build layout magic.log]]
     list [dict get $outcome code] \
         [regexp {^sampler: [0-9.]+ x [0-9.]+ um, [0-9]+ um2, [0-9]+ Magic DRC errors\n$} [dict get $outcome stdout]] \
@@ -68,7 +69,7 @@ test build-layout-quiet {the layout prints its size line and nothing else, and M
 
 test build-layout-failure {a Magic failure prints the log's error lines and leaves no GDS} -body {
     set copy [layout_copy [case sampler_garbled.tcl]]
-    set outcome [make_in $copy make build/gds/sampler.gds]
+    set outcome [make_in $copy make SIZED= build/gds/sampler.gds]
     set stderr [string map [list $copy COPY] [dict get $outcome stderr]]
     list [expr {[dict get $outcome code] != 0}] [dict get $outcome stdout] \
         [lrange [split $stderr \n] 0 1] [file exists [file join $copy build gds sampler.gds]]
