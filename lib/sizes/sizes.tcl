@@ -307,4 +307,68 @@ proc sizes::read {path {kinds {}}} {
     return $result
 }
 
+# Text of a sizes file for the dict SIZES, with COMMENT as its first line. Values
+# are written as given, and each column is padded to its widest value except where
+# it ends its entry, so that the file reads as a table.
+proc sizes::script {sizes {comment {}}} {
+    # A comment line that ends in a backslash runs on into the next line in Tcl
+    if {[regexp {[[:cntrl:]]} $comment] || [string index $comment end] eq "\\"} {
+        return -code error -errorcode {SIZES script} "the comment \"$comment\" does not fit on one line"
+    }
+    if {[dict size $sizes] == 0} {
+        return -code error -errorcode {SIZES script} "no sizes to write"
+    }
+
+    set name_width 0
+    set widths {}
+    dict for {name entry} $sizes {
+        if {![regexp {^[A-Za-z0-9_.\[\]:-]+$} $name]} {
+            return -code error -errorcode {SIZES script} "instance name \"$name\" is not a plain name"
+        }
+        if {![string is list $entry] || [llength $entry] % 2 != 0 || [llength $entry] == 0} {
+            return -code error -errorcode {SIZES script} "$name: \"$entry\" is not a dict of parameters"
+        }
+        foreach word $entry {
+            if {![regexp {^[A-Za-z0-9_.+-]+$} $word]} {
+                return -code error -errorcode {SIZES script} "$name: \"$word\" is not a plain word"
+            }
+        }
+        set name_width [expr {max($name_width, [string length $name])}]
+        set last [expr {[llength $entry] / 2 - 1}]
+        set position 0
+        foreach {parameter value} $entry {
+            if {$position < $last} {
+                set width [string length $value]
+                if {$position >= [llength $widths]} {
+                    lappend widths $width
+                } elseif {$width > [lindex $widths $position]} {
+                    lset widths $position $width
+                }
+            }
+            incr position
+        }
+    }
+
+    set lines {}
+    if {$comment ne ""} {
+        lappend lines "# $comment"
+    }
+    lappend lines "set sizes \{"
+    dict for {name entry} $sizes {
+        set words {}
+        set last [expr {[llength $entry] / 2 - 1}]
+        set position 0
+        foreach {parameter value} $entry {
+            if {$position < $last} {
+                set value [::format %-*s [lindex $widths $position] $value]
+            }
+            lappend words "$parameter $value"
+            incr position
+        }
+        lappend lines [::format "    %-*s \{%s\}" $name_width $name [join $words " "]]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
 package provide sizes 1.0

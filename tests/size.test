@@ -1,0 +1,420 @@
+# The size command of hydragate-sizer with a stand-in sizing model, and its place in make
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+# Copy of the tool whose lib/sampler is the stub, answering with a case file.
+# Without an answer the copy has no sampler package at all.
+proc tool_copy {{answer stub_answer_good.tcl}} {
+    set tool [scratch]
+    file copy [file join $::root bin] [file join $::root lib] $tool
+    file mkdir [file join $tool xschem]
+    file copy [file join $::root xschem xschemrc] [file join $tool xschem]
+    file delete -force [file join $tool lib sampler]
+    if {$answer ne ""} {
+        file copy [case stub_sampler] [file join $tool lib sampler]
+        file copy [case stub_answer_good.tcl] [file join $tool lib sampler good.tcl]
+        answer $tool $answer
+    }
+    return $tool
+}
+
+proc answer {tool answer} {
+    file copy -force [case $answer] [file join $tool lib sampler answer.tcl]
+}
+
+# Folder laid out like the project, with the toy cell for the sampler
+proc work_copy {} {
+    set work [scratch]
+    foreach folder {spec sizes xschem build/char} {
+        file mkdir [file join $work $folder]
+    }
+    file copy [case spec_good.spec] [file join $work spec frontend.spec]
+    file copy [case good.tcl] [file join $work sizes sampler.tcl]
+    file copy [case toy.sch] [case toy.sym] [file join $work xschem]
+    return $work
+}
+
+proc size_in {work tool args} {
+    set here [pwd]
+    cd $work
+    try {
+        return [run [info nameofexecutable] [file join $tool bin hydragate-sizer] size {*}$args]
+    } finally {
+        cd $here
+    }
+}
+
+proc toy_size {work tool args} {
+    return [size_in $work $tool {*}$args --schematic xschem/toy.sch spec/frontend.spec]
+}
+
+# Every file and folder below a folder, hidden ones too, with bytes, time stamp and inode
+proc snapshot {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder * .*] {
+        if {[file tail $path] in {. ..}} {
+            continue
+        }
+        set name [string range $path [string length $folder/] end]
+        if {[file isdirectory $path]} {
+            lappend found $name/ folder
+            foreach {inner entry} [snapshot $path] {
+                lappend found $name/$inner $entry
+            }
+            continue
+        }
+        lappend found $name [list [slurp $path] [file mtime $path] [inode $path]]
+    }
+    return $found
+}
+
+# Files below a folder, hidden ones too
+proc files_below {folder} {
+    set names {}
+    foreach {name entry} [snapshot $folder] {
+        if {![string match */ $name]} {
+            lappend names $name
+        }
+    }
+    return [lsort $names]
+}
+
+proc first_line {path} {
+    return [lindex [split [slurp $path] \n] 0]
+}
+
+proc set_back {work} {
+    foreach name [files_below $work] {
+        file mtime [file join $work $name] [expr {[clock seconds] - 100}]
+    }
+}
+
+# Refusal of a run: exit code, number of error lines, whether the folder is as it was, message
+proc refused {work tool args} {
+    set before [snapshot $work]
+    set outcome [size_in $work $tool {*}$args]
+    set message [string trimright [dict get $outcome stderr] \n]
+    return [list [dict get $outcome code] [llength [split $message \n]] \
+        [expr {[snapshot $work] eq $before}] [dict get $outcome stdout] $message]
+}
+
+proc predictions_of {path} {
+    set interpreter [interp create -safe]
+    try {
+        interp eval $interpreter [slurp $path]
+        return [interp eval $interpreter {set predictions}]
+    } finally {
+        interp delete $interpreter
+    }
+}
+
+set toy_command "hydragate-sizer size --schematic xschem/toy.sch spec/frontend.spec"
+
+# Sizes file text
+test size-script-text {the sizes text pads each column to its widest value except where an entry ends} -body {
+    sizes::script {
+        M1         {w 0.3 l 0.13 ng 2 m 1}
+        C1         {w 20.0 l 20.0 m 2}
+        Mlong_name {w 1.25 l 0.5 ng 1 m 4}
+    } "Toy sizes"
+} -result {# Toy sizes
+set sizes {
+    M1         {w 0.3  l 0.13 ng 2 m 1}
+    C1         {w 20.0 l 20.0 m 2}
+    Mlong_name {w 1.25 l 0.5  ng 1 m 4}
+}
+}
+
+test size-script-round-trip {the sampler's sizes read back from their text, which is the committed file after its first line} -body {
+    set committed [file join $root sizes sampler.tcl]
+    set sizes [sizes::read $committed]
+    set text [sizes::script $sizes "first line"]
+    set path [file join [scratch] sizes.tcl]
+    spill $path $text
+    set lines [split [slurp $committed] \n]
+    list [expr {[sizes::read $path] eq $sizes}] [dict size $sizes] \
+        [expr {[lrange [split $text \n] 1 end] eq [lrange $lines 1 end]}]
+} -result {1 27 1}
+
+test size-script-refusals {text that would not read back as given is refused} -body {
+    lmap {sizes comment} {
+        {} {}
+        {M1 {w 0.3 l}} {}
+        {{M 1} {w 0.3 l 0.13 ng 1 m 1}} {}
+        {M1 {w {0.3 0.4} l 0.13 ng 1 m 1}} {}
+        {M1 {w 0.3 l 0.13 ng 1 m 1}} "two\nlines"
+        {M1 {w 0.3 l 0.13 ng 1 m 1}} "ends in \\"
+    } {
+        list [catch {sizes::script $sizes $comment} message] $message
+    }
+} -result [list \
+    {1 {no sizes to write}} \
+    {1 {M1: "w 0.3 l" is not a dict of parameters}} \
+    {1 {instance name "M 1" is not a plain name}} \
+    {1 {M1: "0.3 0.4" is not a plain word}} \
+    [list 1 "the comment \"two\nlines\" does not fit on one line"] \
+    {1 {the comment "ends in \" does not fit on one line}}]
+
+# Runs with the stub
+test size-help {the usage names the command and its options} -body {
+    set outcome [run [info nameofexecutable] [file join $root bin hydragate-sizer] help]
+    set text [dict get $outcome stdout]
+    list [dict get $outcome code] [regexp -line {^  size SPEC } $text] \
+        {*}[lmap option {--char --sizes --schematic --report --predictions} {regexp -line "^  $option " $text}]
+} -result {0 1 1 1 1 1 1}
+
+test size-writes {a run writes the sizes, the schematic, the predictions and the report, and says so} -body {
+    set work [work_copy]
+    set outcome [toy_size $work [tool_copy]]
+    set schematic [slurp [file join $work xschem toy.sch]]
+    set predictions [predictions_of [file join $work build size predictions.tcl]]
+    list [dict get $outcome code] [dict get $outcome stderr] \
+        [regexp {^size: sampler sized in [0-9]+\.[0-9] s \(sizes/sampler.tcl rewritten, xschem/toy.sch rewritten\)\n$} \
+            [dict get $outcome stdout]] \
+        [first_line [file join $work sizes sampler.tcl]] \
+        [first_line [file join $work build size predictions.tcl]] \
+        [sizes::read [file join $work sizes sampler.tcl]] \
+        [regexp {name=M1\nl=0.13u\nw=0.3u\nng=2\nm=1\n} $schematic] \
+        [regexp {name=C1\nmodel=cap_cmim\nw=20u\nl=20u\nm=2\n} $schematic] \
+        [dict keys $predictions] [dict get $predictions ss_cold] \
+        [files_below $work]
+} -result [list 0 {} 1 "# Generated by hydragate-sizer: $toy_command" "# Generated by hydragate-sizer: $toy_command" \
+    {M1 {w 0.3 l 0.13 ng 2 m 1} C1 {w 20.0 l 20.0 m 2}} 1 1 \
+    {tt ss_cold ss_hot ff_cold ff_hot sf_hot fs_cold} {vdd_v 1.08 ron_ohm 6012.3 injection_c -4.2e-17} \
+    {build/size/predictions.tcl build/size/report.rst sizes/sampler.tcl spec/frontend.spec xschem/toy.sch xschem/toy.sym}]
+
+test size-report {the report has a title, the command and the specification, and a list-table a section} -body {
+    set work [work_copy]
+    toy_size $work [tool_copy]
+    slurp [file join $work build size report.rst]
+} -result "Sampler sizing report
+=====================
+
+Written by ``$toy_command`` from the specification ``spec/frontend.spec``.
+
+Switch
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - w_um
+     - l_um
+   * - Mswitch_in
+     - 0.9
+     - 0.13
+   * - Mswitch_out
+     - 0.3
+     - 0.13
+
+Rows at tt
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - note
+   * - track_leakage
+     - -4.2e-17
+     - \\-
+   * - tables
+     - char
+     - \\1. from \\*char\\*
+   * - ron_ohm
+     - 6012.3
+     -
+"
+
+test size-options {options and quoted words are in the first lines, and every file goes where its option says} -body {
+    set work [work_copy]
+    file mkdir [file join $work tables]
+    set outcome [size_in $work [tool_copy] --char tables --sizes sizes/other.tcl --report out/report.rst \
+        --predictions {out folder/predictions.tcl} --schematic xschem/toy.sch spec/frontend.spec]
+    set report [slurp [file join $work out report.rst]]
+    list [dict get $outcome code] [dict get $outcome stderr] \
+        [first_line [file join $work sizes other.tcl]] \
+        [first_line [file join $work {out folder} predictions.tcl]] \
+        [regexp {\n     - tables\n} $report] [expr {[slurp [file join $work sizes sampler.tcl]] eq [slurp [case good.tcl]]}] \
+        [files_below $work]
+} -result [list 0 {} \
+    "# Generated by hydragate-sizer: hydragate-sizer size --char tables --sizes sizes/other.tcl --report out/report.rst --predictions 'out folder/predictions.tcl' --schematic xschem/toy.sch spec/frontend.spec" \
+    "# Generated by hydragate-sizer: hydragate-sizer size --char tables --sizes sizes/other.tcl --report out/report.rst --predictions 'out folder/predictions.tcl' --schematic xschem/toy.sch spec/frontend.spec" \
+    1 1 \
+    {{out folder/predictions.tcl} out/report.rst sizes/other.tcl sizes/sampler.tcl spec/frontend.spec xschem/toy.sch xschem/toy.sym}]
+
+test size-again {a second run with the same answer leaves every file, its time stamp and its inode} -body {
+    set work [work_copy]
+    set tool [tool_copy]
+    toy_size $work $tool
+    set_back $work
+    set before [snapshot $work]
+    set outcome [toy_size $work $tool]
+    list [dict get $outcome code] [dict get $outcome stderr] \
+        [regexp {\(sizes/sampler.tcl unchanged, xschem/toy.sch unchanged\)\n$} [dict get $outcome stdout]] \
+        [expr {[snapshot $work] eq $before}]
+} -result {0 {} 1 1}
+
+test size-one-change {a new answer replaces only the files whose bytes change} -body {
+    set work [work_copy]
+    set tool [tool_copy]
+    toy_size $work $tool
+    set_back $work
+    set before [dict create {*}[snapshot $work]]
+    set good [slurp [case stub_answer_good.tcl]]
+    spill [file join $tool lib sampler answer.tcl] [string map {"ron_ohm 6012.3 injection_c" "ron_ohm 5000 injection_c"} $good]
+    set outcome [toy_size $work $tool]
+    set after [dict create {*}[snapshot $work]]
+    list [dict get $outcome code] \
+        [regexp {\(sizes/sampler.tcl unchanged, xschem/toy.sch unchanged\)\n$} [dict get $outcome stdout]] \
+        [lmap name [files_below $work] {expr {[dict get $before $name] eq [dict get $after $name] ? "same" : "new"}}]
+} -result {0 1 {new same same same same same}}
+
+# Failures leave the folder as it was
+test size-model-fails {a sizing failure gives its message on one line and leaves every file} -body {
+    set work [work_copy]
+    set tool [tool_copy]
+    toy_size $work $tool
+    answer $tool stub_answer_fails.tcl
+    refused $work $tool --schematic xschem/toy.sch spec/frontend.spec
+} -result {1 1 1 {} {hydragate-sizer: no sizes meet track_leakage: the closest point, Mswitch_in w 0.3 um, leaks 2.4 nA at ff_hot against 2.0 nA}}
+
+test size-model-crash {an error of the model without its error code is named as a failure of sampler::size} -body {
+    refused [work_copy] [tool_copy stub_answer_crash.tcl] --schematic xschem/toy.sch spec/frontend.spec
+} -result {1 1 1 {} {hydragate-sizer: sampler::size failed: can't read "width": no such variable}}
+
+test size-no-model {a tool without the sampler package is refused} -body {
+    refused [work_copy] [tool_copy ""] --schematic xschem/toy.sch spec/frontend.spec
+} -result {1 1 1 {} {hydragate-sizer: the sizing model can't be loaded: can't find package sampler}}
+
+test size-write-sizes-fails {sizes that the schematic refuses leave every file, and the new folder goes again} -body {
+    refused [work_copy] [tool_copy stub_answer_extra_device.tcl] --schematic xschem/toy.sch spec/frontend.spec
+} -result {1 1 1 {} {hydragate-sizer: the new sizes can't be written into xschem/toy.sch: xschem/toy.sch: no instance M2 for the sizes in sizes/sampler.tcl}}
+
+test size-write-sizes-fails-after-run {sizes that the schematic refuses leave the files of an earlier run} -body {
+    set work [work_copy]
+    set tool [tool_copy]
+    toy_size $work $tool
+    answer $tool stub_answer_extra_device.tcl
+    lrange [refused $work $tool --schematic xschem/toy.sch spec/frontend.spec] 0 2
+} -result {1 1 1}
+
+test size-garbled {an answer that is garbled or off the grid is refused, and nothing is written} -body {
+    lmap answer {stub_answer_no_report.tcl stub_answer_short_row.tcl stub_answer_word_prediction.tcl stub_answer_off_grid.tcl} {
+        refused [work_copy] [tool_copy $answer] --schematic xschem/toy.sch spec/frontend.spec
+    }
+} -result [list \
+    {1 1 1 {} {hydragate-sizer: sampler::size returned no report}} \
+    {1 1 1 {} {hydragate-sizer: sampler::size returned a row of 2 cells in the report section "Switch" of 3 columns}} \
+    {1 1 1 {} {hydragate-sizer: sampler::size returned ron_ohm high at tt, which is not a number}} \
+    {1 1 1 {} {hydragate-sizer: the new sizes for sizes/sampler.tcl don't read back: M1: w 0.302 is not on the 5 nm grid}}]
+
+test size-arguments {a missing or extra specification, a bad option and missing inputs are refused on one line} -body {
+    set work [work_copy]
+    set tool [tool_copy]
+    file mkdir [file join $work folder]
+    lmap arguments {
+        {--schematic xschem/toy.sch}
+        {--schematic xschem/toy.sch spec/frontend.spec spec/frontend.spec}
+        {--bogus 1 --schematic xschem/toy.sch spec/frontend.spec}
+        {--schematic xschem/toy.sch --char}
+        {--schematic xschem/toy.sch spec/nothing.spec}
+        {--char nothing --schematic xschem/toy.sch spec/frontend.spec}
+        {--schematic xschem/nothing.sch spec/frontend.spec}
+        {--report folder --schematic xschem/toy.sch spec/frontend.spec}
+        {--report sizes/sampler.tcl --schematic xschem/toy.sch spec/frontend.spec}
+        {--sizes sizes/sampler.txt --schematic xschem/toy.sch spec/frontend.spec}
+    } {
+        refused $work $tool {*}$arguments
+    }
+} -result [list \
+    {1 1 1 {} {hydragate-sizer: size takes one specification file (see hydragate-sizer help)}} \
+    {1 1 1 {} {hydragate-sizer: size takes one specification file (see hydragate-sizer help)}} \
+    {1 1 1 {} {hydragate-sizer: unknown option --bogus (see hydragate-sizer help)}} \
+    {1 1 1 {} {hydragate-sizer: --char needs a value}} \
+    {1 1 1 {} {hydragate-sizer: spec/nothing.spec: no such file}} \
+    {1 1 1 {} {hydragate-sizer: nothing: no table folder (hydragate-sizer characterise writes it)}} \
+    {1 1 1 {} {hydragate-sizer: xschem/nothing.sch: no such schematic}} \
+    {1 1 1 {} {hydragate-sizer: folder: not a regular file}} \
+    {1 1 1 {} {hydragate-sizer: the sizes, schematic, report and predictions must be four different files}} \
+    {1 1 1 {} {hydragate-sizer: --sizes must name a .tcl file and --schematic a .sch file}}]
+
+# make
+proc make_in {folder args} {
+    set here [pwd]
+    cd $folder
+    try {
+        return [run env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS {*}$args]
+    } finally {
+        cd $here
+    }
+}
+
+# Copy with the Makefile and empty stand-ins, everything built except the sizing
+proc make_copy {} {
+    set copy [scratch]
+    file copy [file join $::root Makefile] $copy
+    set old [expr {[clock seconds] - 100}]
+    foreach file {spec/frontend.spec bin/hydragate-sizer bin/write-sizes bin/netlist xschem/xschemrc
+            xschem/sampler.sch sizes/sampler.tcl layout/sampler.tcl layout/draw.tcl lib/sizes/sizes.tcl} {
+        file mkdir [file dirname [file join $copy $file]]
+        close [open [file join $copy $file] w]
+        file mtime [file join $copy $file] $old
+    }
+    foreach file {build/char/.done build/netlist/sampler.spice build/gds/sampler.gds} {
+        file mkdir [file dirname [file join $copy $file]]
+        close [open [file join $copy $file] w]
+    }
+    return $copy
+}
+
+# Recipe lines that make -n prints for a target, in order, without make's own lines
+proc planned {copy target} {
+    set outcome [make_in $copy make -n $target]
+    set lines {}
+    foreach line [split [dict get $outcome stdout] \n] {
+        if {[regexp {^(bin/\S+|make|tclsh) } $line -> label]} {
+            lappend lines $label
+        } elseif {[string match "if magic *" $line]} {
+            lappend lines magic
+        }
+    }
+    return [list [dict get $outcome code] $lines]
+}
+
+test size-make-all {make sizes after the tables and before the netlist and the layout} -body {
+    planned [make_copy] all
+} -result {0 {bin/hydragate-sizer bin/write-sizes bin/netlist magic}}
+
+test size-make-sized {make leaves the views alone once the sizing is newer than its inputs} -body {
+    set copy [make_copy]
+    file mkdir [file join $copy build size]
+    close [open [file join $copy build size .done] w]
+    foreach file {build/netlist/sampler.spice build/gds/sampler.gds} {
+        file mtime [file join $copy $file] [expr {[clock seconds] + 10}]
+    }
+    planned $copy all
+} -result {0 {}}
+
+test size-make-tool {a change of a library file of the tool sizes again} -body {
+    set copy [make_copy]
+    file mkdir [file join $copy build size] [file join $copy lib sampler]
+    close [open [file join $copy build size .done] w]
+    close [open [file join $copy lib sampler sampler.tcl] w]
+    file mtime [file join $copy lib sampler sampler.tcl] [expr {[clock seconds] + 10}]
+    lindex [planned $copy all] 1 0
+} -result bin/hydragate-sizer
+
+test size-make-views {make views builds the netlist and the layout from the sizes as they are, without sizing} -body {
+    set copy [make_copy]
+    file mtime [file join $copy sizes sampler.tcl] [expr {[clock seconds] + 10}]
+    planned $copy views
+} -result {0 {make bin/write-sizes bin/netlist magic}}
+
+test size-make-check {make check builds, sizing included, before it runs the tests} -body {
+    lindex [planned [make_copy] check] 1
+} -result {make bin/hydragate-sizer bin/write-sizes bin/netlist magic make tclsh}
+
+finish
