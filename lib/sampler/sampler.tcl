@@ -1,0 +1,856 @@
+# Sizing of the bootstrapped series-switch sampler from the device tables
+
+package require Tcl 8.6
+package require table
+
+namespace eval sampler {
+    # Budgets of the front-end plan. A check holds a prediction to the budget or to the
+    # specification's limit, whichever is tighter.
+    variable budgets {
+        hold_leakage   0.5e-9
+        track_leakage  0.5e-9
+        tau            60e-9
+        residue        30e-6
+        injection      40e-6
+        spread         10e-6
+        droop          5e-6
+        held_error     85e-6
+    }
+
+    # Search grid of the series pair, in um. At a fixed R_on the channel charge grows
+    # with the square of the length, so the pair stays at the least length.
+    variable lengths {0.13}
+    variable out_widths {0.2 0.25 0.3 0.35 0.4 0.5}
+    variable in_ratios {2 3 4}
+
+    # Thick-oxide widths to pick from, at their least length
+    variable hv_widths {0.3 0.5 0.75 1.0 1.5 2.0 3.0}
+    variable hv_length 0.45
+
+    # Time constants that set the bootstrap and pull-up devices, as fractions of the
+    # track and hold phases. Cboost must be back at vdd well inside a hold, and the
+    # boosted gate must reach vin + vdd within the first few ns of a track.
+    variable recharge_share 0.02
+    variable boost_share 0.01
+
+    # Cboost against what the boosted gate drives, so that under 2 % of the boost is lost
+    variable boost_ratio 50
+
+    # Wiring on each switched node, added to the device capacitances. The extracted
+    # sampler carries about 80 fF of wiring spread over a dozen nets.
+    variable wiring_f 5e-15
+
+    # Pelgrom coefficient of sg13_lv_nmos threshold mismatch, in V um
+    variable avt 3.9e-3
+
+    # Gate swing of the switch has settled this long after sample rises
+    variable boost_delay 5e-9
+
+    # Logic of the clock phases, kept at fixed sizes
+    variable logic {
+        Mclock_p  {sg13_lv_pmos 1.0 0.13}   Mclock_n  {sg13_lv_nmos 0.5 0.13}
+        Mdelay1_p {sg13_lv_pmos 0.3 0.13}   Mdelay1_n {sg13_lv_nmos 0.15 0.13}
+        Mdelay2_p {sg13_lv_pmos 0.3 0.13}   Mdelay2_n {sg13_lv_nmos 0.15 0.13}
+        Mdelay3_p {sg13_lv_pmos 0.15 2.0}   Mdelay3_n {sg13_lv_nmos 0.15 2.0}
+        Mdelay4_p {sg13_lv_pmos 0.3 0.13}   Mdelay4_n {sg13_lv_nmos 0.15 0.13}
+        Mnor_pa   {sg13_lv_pmos 1.0 0.13}   Mnor_pb   {sg13_lv_pmos 1.0 0.13}
+        Mnor_na   {sg13_lv_nmos 0.3 0.13}   Mnor_nb   {sg13_lv_nmos 0.3 0.13}
+    }
+
+    # Hold capacitor units (one cap_cmim each), and the vin levels at 125 C in V
+    variable hold_units 4
+    variable hot_levels {0.55 0.70}
+
+    # The level at which the predict bench compares the tool with ngspice
+    variable predict_level 0.70
+
+    # cap_cmim side limits of the table, and the grid of a side in um
+    variable cap_sides {5.0 50.0}
+    variable cap_grid 0.05
+
+    # rppd geometry whose corner and temperature factors set the unit current
+    variable rppd_shape {w_um 1 l_um 20}
+
+    variable char {}
+    variable memo {}
+}
+
+proc sampler::fail {message} {
+    return -code error -errorcode {SAMPLER NO_FIT} $message
+}
+
+# Table lookups
+
+proc sampler::lookup {device kind column point} {
+    variable char
+    variable memo
+    set key [list $device $kind $column {*}$point]
+    if {[dict exists $memo $key]} {
+        return [dict get $memo $key]
+    }
+    set value [table::value [file join $char $device $kind] $column $point]
+    dict set memo $key $value
+    return $value
+}
+
+# MOS value at a corner dict, with voltages in the table's sense (a pmos mirrored)
+proc sampler::mos {device kind column corner temp w l args} {
+    set point [list corner [dict get $corner process] temp_c $temp l_um $l w_um $w]
+    foreach {name value} $args {
+        lappend point $name [format %.4f $value]
+    }
+    return [lookup $device $kind $column $point]
+}
+
+proc sampler::cap {corner temp side} {
+    lookup cap_cmim c c_f [list corner [dict get $corner cap] temp_c $temp w_um $side l_um $side]
+}
+
+proc sampler::rppd_factor {corner temp} {
+    variable rppd_shape
+    set typical [lookup rppd r r_ohm [list corner typ temp_c 27 {*}$rppd_shape]]
+    set here [lookup rppd r r_ohm [list corner [dict get $corner res] temp_c $temp {*}$rppd_shape]]
+    return [expr {$here / $typical}]
+}
+
+proc sampler::vbe {corner temp current} {
+    lookup npn13G2 vbe vbe_v [list corner [dict get $corner hbt] temp_c $temp nx 1 ic_a $current]
+}
+
+# Snap up to the 5 nm grid, or to a coarser one given in um
+proc sampler::snap {value {grid 0.005}} {
+    set steps [expr {int(ceil($value / $grid - 1e-6))}]
+    return [format %.3f [expr {$steps * $grid}]]
+}
+
+# Unit current and emitter resistance of Q1 at p = 1
+
+proc sampler::unit_current {inputs corner temp} {
+    set kelvin [expr {$temp + 273.15}]
+    expr {[dict get $inputs unit_current] * $kelvin / 300.15 / [rppd_factor $corner $temp]}
+}
+
+proc sampler::emitter_resistance {corner temp current} {
+    set high [expr {$current * 1.1}]
+    set low [expr {$current / 1.1}]
+    expr {([vbe $corner $temp $high] - [vbe $corner $temp $low]) / ($high - $low)}
+}
+
+# Largest step of the Q1 node between successive ratios
+proc sampler::largest_step {inputs corner temp current} {
+    set ratios [dict get $inputs ratios]
+    set step 0.0
+    foreach from [lrange $ratios 0 end-1] to [lrange $ratios 1 end] {
+        set change [expr {abs([vbe $corner $temp [expr {$to * $current}]] - [vbe $corner $temp [expr {$from * $current}]])}]
+        set step [expr {max($step, $change)}]
+    }
+    return $step
+}
+
+# Gate charge that reaches a terminal while the gate moves from vgs first to last, by
+# the capacitance columns (cgd_f for one side, cgs_f plus cgd_f for both)
+proc sampler::gate_charge {device corner temp w l vsb first last columns} {
+    set count [expr {max(4, int(ceil(abs($last - $first) / 0.1)))}]
+    set step [expr {($last - $first) / $count}]
+    set sum 0.0
+    for {set index 0} {$index <= $count} {incr index} {
+        set vgs [expr {$first + $index * $step}]
+        set weight [expr {$index == 0 || $index == $count ? 0.5 : 1.0}]
+        foreach column $columns {
+            set sum [expr {$sum + $weight * [mos $device iv $column $corner $temp $w $l vsb_v $vsb vds_v 0 vgs_v $vgs]}]
+        }
+    }
+    return [expr {$sum * $step}]
+}
+
+# Sizes
+
+# Bootstrap and pull-up devices for a Cboost and a gate load, at the slowest corner
+proc sampler::hv_devices {spec boost gate_load} {
+    variable hv_widths
+    variable hv_length
+    variable recharge_share
+    variable boost_share
+    set inputs [dict get $spec inputs]
+    set hold [expr {[dict get $inputs period] - [dict get $inputs track_time]}]
+    set track [dict get $inputs track_time]
+    set corner [slowest $spec]
+    set temp [dict get $corner temp]
+    set vdd [dict get $corner vdd]
+    set vin [lindex [levels $spec $corner] end]
+
+    # device, kind, load, time constant, vsb and vgs when it conducts
+    set rules [list \
+        Mcharge     sg13_hv_pmos $boost     [expr {$recharge_share * $hold}] 0    $vdd \
+        Mbottom_off sg13_hv_nmos $boost     [expr {$recharge_share * $hold}] 0    $vdd \
+        Mbottom_in  sg13_hv_nmos $boost     [expr {$boost_share * $track}]   $vin $vdd \
+        Mpass       sg13_hv_pmos $gate_load [expr {$boost_share * $track / 10}] 0 [expr {$vin + $vdd}] \
+        Mgate_off   sg13_hv_nmos $gate_load [expr {$boost_share * $track / 10}] 0 $vdd]
+    set devices {}
+    foreach {name device load time vsb vgs} $rules {
+        set chosen {}
+        foreach width $hv_widths {
+            set resistance [mos $device ron ron_ohm $corner $temp $width $hv_length vsb_v $vsb vgs_v [expr {min($vgs, 1.6)}]]
+            if {$resistance * $load <= $time} {
+                set chosen $width
+                break
+            }
+        }
+        if {$chosen eq ""} {
+            fail "no width of $name up to [lindex $hv_widths end] um charges [format %.3g $load] F within [format %.3g $time] s at [dict get $corner name]"
+        }
+        dict set devices $name [list $device $chosen $hv_length]
+    }
+
+    # The pull-up stack only has to hold the middle node, so both take the least width
+    dict set devices Mpullup      [list sg13_hv_pmos [lindex $hv_widths 0] $hv_length]
+    dict set devices Mpullup_late [list sg13_hv_pmos [lindex $hv_widths 0] $hv_length]
+    return $devices
+}
+
+# Corner with the least vdd and the lowest temperature among those, where thick-oxide
+# devices conduct least
+proc sampler::slowest {spec} {
+    set best {}
+    dict for {name corner} [dict get $spec corners] {
+        dict set corner name $name
+        if {$best eq "" || [dict get $corner vdd] < [dict get $best vdd]
+                || ([dict get $corner vdd] == [dict get $best vdd] && [dict get $corner temp] < [dict get $best temp])} {
+            set best $corner
+        }
+    }
+    return $best
+}
+
+proc sampler::corner {spec name} {
+    set corner [dict get $spec corners $name]
+    dict set corner name $name
+    return $corner
+}
+
+# Q1 node at the least and the greatest ratio of a corner
+proc sampler::levels {spec corner} {
+    set inputs [dict get $spec inputs]
+    set temp [dict get $corner temp]
+    set current [unit_current $inputs $corner $temp]
+    set ratios [dict get $inputs ratios]
+    return [list [vbe $corner $temp [expr {[lindex $ratios 0] * $current}]] \
+        [vbe $corner $temp [expr {[lindex $ratios end] * $current}]]]
+}
+
+# Capacitance that the boosted gate drives in track, per device
+proc sampler::gate_load {corner temp vdd vin point hv} {
+    variable wiring_f
+    dict with point {}
+    set on [expr {min($vdd, 1.4)}]
+    set load [expr {[mos sg13_lv_nmos iv cgg_f $corner $temp $w_in $l vsb_v $vin vds_v 0 vgs_v $on]
+        + [mos sg13_lv_nmos iv cgg_f $corner $temp $w_out $l vsb_v $vin vds_v 0 vgs_v $on]}]
+    if {$hv ne ""} {
+        lassign [dict get $hv Mbottom_in] device width length
+        set load [expr {$load + [mos sg13_hv_nmos iv cgg_f $corner $temp $width $length vsb_v $vin vds_v 0 vgs_v $on]}]
+        # Mcharge's gate sits at its own source in track, Mpass and Mgate_off add a drain
+        lassign [dict get $hv Mcharge] device width length
+        set load [expr {$load + [mos sg13_hv_pmos iv cgg_f $corner $temp $width $length vsb_v 0 vds_v 0.6 vgs_v 0]}]
+        foreach name {Mpass Mgate_off} kind {sg13_hv_pmos sg13_hv_nmos} {
+            lassign [dict get $hv $name] device width length
+            set load [expr {$load + [mos $kind iv cjd_f $corner $temp $width $length vsb_v 0 vds_v 0 vgs_v 0]
+                + [mos $kind iv cgd_f $corner $temp $width $length vsb_v 0 vds_v 0 vgs_v 0]}]
+        }
+    }
+    return [expr {$load + $wiring_f}]
+}
+
+# Cboost side for a gate load, on the cap grid
+proc sampler::boost_side {load} {
+    variable boost_ratio
+    variable cap_sides
+    variable cap_grid
+    set target [expr {$boost_ratio * $load}]
+    set corner {cap typ}
+    for {set side [lindex $cap_sides 0]} {$side <= [lindex $cap_sides 1]} {set side [expr {$side + 1.0}]} {
+        if {[cap $corner 27 $side] >= $target} {
+            break
+        }
+    }
+    # back down on the fine grid
+    while {$side - $cap_grid >= [lindex $cap_sides 0] && [cap $corner 27 [expr {$side - $cap_grid}]] >= $target} {
+        set side [expr {$side - $cap_grid}]
+    }
+    if {[cap $corner 27 $side] < $target} {
+        fail "Cboost would need more than a [lindex $cap_sides 1] um square"
+    }
+    return [format %.2f $side]
+}
+
+# Predictions at one corner and temperature for a sized point
+
+# What-if factor on Cboost, 1 for a sized point
+proc sampler::boost_scale {point} {
+    if {[dict exists $point boost_scale]} {
+        return [dict get $point boost_scale]
+    }
+    return 1.0
+}
+
+# Boosted gate in track. The gate load is taken at the typical corner, where it was
+# sized, because it moves the boost by well under 1 % between corners.
+proc sampler::boosted_gate {point corner temp vdd vin} {
+    set load [dict get $point gate_load]
+    set boost [expr {[cap $corner $temp [dict get $point boost_side]] * [boost_scale $point]}]
+    set share [expr {$boost / ($boost + $load)}]
+    return [expr {$share * ($vin + $vdd)}]
+}
+
+proc sampler::on_resistance {point corner temp vdd vin} {
+    dict with point {}
+    set gate [boosted_gate $point $corner $temp $vdd $vin]
+    set vgs [expr {min($gate - $vin, 1.4)}]
+    if {$vgs <= 0} {
+        return 1e12
+    }
+    expr {[mos sg13_lv_nmos ron ron_ohm $corner $temp $w_in $l vsb_v $vin vgs_v $vgs]
+        + [mos sg13_lv_nmos ron ron_ohm $corner $temp $w_out $l vsb_v $vin vgs_v $vgs]}
+}
+
+# Current drawn from vin in hold: the vin-side switch with its source on vin and the
+# middle node at vdd, and Mbottom_in with its drain on vin and Cboost's bottom plate at 0
+proc sampler::hold_leakage {point corner temp vdd vin} {
+    dict with point {}
+    set switch [mos sg13_lv_nmos iv is_a $corner $temp $w_in $l vsb_v $vin vds_v [expr {$vdd - $vin}] vgs_v [expr {-$vin}]]
+    lassign [dict get $hv Mbottom_in] device width length
+    set bottom [mos $device off id_a $corner $temp $width $length vsb_v 0 vds_v $vin]
+    return [expr {$switch + $bottom}]
+}
+
+# Current drawn from vin at the settled end of a track. Every node joined to vin in track
+# floats otherwise, so vin supplies all that leaves them: bulk currents of the closed
+# devices, the off devices to vss and vdd, and less what the pull-up stack feeds in.
+proc sampler::track_leakage {point corner temp vdd vin} {
+    dict with point {}
+    set gate [boosted_gate $point $corner $temp $vdd $vin]
+    set on [expr {min($gate - $vin, 1.4)}]
+    set total 0.0
+
+    # Switch pair and dummy, thin oxide
+    foreach width [list $w_in $w_out] {
+        set total [expr {$total - [mos sg13_lv_nmos iv ib_a $corner $temp $width $l vsb_v $vin vds_v 0 vgs_v $on]}]
+    }
+    set total [expr {$total - [mos sg13_lv_nmos iv ib_a $corner $temp $w_dummy $l vsb_v $vin vds_v 0 vgs_v [expr {-$vin}]]
+        - [mos sg13_lv_nmos iv ig_a $corner $temp $w_dummy $l vsb_v $vin vds_v 0 vgs_v [expr {-$vin}]]}]
+
+    # Closed Mbottom_in: its junctions, taken at vgs = 0
+    lassign [dict get $hv Mbottom_in] device width length
+    set total [expr {$total - [mos $device off ib_a $corner $temp $width $length vsb_v $vin vds_v 0]}]
+
+    # Open Mbottom_off from the bottom plate, Mgate_off from the gate
+    lassign [dict get $hv Mbottom_off] device width length
+    set total [expr {$total + [mos $device off id_a $corner $temp $width $length vsb_v 0 vds_v $vin]}]
+    lassign [dict get $hv Mgate_off] device width length
+    set total [expr {$total + [mos $device off id_a $corner $temp $width $length vsb_v 0 vds_v [expr {min($gate, 2.2)}]]}]
+
+    # Mcharge from boost_top to vdd (a pmos row gives the current out of its drain)
+    lassign [dict get $hv Mcharge] device width length
+    set total [expr {$total + [mos $device off id_a $corner $temp $width $length vsb_v 0 vds_v [expr {max($gate - $vdd, 0)}]]}]
+
+    # Pull-up stack into the middle node
+    set total [expr {$total - [stack_current $point $corner $temp $vdd $vin]}]
+    return $total
+}
+
+# Current out of the open pull-up stack into the middle node. The node between the two
+# devices settles where both carry the same current. Mpullup_late then sits a little
+# below vgs = 0, which the off table's current and gm give in weak inversion.
+proc sampler::stack_current {point corner temp vdd vin} {
+    lassign [dict get $point hv Mpullup] device width_top length
+    lassign [dict get $point hv Mpullup_late] device width_bottom length
+    set low $vin
+    set high $vdd
+    for {set step 0} {$step < 30} {incr step} {
+        set node [expr {($low + $high) / 2}]
+        set top [mos $device off id_a $corner $temp $width_top $length vsb_v 0 vds_v [expr {$vdd - $node}]]
+        set bottom [late_current $device $corner $temp $width_bottom $length $vdd $vin $node]
+        if {$top > $bottom} {
+            set low $node
+        } else {
+            set high $node
+        }
+    }
+    return [late_current $device $corner $temp $width_bottom $length $vdd $vin [expr {($low + $high) / 2}]]
+}
+
+proc sampler::late_current {device corner temp width length vdd vin node} {
+    set vsb [expr {$vdd - $node}]
+    set vds [expr {$node - $vin}]
+    set current [mos $device off id_a $corner $temp $width $length vsb_v $vsb vds_v $vds]
+    set gm [mos $device off gm_s $corner $temp $width $length vsb_v $vsb vds_v $vds]
+    if {$current <= 0} {
+        return $current
+    }
+    return [expr {$current * exp($gm / $current * ($node - $vdd))}]
+}
+
+# Hold capacitance: Chold, the junctions and overlaps on vout, and wiring
+proc sampler::hold_capacitance {point corner temp vin} {
+    variable hold_units
+    variable wiring_f
+    dict with point {}
+    set total [expr {$hold_units * [cap $corner $temp $hold_side] + $wiring_f}]
+    set total [expr {$total + [mos sg13_lv_nmos iv cjd_f $corner $temp $w_out $l vsb_v $vin vds_v 0 vgs_v [expr {-$vin}]]
+        + [mos sg13_lv_nmos iv cgd_f $corner $temp $w_out $l vsb_v $vin vds_v 0 vgs_v [expr {-$vin}]]}]
+    foreach column {cjs_f cjd_f cgs_f cgd_f} {
+        set total [expr {$total + [mos sg13_lv_nmos iv $column $corner $temp $w_dummy $l vsb_v $vin vds_v 0 vgs_v [expr {-$vin}]]}]
+    }
+    return $total
+}
+
+# Charge put on vout at the hold edge, signed. The gate of the pair falls from the boosted
+# level to 0, and the dummy's gate rises from 0 to vdd. Mswitch_out gives vout what its
+# drain side takes. What both devices push into the small middle node while they still
+# conduct is shared between vin and vout by their conductances, so vout gets the
+# Mswitch_out share of it. Below the threshold the middle node keeps its charge.
+proc sampler::injection {point corner temp vdd vin} {
+    dict with point {}
+    set gate [boosted_gate $point $corner $temp $vdd $vin]
+    set on [expr {min($gate - $vin, 1.4)}]
+    set off [expr {-$vin}]
+    set threshold [mos sg13_lv_nmos iv vth_v $corner $temp $w_out $l vsb_v $vin vds_v 0 vgs_v $on]
+    set direct [gate_charge sg13_lv_nmos $corner $temp $w_out $l $vin $off $on cgd_f]
+    set middle [expr {[gate_charge sg13_lv_nmos $corner $temp $w_out $l $vin $threshold $on cgs_f]
+        + [gate_charge sg13_lv_nmos $corner $temp $w_in $l $vin $threshold $on cgd_f]}]
+    set share [expr {double($w_out) / ($w_in + $w_out)}]
+    set switch [expr {$direct + $share * $middle}]
+    set dummy [gate_charge sg13_lv_nmos $corner $temp $w_dummy $l $vin $off [expr {$vdd - $vin}] {cgs_f cgd_f}]
+    return [list [expr {$dummy - $switch}] $switch $dummy]
+}
+
+# Channel charge of one device for the mismatch spread: what its gate holds on, less off
+proc sampler::channel_capacitance {corner temp w l vin} {
+    expr {[mos sg13_lv_nmos iv cgg_f $corner $temp $w $l vsb_v $vin vds_v 0 vgs_v 1.0]
+        - [mos sg13_lv_nmos iv cgg_f $corner $temp $w $l vsb_v $vin vds_v 0 vgs_v [expr {-$vin}]]}
+}
+
+# Three sigma of the held error from threshold mismatch of Mswitch_out and the dummy
+proc sampler::spread {point corner temp vin} {
+    variable avt
+    dict with point {}
+    set out [expr {[channel_capacitance $corner $temp $w_out $l $vin] * $avt / sqrt($w_out * $l) / 2}]
+    set dummy [expr {[channel_capacitance $corner $temp $w_dummy $l $vin] * $avt / sqrt($w_dummy * $l)}]
+    expr {3 * hypot($out, $dummy) / [hold_capacitance $point $corner $temp $vin]}
+}
+
+# Current drawn from vout in the first part of a hold: Mswitch_out with its drain on the
+# pulled-up middle node, and the dummy, now on
+proc sampler::droop_current {point corner temp vdd vout} {
+    dict with point {}
+    set switch [mos sg13_lv_nmos iv is_a $corner $temp $w_out $l vsb_v $vout vds_v [expr {$vdd - $vout}] vgs_v [expr {-$vout}]]
+    set on [expr {min($vdd - $vout, 1.4)}]
+    set dummy [expr {-[mos sg13_lv_nmos iv ig_a $corner $temp $w_dummy $l vsb_v $vout vds_v 0 vgs_v $on]
+        - [mos sg13_lv_nmos iv ib_a $corner $temp $w_dummy $l vsb_v $vout vds_v 0 vgs_v $on]}]
+    return [expr {$switch + $dummy}]
+}
+
+# Settling at one corner: time constant of the dominant pole and the residue
+proc sampler::settling {spec point corner temp vdd vin} {
+    variable boost_delay
+    set inputs [dict get $spec inputs]
+    set current [unit_current $inputs $corner $temp]
+    set emitter [emitter_resistance $corner $temp $current]
+    set on [on_resistance $point $corner $temp $vdd $vin]
+    set hold [hold_capacitance $point $corner $temp $vin]
+    set reservoir [cap $corner $temp [dict get $point input_side]]
+    set tau [expr {$emitter * ($hold + $reservoir) + $on * $hold}]
+    set step [largest_step $inputs $corner $temp $current]
+    set time [expr {[dict get $inputs track_time] - $boost_delay}]
+    set residue [expr {$step * exp(-$time / $tau)}]
+    return [dict create tau_s $tau residue_v $residue step_v $step re_ohm $emitter iu_a $current ron_ohm $on]
+}
+
+# The search
+
+# Point of a candidate pair: hv devices, Cboost, Cin and Chold for the settling target
+proc sampler::candidate {spec l w_out w_in} {
+    variable budgets
+    set point [dict create l $l w_out $w_out w_in $w_in w_dummy [snap [expr {$w_out * 1.5}]] hv {}]
+
+    # Cboost against the gate load at the typical corner, then the devices that it needs
+    set typical [corner $spec [typical_name $spec]]
+    set vin [lindex [levels $spec $typical] end]
+    set load [gate_load $typical 27 [dict get $typical vdd] $vin $point {}]
+    set side [boost_side $load]
+    set boost [cap {cap typ} 27 $side]
+    set hv [hv_devices $spec $boost $load]
+    dict set point hv $hv
+    set load [gate_load $typical 27 [dict get $typical vdd] $vin $point $hv]
+    dict set point gate_load $load
+    set side [boost_side $load]
+    dict set point boost_side $side
+    dict set point input_side $side
+
+    # Chold: the largest that settles within the time-constant budget at the slow hot corner
+    set slow [corner $spec [slow_hot_name $spec]]
+    set temp [dict get $slow temp]
+    set vdd [dict get $slow vdd]
+    set vin [lindex [levels $spec $slow] end]
+    set limit [dict get $budgets tau]
+    set low 5.0
+    set high 50.0
+    dict set point hold_side $low
+    if {[dict get [settling $spec $point $slow $temp $vdd $vin] tau_s] > $limit} {
+        return [dict set point hold_side {}]
+    }
+    for {set step 0} {$step < 30} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        dict set point hold_side $middle
+        if {[dict get [settling $spec $point $slow $temp $vdd $vin] tau_s] > $limit} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    dict set point hold_side [format %.2f [expr {floor($low / 0.05) * 0.05}]]
+
+    # Dummy that cancels the injection at the fast hot corner
+    dict set point w_dummy [dummy_width $spec $point]
+    return $point
+}
+
+proc sampler::typical_name {spec} {
+    dict for {name corner} [dict get $spec corners] {
+        if {[dict get $corner process] eq "tt"} {
+            return $name
+        }
+    }
+    fail "the specification has no corner at tt"
+}
+
+proc sampler::slow_hot_name {spec} {
+    return [extreme $spec ss max]
+}
+
+proc sampler::fast_hot_name {spec} {
+    return [extreme $spec ff max]
+}
+
+proc sampler::extreme {spec process sense} {
+    set best {}
+    dict for {name corner} [dict get $spec corners] {
+        if {[dict get $corner process] ne $process} {
+            continue
+        }
+        set temp [dict get $corner temp]
+        if {$best eq "" || ($sense eq "max" ? $temp > $best_temp : $temp < $best_temp)} {
+            set best $name
+            set best_temp $temp
+        }
+    }
+    if {$best eq ""} {
+        fail "the specification has no corner at $process"
+    }
+    return $best
+}
+
+# Dummy width on the grid whose charge comes closest to what Mswitch_out leaves
+proc sampler::dummy_width {spec point} {
+    set fast [corner $spec [fast_hot_name $spec]]
+    set temp [dict get $fast temp]
+    set vdd [dict get $fast vdd]
+    set vin [lindex [levels $spec $fast] end]
+    dict set point w_dummy 0.5
+    lassign [injection $point $fast $temp $vdd $vin] net switch dummy
+    set width [expr {0.5 * $switch / $dummy}]
+    set best {}
+    foreach trial [list [snap [expr {$width - 0.005}]] [snap $width] [snap [expr {$width + 0.005}]]] {
+        if {$trial < 0.15} {
+            continue
+        }
+        dict set point w_dummy $trial
+        set error [expr {abs([lindex [injection $point $fast $temp $vdd $vin] 0])}]
+        if {$best eq "" || $error < $best_error} {
+            set best $trial
+            set best_error $error
+        }
+    }
+    return $best
+}
+
+# Checks of a point against the budgets and the limits, as a list of
+# {check corner value limit unit}, values and limits in SI units
+proc sampler::checks {spec point} {
+    variable budgets
+    variable hot_levels
+    set limits [dict get $spec limits]
+    set rows {}
+
+    # Leakage at 125 C at every corner, worst over the vin levels
+    foreach {check budget row} {hold_leakage hold_leakage leakage track_leakage track_leakage track_leakage} {
+        set limit [tighter [dict get $budgets $budget] [dict get $limits $row max]]
+        set temp [dict get $limits $row temp]
+        dict for {name corner} [dict get $spec corners] {
+            dict set corner name $name
+            set worst 0.0
+            foreach vin $hot_levels {
+                set value [abs_value [$check $point $corner $temp [dict get $corner vdd] $vin]]
+                set worst [expr {max($worst, $value)}]
+            }
+            lappend rows [list $check $name $worst $limit A]
+        }
+    }
+
+    # Settling residue at every corner, and the time constant at the slow hot corner
+    set settling_limit [dict get $limits settling max]
+    set slow [slow_hot_name $spec]
+    dict for {name corner} [dict get $spec corners] {
+        dict set corner name $name
+        set settled [settling $spec $point $corner [dict get $corner temp] [dict get $corner vdd] [lindex [levels $spec $corner] end]]
+        set limit $settling_limit
+        if {$name eq $slow} {
+            set limit [tighter $limit [dict get $budgets residue]]
+            lappend rows [list tau $name [dict get $settled tau_s] [dict get $budgets tau] s]
+            set residue [dict get $settled residue_v]
+        }
+        lappend rows [list residue $name [dict get $settled residue_v] $limit V]
+    }
+
+    # Injection and droop at the fast hot corner, spread at the typical one
+    set fast [corner $spec [fast_hot_name $spec]]
+    set temp [dict get $fast temp]
+    set vdd [dict get $fast vdd]
+    set injection 0.0
+    set droop 0.0
+    foreach vin [levels $spec $fast] {
+        set held [hold_capacitance $point $fast $temp $vin]
+        set charge [lindex [injection $point $fast $temp $vdd $vin] 0]
+        set injection [expr {max($injection, abs($charge / $held))}]
+        set current [droop_current $point $fast $temp $vdd $vin]
+        set droop [expr {max($droop, abs($current) * 50e-9 / $held)}]
+    }
+    lappend rows [list injection [dict get $fast name] $injection [dict get $budgets injection] V]
+    lappend rows [list droop [dict get $fast name] $droop [dict get $budgets droop] V]
+    set typical [corner $spec [typical_name $spec]]
+    set spread [spread $point $typical [dict get $typical temp] [lindex [levels $spec $typical] 0]]
+    lappend rows [list spread [dict get $typical name] $spread [dict get $budgets spread] V]
+
+    set held_limit [tighter [dict get $budgets held_error] \
+        [expr {min(abs([dict get $limits held_error max]), abs([dict get $limits held_error min]))}]]
+    lappend rows [list held_error all [expr {$residue + $injection + $spread + $droop}] $held_limit V]
+    return $rows
+}
+
+proc sampler::tighter {budget limit} {
+    if {$limit eq ""} {
+        return $budget
+    }
+    return [expr {min($budget, $limit)}]
+}
+
+proc sampler::abs_value {value} {
+    return [expr {abs($value)}]
+}
+
+# Worst ratio of value to limit over the checks, and the check that gives it
+proc sampler::excess {rows} {
+    set worst {}
+    foreach row $rows {
+        lassign $row check name value limit
+        set ratio [expr {$value / $limit}]
+        if {$worst eq "" || $ratio > [lindex $worst 0]} {
+            set worst [list $ratio $row]
+        }
+    }
+    return $worst
+}
+
+proc sampler::held_error {rows} {
+    foreach row $rows {
+        if {[lindex $row 0] eq "held_error"} {
+            return [lindex $row 2]
+        }
+    }
+}
+
+# Search over the pair, then sizes and predictions of the best point. A point passes
+# when every check is inside its limit; among those the least held error wins, and the
+# smaller hold capacitor between equals.
+proc sampler::size {spec folder} {
+    variable char
+    variable memo
+    variable lengths
+    variable out_widths
+    variable in_ratios
+    set char $folder
+    set memo {}
+    if {![file isdirectory $folder]} {
+        return -code error -errorcode [list TABLE $folder] "$folder: no such table folder"
+    }
+
+    set best {}
+    set closest {}
+    foreach l $lengths {
+        foreach w_out $out_widths {
+            foreach ratio $in_ratios {
+                set w_in [snap [expr {$w_out * $ratio}]]
+                set point [candidate $spec $l $w_out $w_in]
+                if {[dict get $point hold_side] eq ""} {
+                    set rows [list [list tau [slow_hot_name $spec] inf 1 s]]
+                    set worst [list inf [lindex $rows 0]]
+                } else {
+                    set rows [checks $spec $point]
+                    set worst [excess $rows]
+                }
+                if {$closest eq "" || [lindex $worst 0] < [lindex $closest 1 0]} {
+                    set closest [list $point $worst]
+                }
+                if {[lindex $worst 0] > 1} {
+                    continue
+                }
+                set held [held_error $rows]
+                set side [dict get $point hold_side]
+                if {$best eq "" || $held < [lindex $best 1] - 1e-7
+                        || (abs($held - [lindex $best 1]) <= 1e-7 && $side < [dict get [lindex $best 0] hold_side])} {
+                    set best [list $point $held $rows]
+                }
+            }
+        }
+    }
+
+    if {$best eq ""} {
+        lassign $closest point worst
+        lassign [lindex $worst 1] check name value limit unit
+        if {$value eq "inf"} {
+            set reason "no hold capacitor settles within [show s [dict get $::sampler::budgets tau]] at $name"
+        } else {
+            set reason "$check at $name is [show $unit $value] against [show $unit $limit]"
+        }
+        fail "no size meets every limit; closest: [describe $point]; it misses $reason"
+    }
+
+    lassign $best point held rows
+    return [dict create point $point sizes [sizes $point] checks $rows \
+        predictions [predictions $spec $point] report [report $spec $point $rows]]
+}
+
+proc sampler::show {unit value} {
+    if {$value eq "inf"} {
+        return inf
+    }
+    switch -- $unit {
+        A {return [format "%.4g nA" [expr {$value * 1e9}]]}
+        V {return [format "%.4g uV" [expr {$value * 1e6}]]}
+        s {return [format "%.4g ns" [expr {$value * 1e9}]]}
+        default {return [format "%.4g %s" $value $unit]}
+    }
+}
+
+proc sampler::describe {point} {
+    if {$point eq ""} {
+        return none
+    }
+    dict with point {}
+    set text "Mswitch_in $w_in/$l um, Mswitch_out $w_out/$l um, Mdummy $w_dummy um"
+    if {$hold_side ne ""} {
+        append text ", Chold [set ::sampler::hold_units] x $hold_side um"
+    }
+    append text ", Cboost $boost_side um"
+    return $text
+}
+
+# Sizes file entries, in the order of the schematic's rows
+proc sampler::um {value} {
+    set text [format %.3f $value]
+    set text [string trimright $text 0]
+    if {[string index $text end] eq "."} {
+        append text 0
+    }
+    return $text
+}
+
+proc sampler::sizes {point} {
+    variable logic
+    variable hold_units
+    dict with point {}
+    set mos [list \
+        Mswitch_in $w_in $l  Mswitch_out $w_out $l  Mdummy $w_dummy $l]
+    foreach name {Mpullup Mpullup_late Mbottom_in Mbottom_off Mcharge Mpass Mgate_off} {
+        lassign [dict get $hv $name] device width length
+        lappend mos $name $width $length
+    }
+    set logic_names {Mclock_p Mclock_n Mdelay1_p Mdelay1_n Mdelay2_p Mdelay2_n Mdelay3_p Mdelay3_n
+        Mdelay4_p Mdelay4_n Mnor_pa Mnor_pb Mnor_na Mnor_nb}
+    foreach name $logic_names {
+        lassign [dict get $logic $name] device width length
+        lappend mos $name $width $length
+    }
+    set result {}
+    foreach {name width length} $mos {
+        dict set result $name [list w [um $width] l [um $length] ng 1 m 1]
+    }
+    dict set result Cboost [list w [um $boost_side] l [um $boost_side] m 1]
+    dict set result Chold [list w [um $hold_side] l [um $hold_side] m $hold_units]
+    dict set result Cin [list w [um $input_side] l [um $input_side] m 1]
+    return $result
+}
+
+# Predictions at each corner's own temperature with vin at the bench level, for the
+# predict bench and the report
+proc sampler::predictions {spec point} {
+    variable predict_level
+    set result {}
+    set vin $predict_level
+    dict for {name corner} [dict get $spec corners] {
+        dict set corner name $name
+        set temp [dict get $corner temp]
+        set vdd [dict get $corner vdd]
+        lassign [injection $point $corner $temp $vdd $vin] charge switch dummy
+        set held [hold_capacitance $point $corner $temp $vin]
+        set settled [settling $spec $point $corner $temp $vdd [lindex [levels $spec $corner] end]]
+        dict set result $name [dict create \
+            vin_v $vin \
+            ron_ohm [on_resistance $point $corner $temp $vdd $vin] \
+            hold_leakage_a [hold_leakage $point $corner $temp $vdd $vin] \
+            track_leakage_a [track_leakage $point $corner $temp $vdd $vin] \
+            injection_c $charge \
+            switch_charge_c [expr {-$switch}] \
+            dummy_charge_c $dummy \
+            hold_f $held \
+            injection_v [expr {$charge / $held}] \
+            gate_v [boosted_gate $point $corner $temp $vdd $vin] \
+            tau_s [dict get $settled tau_s] \
+            residue_v [dict get $settled residue_v] \
+            iu_a [dict get $settled iu_a] \
+            re_ohm [dict get $settled re_ohm]]
+    }
+    return $result
+}
+
+# Report sections: {title columns rows}
+proc sampler::report {spec point rows} {
+    set sections {}
+
+    set table {}
+    dict for {name entry} [sizes $point] {
+        set size [expr {[dict exists $entry ng] ? "[dict get $entry w] / [dict get $entry l]" : "[dict get $entry w] x [dict get $entry l]"}]
+        lappend table [list $name $size [dict get $entry m]]
+    }
+    lappend sections [list "Sizes (um)" {instance {w / l, or side x side} m} $table]
+
+    set table {}
+    foreach row $rows {
+        lassign $row check name value limit unit
+        lappend table [list $check $name [show $unit $value] [show $unit $limit] [expr {$value <= $limit ? "met" : "not met"}]]
+    }
+    lappend sections [list "Checks (leakage at 125 C, worst of vin 0.55 V and 0.70 V)" {check corner predicted limit verdict} $table]
+
+    set table {}
+    dict for {name values} [predictions $spec $point] {
+        dict with values {}
+        lappend table [list $name [format %.0f $ron_ohm] [format %.4g [expr {$hold_leakage_a * 1e9}]] \
+            [format %.4g [expr {$track_leakage_a * 1e9}]] [format %.4g [expr {$injection_c * 1e15}]] \
+            [format %.3g [expr {$injection_v * 1e6}]] [format %.1f [expr {$tau_s * 1e9}]] \
+            [format %.3g [expr {$residue_v * 1e6}]]]
+    }
+    lappend sections [list "Predictions at each corner's temperature, vin 0.70 V (settling at the Q1 node at p = 5)" \
+        {corner {R_on (ohm)} {hold (nA)} {track (nA)} {injection (fC)} {injection (uV)} {tau (ns)} {residue (uV)}} $table]
+    return $sections
+}
+
+package provide sampler 1.0
