@@ -16,14 +16,14 @@ namespace eval characterise {
         sg13_lv_nmos {
             library cornerMOSlv.lib type n
             w {0.15 0.2 0.3 0.5 1 2 5} l {0.13 0.18 0.25 0.5 1 2 5}
-            vgs {-0.8 1.4 0.1}
+            vgs {-1.0 1.4 0.1}
             vds {0 0.05 0.1 0.2 0.35 0.55 0.7 0.9 1.1 1.4}
             vsb {0 0.15 0.3 0.45 0.6 0.75 0.9}
         }
         sg13_lv_pmos {
             library cornerMOSlv.lib type p
             w {0.15 0.2 0.3 0.5 1 2 5} l {0.13 0.18 0.25 0.5 1 2 5}
-            vgs {-0.8 1.4 0.1}
+            vgs {-1.0 1.4 0.1}
             vds {0 0.05 0.1 0.2 0.35 0.55 0.7 0.9 1.1 1.4}
             vsb {0 0.15 0.3 0.45 0.6 0.75 0.9}
         }
@@ -432,7 +432,7 @@ proc characterise::mos_tables {job out folder figures} {
                         lappend ron [list $width $vsb $vgs [format %.6g [expr {1.0 / $gds}]]]
                     }
                     if {$vgs == 0} {
-                        lappend off [concat [list $width $vsb $vds] [lrange $row 4 7]]
+                        lappend off [concat [list $width $vsb $vds] [lrange $row 4 8]]
                     }
                 }
             }
@@ -455,9 +455,9 @@ proc characterise::mos_tables {job out folder figures} {
             "axes: w_um vsb_v vgs_v" "log: w_um l_um ron_ohm" {*}$note] \
         {w_um vsb_v vgs_v ron_ohm} $ron
     write_table [table_path $out $device off $corner $temp $l] \
-        [list "$kit: $device at $temp C and l = $l um, terminal currents at vgs = 0, over w, vsb and vds" $at \
-            "axes: w_um vsb_v vds_v" "log: w_um l_um id_a ig_a is_a ib_a" {*}$note] \
-        {w_um vsb_v vds_v id_a ig_a is_a ib_a} $off
+        [list "$kit: $device at $temp C and l = $l um, terminal currents and gm at vgs = 0, over w, vsb and vds" $at \
+            "axes: w_um vsb_v vds_v" "log: w_um l_um id_a ig_a is_a ib_a gm_s" {*}$note] \
+        {w_um vsb_v vds_v id_a ig_a is_a ib_a gm_s} $off
 
     # The tables hold all of it, and the raw sweep is ten times their size
     file delete [file join $folder sweep.txt]
