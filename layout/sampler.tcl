@@ -331,6 +331,12 @@ proc sampler::draw {} {
     lassign [draw::pin Mcharge S] charge_x charge_y
     set tie_y1 [expr {min($pass_y, $charge_y) - 0.1}]
     set tie_y2 [expr {max($pass_y, $charge_y) + 0.1}]
+
+    # narrow pass and charge devices leave the tie under the least diffusion area
+    set short [expr {0.5 - ($tie_y2 - $tie_y1)}]
+    if {$short > 0} {
+        set tie_y1 [draw::snap [expr {$tie_y1 - $short}]]
+    }
     draw::tap hvwell [expr {$x_tap - 0.08}] $tie_y1 [expr {$x_tap + 0.08}] $tie_y2
 
     # sources on the rails
