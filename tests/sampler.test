@@ -1,0 +1,197 @@
+# The sampler sizing on the full tables: its limits, its table errors and its what-ifs
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+package require spec
+package require sampler
+
+set char [file join $root build char]
+set spec_path [file join $root spec frontend.spec]
+set command [file join $root bin hydragate-sizer]
+
+# The tables come from make char; without them every test here fails
+if {![file exists [file join $char .done]]} {
+    puts "sampler.test: no tables in $char (run make char first)"
+}
+set specification [spec::read $spec_path]
+
+proc size {specification} {
+    sampler::size $specification $::char
+}
+
+proc sized {} {
+    if {![info exists ::sized]} {
+        set ::sized [size $::specification]
+    }
+    return $::sized
+}
+
+# The specification text with one limit line replaced
+proc spec_with {name line} {
+    set text [slurp $::spec_path]
+    set lines [lmap old [split $text \n] {
+        expr {[regexp "^limit $name\\s" $old] ? $line : $old}
+    }]
+    set path [file join [scratch] frontend.spec]
+    spill $path [join $lines \n]
+    return $path
+}
+
+# The figure that a failure message gives for the point closest to a limit
+proc closest_figure {message} {
+    if {![regexp {closest: .*; it misses \S+ at \S+ is ([0-9.eE+-]+) (nA|uV)} $message -> value unit]} {
+        return -code error "no figure in: $message"
+    }
+    return $value
+}
+
+proc outcome {specification} {
+    if {[catch {size $specification} result options]} {
+        return [list fail [lindex [dict get $options -errorcode] 0] $result]
+    }
+    return [list ok]
+}
+
+test sampler-tables {the tables are there} -body {
+    file exists [file join $char .done]
+} -result 1
+
+test sampler-sizes-committed {the committed sizes file holds what the model sizes} -body {
+    set committed [sizes::read [file join $root sizes sampler.tcl]]
+    set differ {}
+    dict for {name entry} [dict get [sized] sizes] {
+        dict for {key value} $entry {
+            if {![dict exists $committed $name $key] || [dict get $committed $name $key] != $value} {
+                lappend differ $name $key
+            }
+        }
+    }
+    set differ
+} -result {}
+
+test sampler-every-check-met {every check of the sized point is inside its limit} -body {
+    set misses {}
+    foreach row [dict get [sized] checks] {
+        lassign $row check name value limit
+        if {$value > $limit} {
+            lappend misses $row
+        }
+    }
+    set misses
+} -result {}
+
+test sampler-grid {every MOS size is on the 5 nm grid, with one finger of at least 0.15 um} -body {
+    set wrong {}
+    dict for {name entry} [dict get [sized] sizes] {
+        foreach key {w l} {
+            if {[catch {sizes::nanometres [dict get $entry $key]} nm] || $nm % 5 != 0} {
+                lappend wrong $name $key
+            }
+        }
+        if {[dict exists $entry ng] && ([dict get $entry ng] != 1 || [dict get $entry w] < 0.15)} {
+            lappend wrong $name ng
+        }
+    }
+    set wrong
+} -result {}
+
+test sampler-runs-hot {the leakage that the model reads at 125 C is far above the one at -40 C} -body {
+    set point [dict get [sized] point]
+    set corner [sampler::corner $specification ff_hot]
+    set hot [sampler::hold_leakage $point $corner 125 1.32 0.70]
+    set cold [sampler::hold_leakage $point $corner -40 1.32 0.70]
+    expr {$hot > 50 * $cold}
+} -result 1
+
+# R4: with Cboost at one hundredth the gate loses about half its boost
+test sampler-small-boot-cap {Cboost at one hundredth gives a residue above 50 uV at ss_hot} -body {
+    set point [dict get [sized] point]
+    dict set point boost_scale 0.01
+    set corner [sampler::corner $specification ss_hot]
+    set vin [lindex [sampler::levels $specification $corner] end]
+    set residue [dict get [sampler::settling $specification $point $corner 125 1.08 $vin] residue_v]
+    list [expr {$residue > 50e-6}] [expr {[dict get [sampler::settling $specification [dict get [sized] point] $corner 125 1.08 $vin] residue_v] < 50e-6}]
+} -result {1 1}
+
+# Past each limit: just under the best that the search reaches fails with the closest point
+foreach {limit line unit} {
+    leakage        {limit leakage           max %s nA    temp 125 C}  nA
+    track_leakage  {limit track_leakage     max %s nA    temp 125 C  stretch}  nA
+    settling       {limit settling          max %s uV}  uV
+    held_error     {limit held_error        min -%s uV   max %s uV  samples 30  statistic 3sigma  corners {tt ss_hot ff_hot}}  uV
+} {
+    test sampler-limit-$limit "a $limit limit just under the best point fails, just above passes" -body {
+        set tiny [spec::read [spec_with $limit [string map {%s 0.000001} $line]]]
+        lassign [outcome $tiny] verdict code message
+        set best [closest_figure $message]
+        set under [spec::read [spec_with $limit [string map [list %s [expr {$best * 0.99}]] $line]]]
+        set over [spec::read [spec_with $limit [string map [list %s [expr {$best * 1.01}]] $line]]]
+        list $verdict $code [lrange [outcome $under] 0 1] [outcome $over]
+    } -result {fail SAMPLER {fail SAMPLER} ok}
+}
+
+# The command with a garbled or a missing table: it fails naming the file and leaves the sizes
+proc char_copy {broken} {
+    set copy [file join [scratch] char]
+    file mkdir $copy
+    foreach device [glob -directory $::char -types d *] {
+        foreach kind [glob -directory $device -types d *] {
+            set target [file join $copy [file tail $device] [file tail $kind]]
+            if {[string match "*/$broken/*" $kind/] || [string match "*/$broken" $kind]} {
+                file mkdir $target
+                foreach table [glob -directory $kind *.csv] {
+                    file link -symbolic [file join $target [file tail $table]] $table
+                }
+            } else {
+                file mkdir [file dirname $target]
+                file link -symbolic $target $kind
+            }
+        }
+    }
+    return $copy
+}
+
+proc size_command {copy {spec_path {}}} {
+    if {$spec_path eq ""} {
+        set spec_path $::spec_path
+    }
+    set work [scratch]
+    file copy [file join $::root sizes sampler.tcl] [file join $work sampler.tcl]
+    set schematic [file join $::root xschem .sampler.test[pid].sch]
+    file copy -force [file join $::root xschem sampler.sch] $schematic
+    try {
+        set before [slurp [file join $work sampler.tcl]]
+        set result [run [info nameofexecutable] $::command size --char $copy \
+            --sizes [file join $work sampler.tcl] --schematic $schematic \
+            --report [file join $work report.rst] --predictions [file join $work predictions.tcl] $spec_path]
+        set kept [expr {[slurp [file join $work sampler.tcl]] eq $before}]
+    } finally {
+        file delete -force $schematic
+    }
+    return [list [dict get $result code] [string trim [dict get $result stderr]] $kept \
+        [file exists [file join $work report.rst]]]
+}
+
+test sampler-garbled-table {a garbled table stops the command with its file and line} -body {
+    set copy [char_copy sg13_lv_nmos/ron]
+    set table [file join $copy sg13_lv_nmos ron ff_t125_l0.13.csv]
+    set text [slurp $table]
+    file delete $table
+    spill $table [string map {",0,1.4," ",0,one," } $text]
+    lassign [size_command $copy] code message kept report
+    list $code [regexp {ff_t125_l0\.13\.csv:[0-9]+: holds a field that is not a number} $message] $kept $report
+} -result {1 1 1 0}
+
+test sampler-missing-table {a missing table stops the command with its folder and slice} -body {
+    set copy [char_copy rppd/r]
+    file delete [file join $copy rppd r wcs_t125.csv]
+    lassign [size_command $copy] code message kept report
+    list $code [regexp {rppd/r: has no table at corner wcs temp_c 125} $message] $kept $report
+} -result {1 1 1 0}
+
+test sampler-closest-point {a limit that no size meets stops the command with the closest point and the row} -body {
+    set path [spec_with leakage {limit leakage max 0.001 nA temp 125 C}]
+    lassign [size_command $char $path] code message kept report
+    list $code [regexp {closest: Mswitch_in .* it misses hold_leakage at \S+ is [0-9.]+ nA against 0.001 nA} $message] $kept $report
+} -result {1 1 1 0}
+
+finish
