@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 package require spec
 package require sampler
+package require ngspice
 
 set char [file join $root build char]
 set spec_path [file join $root spec frontend.spec]
@@ -193,5 +194,52 @@ test sampler-closest-point {a limit that no size meets stops the command with th
     lassign [size_command $char $path] code message kept report
     list $code [regexp {closest: Mswitch_in .* it misses hold_leakage at \S+ is [0-9.]+ nA against 0.001 nA} $message] $kept $report
 } -result {1 1 1 0}
+
+# Second simulation: the settling time constant of the sized schematic at ss_hot, fitted to
+# the track phase after Q1 steps from 5 I_u to I_u, against the model's
+proc corner_header {name} {
+    set corner [dict get $::specification corners $name]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set mos [dict get $corner process]
+    set lines [list "* $name" \
+        ".lib [file join $models cornerMOSlv.lib] mos_$mos" \
+        ".lib [file join $models cornerMOShv.lib] mos_$mos" \
+        ".lib [file join $models cornerRES.lib] res_[dict get $corner res]" \
+        ".lib [file join $models cornerCAP.lib] cap_[dict get $corner cap]" \
+        ".lib [file join $models cornerHBT.lib] hbt_[dict get $corner hbt]" \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
+    return [join $lines \n]
+}
+
+test sampler-settling-second-simulation {the time constant at ss_hot is within 15 % of a fit to an ngspice transient} -body {
+    set corner [sampler::corner $specification ss_hot]
+    set vin [lindex [sampler::levels $specification $corner] 0]
+    set settled [sampler::settling $specification [dict get [sized] point] $corner 125 1.08 $vin]
+    set current [dict get $settled iu_a]
+    set folder [scratch]
+    set deck [join [list [corner_header ss_hot] \
+        ".option reltol=1e-6 vntol=1e-9 chgtol=1e-17" \
+        [slurp [file join $root build netlist sampler.spice]] \
+        "xdut vbe vout sample vdd vss sampler" \
+        "vdd vdd 0 {vdd}" "vss vss 0 0" \
+        "iunit vdd vbe pwl(0 [expr {5 * $current}] 1.6u [expr {5 * $current}] 1.61u $current)" \
+        "xq1 vbe vbe vss vss npn13G2 Nx=1" \
+        "vsample sample 0 pwl(0 0 1u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0 2u 0 2.001u {vdd})" \
+        ".control" "tran 0.5n 4u uic" \
+        "meas tran early find v(vout) at=2.081u" "meas tran late find v(vout) at=2.231u" \
+        "meas tran final find v(vout) at=3.99u" \
+        "let tau = 150n / ln((early - final) / (late - final))" \
+        {echo "tau = $&tau"} ".endc" ".end"] \n]
+    ngspice::prepare $folder $deck
+    set fitted [dict get [ngspice::run $folder tau] tau]
+    set predicted [dict get $settled tau_s]
+    set error [expr {abs($predicted / $fitted - 1)}]
+    puts "settling: predicted [format %.1f [expr {$predicted * 1e9}]] ns, fitted [format %.1f [expr {$fitted * 1e9}]] ns"
+    if {$error <= 0.15} {
+        set error ok
+    } else {
+        set error "predicted [format %.1f [expr {$predicted * 1e9}]] ns against [format %.1f [expr {$fitted * 1e9}]] ns"
+    }
+} -result ok
 
 finish

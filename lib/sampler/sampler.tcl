@@ -117,8 +117,9 @@ proc sampler::vbe {corner temp current} {
     lookup npn13G2 vbe vbe_v [list corner [dict get $corner hbt] temp_c $temp nx 1 ic_a $current]
 }
 
-# Snap up to the 5 nm grid, or to a coarser one given in um
-proc sampler::snap {value {grid 0.005}} {
+# Snap up to a grid in um. MOS widths go on 10 nm, because the kit's Magic generator
+# rounds a width to it (0.265 um is drawn as 0.27 um) and LVS would then differ.
+proc sampler::snap {value {grid 0.01}} {
     set steps [expr {int(ceil($value / $grid - 1e-6))}]
     return [format %.3f [expr {$steps * $grid}]]
 }
@@ -559,7 +560,7 @@ proc sampler::dummy_width {spec point} {
     lassign [injection $point $fast $temp $vdd $vin] net switch dummy
     set width [expr {0.5 * $switch / $dummy}]
     set best {}
-    foreach trial [list [snap [expr {$width - 0.005}]] [snap $width] [snap [expr {$width + 0.005}]]] {
+    foreach trial [list [snap [expr {$width - 0.01}]] [snap $width] [snap [expr {$width + 0.01}]]] {
         if {$trial < 0.15} {
             continue
         }
