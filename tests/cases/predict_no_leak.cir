@@ -1,0 +1,9 @@
+* stand-in: as predict_standin.cir without the 1 G from vin, so no current leaves vin in hold
+.subckt sampler vin vout sample vdd vss
+bswitch vin vout i = v(sample) * (v(vin) - v(vout)) / 6000
+gtrack vin vss sample vss 0.5n
+binvert sample_n vss v = 1.2 - v(sample)
+ckick sample_n kick 10f
+rkick kick vout 10k
+chold vout vss 1p
+.ends
