@@ -89,27 +89,37 @@ proc planted {patch} {
 
 # Hand values of the stand-in at vin 0.7 V: the 5 k switch gives R_on = 5000 ohm, the 1 G
 # draws 0.7 nA in hold and, with 0.5 nS times 1.2 V, 1.3 nA in track, and 10 fF driven
-# by 1.2 V puts 12 fC on vout at the hold edge. The tt entry holds exactly these.
+# by 1.2 V puts 12 fC on vout at the hold edge. The 4 fF dummy adds 4.8 fC while its gate
+# follows the inverted sample, so the net charge is 16.8 fC and the switch alone 12 fC.
+# The tt entry holds exactly these.
 test hand-point {predictions equal to the hand values give errors near zero} -body {
     set outcome [predict predict_corners.tcl tt]
     set errors {}
-    foreach label {ron {hold leakage} {track leakage} injection} {
+    foreach label {ron {hold leakage} {track leakage} {net injection} {switch charge}} {
         lappend errors [expr {abs([printed_error $outcome $label]) <= 0.5}]
     }
     list [dict get $outcome code] $errors [judged $outcome] [dict get $outcome complaints]
-} -result {0 {1 1 1 1} {ron_error_pct 0.0 within leakage_error_pct 0.0 within injection_error_pct 0.1 within} {}}
+} -result {0 {1 1 1 1 1} {ron_error_pct 0.0 within leakage_error_pct 0.0 within injection_error_pct 0.1 within} {}}
 
-# The stand-in's charge comes out 0.07 % short, from the integration of the edge
+# Both charges come out about 0.1 % short, from the integration of the edge
 test hand-lines {the comparison lines give both values in their units} -body {
     set outcome [predict predict_corners.tcl tt]
     set patterns {
         {^predict: ron predicted 5000 ohm, simulated 5000 ohm, error [+-]0\.00 %$}
         {^predict: hold leakage predicted 700 pA, simulated 700 pA, error [+-]0\.00 %$}
         {^predict: track leakage predicted 1300 pA, simulated 1300 pA, error [+-]0\.00 %$}
-        {^predict: injection predicted 12000 aC, simulated 119[89][0-9] aC, error \+0\.[01][0-9] %$}
+        {^predict: net injection predicted 16800 aC, simulated 16(7[7-9]|8[0-3])[0-9] aC, error [+-]0\.[01][0-9] %$}
+        {^predict: switch charge predicted 12000 aC, simulated 119[89][0-9] aC, error \+0\.[01][0-9] %$}
     }
-    lmap line [dict get $outcome lines] pattern $patterns {regexp $pattern $line}
-} -result {1 1 1 1}
+    list [llength [dict get $outcome lines]] \
+        [lmap line [dict get $outcome lines] pattern $patterns {regexp $pattern $line}]
+} -result {5 {1 1 1 1 1}}
+
+# A net charge twice the hand value moves its own line only
+test net-not-judged {the net charge is printed but not judged} -body {
+    set outcome [predict predict_corners.tcl fs_hot]
+    list [judged $outcome] [expr {abs([printed_error $outcome "net injection"] - 100) <= 0.5}]
+} -result {{ron_error_pct 0.0 within leakage_error_pct 0.0 within injection_error_pct 0.1 within} 1}
 
 # ss corners sit at vin 0.55 V, so the hand leakage is 0.55 nA in hold and 1.15 nA in track
 test above-inside {predictions 19.5 % above the simulation are within the limit} -body {
@@ -146,9 +156,13 @@ test no-corner {a file without the corner of the run fails and prints no figure}
     failure [predict predict_corners.tcl fs_cold]
 } -result {1 {} {{predict: build/size/predictions.tcl has no entry for corner fs_cold}}}
 
-test no-key {an entry without one of the keys fails and prints no figure} -body {
+test no-key {an entry without the net charge fails and prints no figure} -body {
     failure [predict predict_no_key.tcl]
 } -result {1 {} {{predict: corner tt in build/size/predictions.tcl has no injection_c}}}
+
+test no-switch-key {an entry without the switch charge fails and prints no figure} -body {
+    failure [predict predict_no_switch_key.tcl]
+} -result {1 {} {{predict: corner tt in build/size/predictions.tcl has no switch_charge_c}}}
 
 test not-a-number {a value that is not a plain number fails and prints no figure} -body {
     failure [predict predict_not_a_number.tcl]
@@ -179,6 +193,14 @@ test no-cell {a netlist without the sampler fails and prints no figure} -body {
     lassign [failure [predict predict_corners.tcl tt no_sampler.cir]] failed figures complaints
     list $failed $figures [regexp {^predict: the ron run (failed|says)} [lindex $complaints end]]
 } -result {1 {} 1}
+
+test no-dummy {a netlist without the dummy fails and prints no figure} -body {
+    failure [predict predict_corners.tcl tt predict_no_dummy.cir]
+} -result [list 1 {} [list "predict: [case predict_no_dummy.cir] holds 0 dummy devices (sg13_lv_nmos from vout to vout, gate on sample_n), not one"]]
+
+test two-dummies {a netlist with two dummies fails and prints no figure} -body {
+    failure [predict predict_corners.tcl tt predict_two_dummies.cir]
+} -result [list 1 {} [list "predict: [case predict_two_dummies.cir] holds 2 dummy devices (sg13_lv_nmos from vout to vout, gate on sample_n), not one"]]
 
 test cut-short {a run that breaks down as sample rises fails and prints no figure} -body {
     lassign [failure [predict predict_corners.tcl tt predict_break.cir]] failed figures complaints

@@ -5,5 +5,10 @@ gtrack vin vss sample vss 0.5n
 binvert sample_n vss v = 1.2 - v(sample)
 ckick sample_n kick 10f
 rkick kick vout 10k
+xdummy vout sample_n vout vss sg13_lv_nmos
 chold vout vss 1p
+.ends
+
+.subckt sg13_lv_nmos d g s b
+cgate g d 4f
 .ends

@@ -1,0 +1,16 @@
+* stand-in: as predict_standin.cir with the dummy split in two of 2 fF each
+.subckt sampler vin vout sample vdd vss
+bswitch vin vout i = v(sample) * (v(vin) - v(vout)) / 6000
+rleak vin vss 1g
+gtrack vin vss sample vss 0.5n
+binvert sample_n vss v = 1.2 - v(sample)
+ckick sample_n kick 10f
+rkick kick vout 10k
+xdummy_a vout sample_n vout vss sg13_lv_nmos
+xdummy_b vout sample_n vout vss sg13_lv_nmos
+chold vout vss 1p
+.ends
+
+.subckt sg13_lv_nmos d g s b
+cgate g d 2f
+.ends
