@@ -242,4 +242,65 @@ test sampler-settling-second-simulation {the time constant at ss_hot is within 1
     }
 } -result ok
 
+# Agreement with ngspice on the sized schematic: benches/predict at ss_hot and ff_hot, as
+# signoff runs it, with the tool's predictions of build/size/predictions.tcl. A case that
+# misses 20 % passes only while signoff/pending lists it as sizer:agreement:NAME, and a
+# listed case that meets it fails, so that its row goes.
+proc predict_at {name} {
+    if {[info exists ::predict_runs($name)]} {
+        return $::predict_runs($name)
+    }
+    set folder [scratch]
+    set header [file join $folder header.spice]
+    spill $header "[corner_header $name]\n.option reltol=1e-4 chgtol=1e-17\n"
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_CORNER $name SIGNOFF_HEADER $header \
+        SIGNOFF_NETLIST [file join $::root build netlist sampler.spice] SIGNOFF_DIR $folder]
+    set here [pwd]
+    cd $::root
+    try {
+        set outcome [run tclsh [file join $::root benches predict]]
+    } finally {
+        cd $here
+        array unset ::env SIGNOFF_*
+        array set ::env $saved
+    }
+    if {[dict get $outcome code] != 0} {
+        return -code error "predict at $name failed: [dict get $outcome stderr]"
+    }
+    set ::predict_runs($name) [dict get $outcome stdout]
+}
+
+proc listed {name} {
+    set pending [slurp [file join $::root signoff pending]]
+    return [regexp -line "^sizer:agreement:$name\\s" $pending]
+}
+
+proc agreement {name corner label} {
+    set stdout [predict_at $corner]
+    if {![regexp -line "^predict: $label predicted .*, error (\\S+) %\$" $stdout line error]} {
+        return "no $label line at $corner"
+    }
+    puts "agreement $name: $line"
+    set within [expr {abs($error) <= 20.0}]
+    if {$within && [listed $name]} {
+        return "met ($error %) but still listed in signoff/pending"
+    }
+    if {!$within && ![listed $name]} {
+        return "missed ($error %) and not listed in signoff/pending"
+    }
+    return ok
+}
+
+foreach {name corner label} {
+    ron_ss_hot       ss_hot ron
+    hold_ff_hot      ff_hot {hold leakage}
+    track_ff_hot     ff_hot {track leakage}
+    injection_ff_hot ff_hot {switch charge}
+} {
+    test sampler-agreement-$name "the tool's $label at $corner is within 20 % of ngspice on the schematic, or listed" -body {
+        agreement $name $corner $label
+    } -result ok
+}
+
 finish
