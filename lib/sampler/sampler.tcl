@@ -804,6 +804,10 @@ proc sampler::predictions {spec point} {
         lassign [injection $point $corner $temp $vdd $vin] charge switch dummy
         set held [hold_capacitance $point $corner $temp $vin]
         set settled [settling $spec $point $corner $temp $vdd [lindex [levels $spec $corner] end]]
+
+        # The 5 to 1 step leaves vout above its settled value, and the droop pulls it down
+        set droop [expr {-[droop_current $point $corner $temp $vdd $vin] * 50e-9 / $held}]
+        set error [expr {[dict get $settled residue_v] + $charge / $held + $droop}]
         dict set result $name [dict create \
             vin_v $vin \
             ron_ohm [on_resistance $point $corner $temp $vdd $vin] \
@@ -817,6 +821,8 @@ proc sampler::predictions {spec point} {
             gate_v [boosted_gate $point $corner $temp $vdd $vin] \
             tau_s [dict get $settled tau_s] \
             residue_v [dict get $settled residue_v] \
+            droop_v $droop \
+            held_error_v $error \
             iu_a [dict get $settled iu_a] \
             re_ohm [dict get $settled re_ohm]]
     }
@@ -845,12 +851,16 @@ proc sampler::report {spec point rows} {
     dict for {name values} [predictions $spec $point] {
         dict with values {}
         lappend table [list $name [format %.0f $ron_ohm] [format %.4g [expr {$hold_leakage_a * 1e9}]] \
-            [format %.4g [expr {$track_leakage_a * 1e9}]] [format %.4g [expr {$injection_c * 1e15}]] \
+            [format %.4g [expr {$track_leakage_a * 1e9}]] [format %.4g [expr {$switch_charge_c * 1e15}]] \
             [format %.3g [expr {$injection_v * 1e6}]] [format %.1f [expr {$tau_s * 1e9}]] \
-            [format %.3g [expr {$residue_v * 1e6}]]]
+            [format %.3g [expr {$residue_v * 1e6}]] [format %.3g [expr {$held_error_v * 1e6}]]]
     }
-    lappend sections [list "Predictions at each corner's temperature, vin 0.70 V (settling at the Q1 node at p = 5)" \
-        {corner {R_on (ohm)} {hold (nA)} {track (nA)} {injection (fC)} {injection (uV)} {tau (ns)} {residue (uV)}} $table]
+    set limits [dict get $spec limits]
+    set held_limit [format %g [expr {[dict get $limits held_error max] * 1e6}]]
+    set settling_limit [format %g [expr {[dict get $limits settling max] * 1e6}]]
+    lappend sections [list "Predictions at each corner's temperature, vin 0.70 V (settling at the Q1 node at the greatest ratio)" \
+        [list corner {R_on (ohm)} {hold (nA)} {track (nA)} {switch charge (fC)} {net injection (uV)} {tau (ns)} \
+            "residue (uV, limit $settling_limit)" "held error (uV, limit $held_limit)"] $table]
     return $sections
 }
 
