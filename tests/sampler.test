@@ -103,6 +103,26 @@ test sampler-runs-hot {the leakage that the model reads at 125 C is far above th
     expr {$hot > 50 * $cold}
 } -result 1
 
+# Hand calculations of figures that no bench re-simulates
+test sampler-emitter-resistance {r_e at tt and 6 uA is kT/(q I) within 5 %, from the npn13G2 table} -body {
+    set tt [dict get [sized] predictions tt]
+    set hand [expr {1.380649e-23 * 300.15 / 1.602176634e-19 / [dict get $tt iu_a]}]
+    list [expr {abs([dict get $tt iu_a] - 6e-6) < 1e-12}] [expr {abs([dict get $tt re_ohm] / $hand - 1) < 0.05}]
+} -result {1 1}
+
+test sampler-hold-capacitance {C_H at tt is four squares at 1.5 fF/um2 within 5 %} -body {
+    set side [dict get [sized] point hold_side]
+    set hand [expr {4 * $side * $side * 1.5e-15}]
+    set value [dict get [sized] predictions tt hold_f]
+    expr {abs($value / $hand - 1) < 0.05 ? "ok" : "$value against $hand"}
+} -result ok
+
+test sampler-boosted-gate {the boosted gate at tt is within 2 % under vin + vdd, as Cboost is 50 times its load} -body {
+    set gate [dict get [sized] predictions tt gate_v]
+    set full [expr {0.70 + 1.2}]
+    list [expr {$gate < $full}] [expr {$gate > 0.98 * $full}]
+} -result {1 1}
+
 # R4: with Cboost at one hundredth the gate loses about half its boost
 test sampler-small-boot-cap {Cboost at one hundredth gives a residue above 50 uV at ss_hot} -body {
     set point [dict get [sized] point]
