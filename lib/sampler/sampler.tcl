@@ -747,11 +747,11 @@ proc sampler::describe {point} {
         return none
     }
     dict with point {}
-    set text "Mswitch_in $w_in/$l um, Mswitch_out $w_out/$l um, Mdummy $w_dummy um"
+    set text "Mswitch_in [um $w_in]/[um $l] um, Mswitch_out [um $w_out]/[um $l] um, Mdummy [um $w_dummy] um"
     if {$hold_side ne ""} {
-        append text ", Chold [set ::sampler::hold_units] x $hold_side um"
+        append text ", Chold [set ::sampler::hold_units] x [um $hold_side] um"
     }
-    append text ", Cboost $boost_side um"
+    append text ", Cboost [um $boost_side] um"
     return $text
 }
 
