@@ -64,7 +64,7 @@ foreach width {0.15 0.2} {
     test characterise-off-current-$width "off current at w $width um, ff, 125 C, vgs 0, vds 0.7 V, against a direct operating point" -body {
         set figures [direct [join [list "* off current" \
             ".lib [models cornerMOSlv.lib] mos_ff" ".temp 125" \
-            "xm d 0 0 0 sg13_lv_nmos w=${width}u l=0.13u ng=1 m=1 pre_layout=0" "vd d 0 0.7" \
+            "xm d 0 0 0 sg13_lv_nmos w=${width}u l=0.13u ng=1 m=1" "vd d 0 0.7" \
             ".control" "op" "let id = -i(vd)" {echo "id = $&id"} ".endc" ".end"] \n] id]
         set direct [dict get $figures id]
         list [close_within [mos sg13_lv_nmos iv id_a corner ff temp_c 125 l_um 0.13 w_um $width vsb_v 0 vds_v 0.7 vgs_v 0] $direct 0.02] \
@@ -76,7 +76,7 @@ foreach width {0.15 0.2} {
 test characterise-on-resistance {on-resistance at w 0.2 um, ss, 125 C, vgs 1.07 V with the source at 0.6 V, against a direct operating point} -body {
     set figures [direct [join [list "* on-resistance" \
         ".lib [models cornerMOSlv.lib] mos_ss" ".temp 125" \
-        "xm d g s 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 pre_layout=0" \
+        "xm d g s 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1" \
         "vs s 0 0.6" "vd d 0 0.601" "vg g 0 1.67" \
         ".control" "op" "let ron = 0.001 / (-i(vd))" {echo "ron = $&ron"} ".endc" ".end"] \n] ron]
     close_within [mos sg13_lv_nmos ron ron_ohm corner ss temp_c 125 l_um 0.13 w_um 0.2 vsb_v 0.6 vgs_v 1.07] \
@@ -86,7 +86,7 @@ test characterise-on-resistance {on-resistance at w 0.2 um, ss, 125 C, vgs 1.07 
 test characterise-pmos {a pmos table point against the pmos driven the right way up} -body {
     set figures [direct [join [list "* pmos" \
         ".lib [models cornerMOSlv.lib] mos_tt" ".temp 27" \
-        "xm d g s s sg13_lv_pmos w=1u l=0.13u ng=1 m=1 pre_layout=0" \
+        "xm d g s s sg13_lv_pmos w=1u l=0.13u ng=1 m=1" \
         "vs s 0 1.2" "vg g 0 0.4" "vd d 0 0.6" \
         ".control" "op" "let id = i(vd)" {echo "id = $&id"} ".endc" ".end"] \n] id]
     close_within [mos sg13_lv_pmos iv id_a corner tt temp_c 27 l_um 0.13 w_um 1 vsb_v 0 vds_v 0.6 vgs_v 0.8] \
@@ -96,7 +96,7 @@ test characterise-pmos {a pmos table point against the pmos driven the right way
 test characterise-hv-off {the thick-oxide nmos off current at ff, 125 C against a direct operating point} -body {
     set figures [direct [join [list "* hv off current" \
         ".lib [models cornerMOShv.lib] mos_ff" ".temp 125" \
-        "xm d 0 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 pre_layout=0" "vd d 0 0.7" \
+        "xm d 0 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1" "vd d 0 0.7" \
         ".control" "op" "let id = -i(vd)" {echo "id = $&id"} ".endc" ".end"] \n] id]
     close_within [mos sg13_hv_nmos off id_a corner ff temp_c 125 l_um 0.45 w_um 0.3 vsb_v 0 vds_v 0.7] \
         [dict get $figures id] 0.02
@@ -105,7 +105,7 @@ test characterise-hv-off {the thick-oxide nmos off current at ff, 125 C against 
 test characterise-gate-capacitance {cgg at w 1 um, l 1 um, tt, 27 C, vgs 1 V against the gate current of an ac run} -body {
     set figures [direct [join [list "* gate capacitance" \
         ".lib [models cornerMOSlv.lib] mos_tt" ".temp 27" \
-        "xm 0 g 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1 pre_layout=0" "vg g 0 dc 1 ac 1" \
+        "xm 0 g 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1" "vg g 0 dc 1 ac 1" \
         ".control" "ac lin 1 1e6 1e6" "let cgg = -imag(i(vg)) / (2 * pi * 1e6)" {echo "cgg = $&cgg"} \
         ".endc" ".end"] \n] cgg]
     close_within [mos sg13_lv_nmos iv cgg_f corner tt temp_c 27 l_um 1 w_um 1 vsb_v 0 vds_v 0 vgs_v 1] \
@@ -116,7 +116,7 @@ test characterise-gate-capacitance {cgg at w 1 um, l 1 um, tt, 27 C, vgs 1 V aga
 test characterise-junction-capacitance {cjd plus cgd at w 1 um, ss, 125 C, vgs -0.8 V, vds 0.55 V against the drain current of an ac run} -body {
     set figures [direct [join [list "* drain capacitance" \
         ".lib [models cornerMOSlv.lib] mos_ss" ".temp 125" \
-        "xm d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1 pre_layout=0" "vg g 0 -0.8" "vd d 0 dc 0.55 ac 1" \
+        "xm d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1" "vg g 0 -0.8" "vd d 0 dc 0.55 ac 1" \
         ".control" "ac lin 1 1e6 1e6" "let cdd = -imag(i(vd)) / (2 * pi * 1e6)" {echo "cdd = $&cdd"} \
         ".endc" ".end"] \n] cdd]
     set point {corner ss temp_c 125 l_um 0.13 w_um 1 vsb_v 0 vds_v 0.55 vgs_v -0.8}
@@ -131,7 +131,7 @@ test characterise-conductances {gm, gds and gmb at w 1 um, tt, 27 C, vgs 0.8 V, 
     set steps {{0 0 0} {0.005 0 0} {0 0.005 0} {0 0 0.005}}
     foreach name $names step $steps {
         lassign $step gate drain bulk
-        lappend lines "xm$name d$name g$name 0 b$name sg13_lv_nmos w=1u l=0.13u ng=1 m=1 pre_layout=0" \
+        lappend lines "xm$name d$name g$name 0 b$name sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
             "vd$name d$name 0 [expr {0.7 + $drain}]" "vg$name g$name 0 [expr {0.8 + $gate}]" \
             "vb$name b$name 0 [expr {-0.3 + $bulk}]"
     }
@@ -151,7 +151,7 @@ test characterise-conductances {gm, gds and gmb at w 1 um, tt, 27 C, vgs 0.8 V, 
 test characterise-terminal-currents {gate, source and bulk currents at w 1 um, ff, 125 C, vgs 0, vds 0.7 V, vsb 0.3 V against a direct operating point} -body {
     set figures [direct [join [list "* terminal currents" \
         ".lib [models cornerMOSlv.lib] mos_ff" ".temp 125" \
-        "xm d g s b sg13_lv_nmos w=1u l=0.13u ng=1 m=1 pre_layout=0" \
+        "xm d g s b sg13_lv_nmos w=1u l=0.13u ng=1 m=1" \
         "vd d 0 0.7" "vg g 0 0" "vs s 0 0" "vb b 0 -0.3" \
         ".control" "op" "let ig = -i(vg)" "let is = -i(vs)" "let ib = -i(vb)" \
         {echo "ig = $&ig"} {echo "is = $&is"} {echo "ib = $&ib"} ".endc" ".end"] \n] {ig is ib}]
@@ -165,7 +165,7 @@ test characterise-terminal-currents {gate, source and bulk currents at w 1 um, f
 test characterise-gate-transcapacitance {cgs, cgd and cgb at w 1 um, l 1 um, tt, 27 C, vgs 0.8 V, vds 0.7 V against gate currents of an ac run} -body {
     set lines [list "* gate to each terminal" ".lib [models cornerMOSlv.lib] mos_tt" ".temp 27"]
     foreach name {s d b} {
-        lappend lines "xm$name d$name g$name s$name b$name sg13_lv_nmos w=1u l=1u ng=1 m=1 pre_layout=0" \
+        lappend lines "xm$name d$name g$name s$name b$name sg13_lv_nmos w=1u l=1u ng=1 m=1" \
             "vg$name g$name 0 0.8" \
             "vs$name s$name 0 dc 0 [expr {$name eq "s" ? "ac 1" : ""}]" \
             "vd$name d$name 0 dc 0.7 [expr {$name eq "d" ? "ac 1" : ""}]" \

@@ -215,13 +215,11 @@ proc characterise::mos_deck {job} {
     set lines [list "* $device at mos_$corner, $temp C, l = $l um" \
         ".lib [file join [ngspice::models] $library] mos_$corner" \
         ".temp $temp"]
-    # pre_layout=0 is what the extracted netlist gives its devices. The kit's default of 1
-    # adds an estimate of layout overlap and fringe, which the extraction supplies itself.
     set index 0
     set saves {}
     foreach width $widths {
         incr index
-        lappend lines "xw$index d g 0 b $device w=${width}u l=${l}u ng=1 m=1 pre_layout=0"
+        lappend lines "xw$index d g 0 b $device w=${width}u l=${l}u ng=1 m=1"
         foreach value $mos_saved {
             lappend saves "@n.xw$index.n$device\[$value\]"
         }
