@@ -246,7 +246,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -360 0 0 {name=Mbottom_in
 l=0.45u
-w=0.75u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -262,7 +262,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -500 0 0 {name=Mswitch_in
 l=0.13u
-w=0.9u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -270,7 +270,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -640 0 0 {name=Mswitch_out
 l=0.13u
-w=0.3u
+w=0.25u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -294,7 +294,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -360 0 0 {name=Mdummy
 l=0.13u
-w=0.38u
+w=0.33u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -302,22 +302,22 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 900 -560 0 0 {name=Cboost
 model=cap_cmim
-w=17.1u
-l=17.1u
+w=18.8u
+l=18.8u
 m=1
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1320 -500 0 0 {name=Chold
 model=cap_cmim
-w=27.05u
-l=27.05u
+w=26.35u
+l=26.35u
 m=4
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1320 -300 0 0 {name=Cin
 model=cap_cmim
-w=17.1u
-l=17.1u
+w=18.8u
+l=18.8u
 m=1
 spiceprefix=X
 }
