@@ -19,27 +19,27 @@ First review
      - Leakage at ff, 125 C with a thin-oxide device on the bootstrap's vin side as well as the switch: two floors of 1.4 nA break the 2 nA row, and 0.88 V is not a vin the Q1 node reaches at 125 C.
      - high
      - The bootstrap device on vin (Mbottom_in) is a thick-oxide sg13_hv_nmos. The leakage bench forces vin at 0.55 V and 0.70 V. The switch itself is now a series pair (C1).
-     - leakage row at every corner at 125 C (today); wide_switch fault (today, a listed miss since C1); tool test of each vin device's predicted leakage (to come); leakage agreement within 20 % (to come)
+     - leakage row at every corner at 125 C (today); wide_switch fault (today, a listed miss since C1); the tool's hold leakage, the sum over every device on vin, against ngspice on the schematic at ff_hot (today, ``tests/sampler.test``) and on the extracted sampler at every corner (today, leakage_agreement)
    * - R2
      - Held error at ff_hot with cap bcs and 1.32 V gate drive: uncompensated injection alone is about twice its 40 uV share.
      - high
      - Charge compensation is part of the sampler: Mdummy, a shorted NMOS on vout driven by sample_n. A reservoir capacitor Cin on vin keeps the bootstrap's turn-off kick off the sampled node.
-     - sampler_injection stretch row on the extracted sampler at every corner (today); held_error row (to come); injection agreement (to come); tool test of injection with and without compensation (to come)
+     - sampler_injection stretch row on the extracted sampler at every corner (today); the switch's own charge against ngspice with the dummy gate held at vss, and the net charge printed beside it (today, injection_agreement and ``tests/sampler.test``); held_error row (to come)
    * - R3
      - Settling at ss_hot: cap wcs and the rppd temperature coefficient give 78 ns and 95 uV for a drawn 6.3 pF.
      - medium
      - C_H is bounded with each corner's cap and rppd factors. The drawn C_H is 4.8 pF.
-     - settling row at every corner (to come); tool test of tau at ss_hot with wcs factors (to come)
+     - the tool's tau at ss_hot against a fit to an ngspice transient of the sized schematic (today, ``tests/sampler.test``); settling row at every corner (to come)
    * - R4
      - small_boot_cap at a tenth of C_B still passes the settling row, so the fault could not fail.
      - medium
      - The patch shrinks C_B to a hundredth.
-     - small_boot_cap fault failing the settling row (to come); tool test of the residue with the shrunken C_B (to come)
+     - the tool's residue at ss_hot with C_B at a hundredth, above 50 uV (today, ``tests/sampler.test``); small_boot_cap fault failing the settling row (to come)
    * - R5
      - Per-width scaling from W = 1 um data misreads leakage at W = 0.15 um by 56 % and R_on by 50 %.
      - medium
      - Characterisation sweeps W from 0.15 um to 5 um and the tool interpolates, never scales.
-     - table check against direct operating points at W = 0.15 um and 0.2 um (today, ``tests/characterise.test``); prediction agreement tests (to come)
+     - table check against direct operating points at W = 0.15 um and 0.2 um (today, ``tests/characterise.test``); prediction agreement on the schematic and on the extracted sampler (today)
    * - R6
      - First track phase after the supply ramp at ss_hot, p = 1: C_H starts empty and the benches would measure the start-up.
      - medium
@@ -74,7 +74,7 @@ The first sampler confirmed C1 and C2 in simulation, and the switch was redrawn 
      - Tracking at ff, 125 C. The thin-oxide NMOS that grounds the Cboost bottom plate in hold sees vin at Vgs = 0 while tracking and draws 2.4 nA from the Q1 node. No bench compared the vin current in track.
      - high
      - Mbottom_off is a thick-oxide sg13_hv_nmos. Mgate_off was one already, and the middle-node pull-up is a stack of two sg13_hv_pmos.
-     - track_leakage row at every corner at 125 C (today); tool test of each vin device's predicted track leakage (to come)
+     - track_leakage row at every corner at 125 C (today); the tool's track leakage against ngspice on the schematic at ff_hot (today, ``tests/sampler.test``)
    * - C3
      - A reader that resets vout to 0 V. At p = 1 the Q1 node then charges 4.8 pF with I_u alone, about 570 ns at tt, longer than the 500 ns track.
      - medium
@@ -93,8 +93,8 @@ The first sampler confirmed C1 and C2 in simulation, and the switch was redrawn 
    * - S2
      - Injection of a symmetric pair of 0.4 um devices with a 0.15 um dummy: -129 uV at ff_hot, -194 uV without the dummy.
      - high
-     - Only Mswitch_out injects onto Chold, so it stays narrow (0.3 um) while Mswitch_in (0.9 um) sets most of the on-resistance. Mdummy is sized for Mswitch_out.
-     - sampler_injection row at every corner (today); held_error row, injection agreement and a tool test for the pair (to come)
+     - Only Mswitch_out injects onto Chold, so it stays narrow while the wider Mswitch_in sets less of the on-resistance. Mdummy is sized for Mswitch_out. The sizing tool picks the three widths.
+     - sampler_injection row at every corner (today); the tool picks both widths and the dummy together, and its switch charge is held to ngspice (today); held_error row (to come)
    * - S3
      - Pull-up timing. Driven from the existing delayed hold signal, the pull-up turned on 83 ps before the boosted gate fell through vin + Vth at ff, 125 C.
      - medium

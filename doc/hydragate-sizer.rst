@@ -1,7 +1,7 @@
 hydragate-sizer
 ===============
 
-hydragate-sizer is our Tcl tool that sizes the Vbe sampling front-end. It reads the specification in ``spec/frontend.spec``, simulates the kit's devices with ngspice into tables, and will size the sampler and the bias cell from those tables. Today it reads the specification and characterises the devices. The sizing commands are not built yet.
+hydragate-sizer is our Tcl tool that sizes the Vbe sampling front-end. It reads the specification in ``spec/frontend.spec``, simulates the kit's devices with ngspice into tables, and sizes the sampler from those tables. It writes the sizes file and the schematic that the layout and LVS use, and a report of its predictions. Sizing of the bias cell is not built yet.
 
 It is a Tcl 8.6 program with tcllib, in packages under ``lib/`` with one namespace each.
 
@@ -13,6 +13,8 @@ ngspice        writes a run folder, runs ngspice in it and reads the figures
 jobs           runs many run folders side by side with GNU parallel
 characterise   writes the device decks and turns their output into tables
 table          loads the tables and interpolates in them
+sampler        sizes the sampler and predicts its figures from the tables
+sizes          reads and writes sizes files
 =============  ===========================================================
 
 Commands
@@ -22,6 +24,7 @@ Commands
 command                                    what it does
 =========================================  =========================================================
 ``hydragate-sizer characterise SPEC``      simulates every device into ``build/char``
+``hydragate-sizer size SPEC``              sizes the sampler and writes its sizes, schematic, predictions and report
 ``hydragate-sizer help``                   lists the commands and options
 ``make char``                              the same characterisation, rebuilt only when the tool or the specification changes
 =========================================  =========================================================
@@ -67,7 +70,7 @@ Each device is simulated at every corner and temperature of the table below, one
      - sweep
    * - sg13_lv_nmos, sg13_lv_pmos
      - tt ss ff sf fs
-     - w 0.15, 0.2, 0.3, 0.5, 1, 2, 5 um; l 0.13, 0.18, 0.25, 0.5, 1, 2, 5 um; vgs -0.8 V to 1.4 V in 0.1 V; vds 0 to 1.4 V (10 points); vsb 0 to 0.9 V in 0.15 V
+     - w 0.15, 0.2, 0.3, 0.5, 1, 2, 5 um; l 0.13, 0.18, 0.25, 0.5, 1, 2, 5 um; vgs -1.0 V to 1.4 V in 0.1 V; vds 0 to 1.4 V (10 points); vsb 0 to 0.9 V in 0.15 V
    * - sg13_hv_nmos, sg13_hv_pmos
      - tt ss ff sf fs
      - w 0.15, 0.3, 0.5, 1, 2, 5 um; l 0.45, 0.6, 1, 2, 5 um; vgs -0.8 V to 1.6 V in 0.1 V; vds 0 to 2.2 V (12 points); vsb as above
@@ -83,7 +86,9 @@ Each device is simulated at every corner and temperature of the table below, one
 
 Every device is simulated at -40, 27, 85 and 125 C.
 
-The MOS grid reaches vgs = -0.8 V and vsb = 0.9 V, because the vin-side switch device holds its source at vin (0.55 V to 0.88 V) with its gate at 0 V. The thick-oxide drains reach 2.2 V, because the bootstrap lifts its nodes to vin plus vdd.
+The thin-oxide grid reaches vgs = -1.0 V and vsb = 0.9 V, because the vin-side switch device holds its source at vin (0.55 V to 0.88 V) with its gate at 0 V. The thick-oxide drains reach 2.2 V, because the bootstrap lifts its nodes to vin plus vdd.
+
+Every MOS is simulated with the kit's default ``pre_layout=1``, as the schematic gives it. That setting adds an estimate of the overlap and fringe capacitance that a layout brings, and the extracted netlist writes ``pre_layout=0`` with its own wiring. We tried tables made with ``pre_layout=0`` (commit ef1ea92, sized from them). They read the switch charge 21 % to 30 % low on the schematic and on the extracted sampler alike, where the default tables stay within 8 % (commit 016163c). The price of the default is the gate-induced drain leakage under the larger overlap, which is most of the hold current at 27 C and -40 C. There the tables read the extracted sampler's hold leakage 33 % to 50 % high, on currents under 0.3 pA (see Predictions against ngspice).
 
 Tables
 ------
@@ -100,7 +105,7 @@ folder                     axes                             columns
 MOS ``iv``                 w_um, vsb_v, vds_v, vgs_v        terminal currents id, ig, is, ib; gm, gds, gmb; vth,
                                                             vdsat; cgg, cgs, cgd, cgb; junctions cjs, cjd
 MOS ``ron``                w_um, vsb_v, vgs_v               ron_ohm, 1/gds at vds = 0
-MOS ``off``                w_um, vsb_v, vds_v               id, ig, is, ib at vgs = 0
+MOS ``off``                w_um, vsb_v, vds_v               id, ig, is, ib and gm at vgs = 0
 npn13G2 ``vbe``            nx, ic_a                         vbe_v, ib_a, diode-connected (vce = vbe)
 rppd ``r``                 w_um, l_um                       r_ohm, driven with 0.1 V
 cap_cmim ``c``             w_um, l_um                       c_f, from the current at 1 MHz
@@ -193,6 +198,101 @@ Checks
      - more than ten times, so the deck runs hot
      - 
      - held
+
+Sampler sizing
+--------------
+
+``hydragate-sizer size`` sizes the sampler from the specification and the tables alone, with no simulation. It searches over the series pair at the least length, Mswitch_out from 0.2 um to 0.5 um and Mswitch_in two, three or four times wider. For each pair the other parts follow from rules, and the point is then checked at every corner. Among the points that pass every check, the one with the least held error wins, and the smaller hold capacitor between equals.
+
+==========================  ============================================================================
+part                        rule
+==========================  ============================================================================
+Cboost                      50 times the capacitance that the boosted gate drives at tt, so under 2 % of the boost is lost
+Cin                         the same square as Cboost, because the kick that it absorbs comes through Cboost
+Mcharge, Mbottom_off        R_on times Cboost within 2 % of the hold phase, at the slowest corner (1.08 V, -40 C)
+Mbottom_in                  R_on times Cboost within 1 % of the track phase, at the slowest corner
+Mpass, Mgate_off            R_on times the gate load within 0.1 % of the track phase
+Mpullup, Mpullup_late       the least width of 0.3 um
+Chold                       four squares, the largest whose time constant at ss_hot (cap wcs, rppd wcs and its temperature) stays within 60 ns
+Mdummy                      the width whose charge comes closest to what Mswitch_out leaves on vout at ff_hot
+clock and delay logic       fixed sizes
+==========================  ============================================================================
+
+Thick-oxide devices stay at 0.45 um. Every MOS width is snapped up to 10 nm, because the kit's Magic generator draws widths on that grid (0.265 um comes out as 0.27 um and fails LVS). Capacitor sides are on 0.05 um.
+
+Each prediction is made at the corner's own process, supply, capacitor and resistor corner and temperature.
+
+==================  ===========================================================================================
+prediction          how
+==================  ===========================================================================================
+R_on                both devices from the ron tables, with vgs the boosted gate less vin and vsb at vin
+boosted gate        (vin + vdd) Cboost / (Cboost + gate load)
+hold leakage        source current of Mswitch_in at vgs = -vin, vds = vdd - vin, vsb = vin, plus the drain current of the open Mbottom_in at vds = vin
+track leakage       what leaves the nodes joined to vin while tracking: bulk and gate currents of the closed devices, Mbottom_off, Mgate_off and Mcharge to vss and vdd, less what the open pull-up stack feeds into the middle node
+switch charge       Mswitch_out's cgd integrated over the gate's fall, plus its share, W_out / (W_in + W_out), of what both devices push into the middle node while they conduct
+dummy charge        Mdummy's cgs plus cgd integrated over sample_n rising from 0 to vdd
+time constant       r_e (C_H + Cin) + R_on C_H, with r_e the slope of the npn13G2 table at the corner's unit current
+residue             the largest step between successive ratios times exp(-(track time - 5 ns) / tau)
+spread              three sigma of the threshold mismatch of Mswitch_out and Mdummy, with A_VT = 3.9 mV um
+droop               the current out of vout in the first 50 ns of hold, over C_H
+==================  ===========================================================================================
+
+The unit current follows the PTAT rule, I_u times T / 300 K over the rppd factor of the corner. The middle-node share of the switch charge matters: without it the model read Mswitch_out's charge 7 % to 13 % low.
+
+A check holds a prediction to the plan's budget or to the specification's limit, whichever is tighter, so a specification with a tighter limit makes the command fail where it would otherwise pass.
+
+=================  ==========================  =========  ==================
+check              where                       budget     limit
+=================  ==========================  =========  ==================
+hold leakage       125 C, every corner         0.5 nA     leakage, 2 nA
+track leakage      125 C, every corner         0.5 nA     track_leakage, 2 nA
+time constant      ss_hot                      60 ns
+residue            every corner                30 uV      settling, 50 uV
+injection          ff_hot, both Q1 levels      40 uV
+spread             tt                          10 uV
+droop              ff_hot                      5 uV
+held error         sum of the four above       85 uV      held_error, 100 uV
+=================  ==========================  =========  ==================
+
+The outputs are the sizes file, the schematic (through ``bin/write-sizes``), ``build/size/predictions.tcl`` for the predict bench and ``build/size/report.rst``. The report gives the sizes, every check with its limit, and the predictions corner by corner. When no point passes, the command prints the point that came closest and the check it misses. With the leakage limit set to 0.001 nA it prints::
+
+    hydragate-sizer: no size meets every limit; closest: Mswitch_in 0.4/0.13 um, Mswitch_out 0.2/0.13 um, Mdummy 0.26 um, Chold 4 x 23.45 um, Cboost 16.25 um; it misses hold_leakage at ff_cold is 0.05885 nA against 0.001 nA
+
+Predictions against ngspice
+---------------------------
+
+The predict bench (``benches/predict``) runs at each corner on whatever netlist it is given and compares four of the tool's predictions with ngspice at vin = 0.70 V and the corner's own temperature. R_on comes from the vout current with vout 1 mV above and then 1 mV below vin in track. Hold leakage is the vin current of an operating point in hold with vout at 0 V. Track leakage is measured as in the leakage bench. The switch charge is the charge into a vout source at the hold edge, on a copy of the netlist whose dummy has its gate held at vss. The net charge with the dummy in place is the small difference of two charges near 0.5 fC, so it is printed and not judged.
+
+The errors below are predicted over simulated, minus one. The schematic column is ``signoff sim signoff/frontend.toml predict --schematic`` and the extracted column is ``signoff run signoff/frontend.toml``, both on commit 016163c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+   * - R_on
+     - +0.7 % to +5.3 % (ss_cold)
+     - -0.8 % to -1.8 %
+   * - hold leakage, 125 C corners
+     - -0.04 % to +0.02 %
+     - +0.5 % to +0.6 %
+   * - hold leakage, 27 C and -40 C
+     - +0.1 % to +2.2 %
+     - +33 % (tt) to +50 % (ss_cold), a listed miss
+   * - switch charge
+     - -1.4 % to +2.9 %
+     - -1.1 % to -7.5 % (ff_hot)
+   * - track leakage, ff_hot
+     - +5.2 %
+     - +11.8 %
+   * - track leakage, other corners
+     - sign wrong at every corner but ff_hot and sf_hot (+44 %)
+     - sign wrong at every corner but ff_hot and sf_hot (+81 %)
+
+The tests of ``tests/sampler.test`` hold R_on at ss_hot, hold leakage, track leakage and switch charge at ff_hot, each within 20 % on the schematic, and track leakage at ss_hot, which misses. A case that misses passes only while the ``plan:tool:prediction_tests`` row of ``signoff/pending`` names it. At the extracted corners below 125 C the hold current is under 0.3 pA and mostly gate-induced drain leakage, which the kit's ``pre_layout`` overlap estimate raises in the tables (see Characterisation). In track the node between the two pull-up devices is kicked above vdd at every track edge and feeds the middle node for microseconds. At ss_hot that turns the track current around, to 8.7 pA into vin where the tool predicts 9.0 pA drawn from it. At 27 C and -40 C the same charge is all that is left, about 10 pA into vin, where the tool predicts a fraction of a pA. The tool's stack model is a DC one.
+
+As a second simulation, the tool's time constant at ss_hot (59.2 ns on commit 016163c) is held within 15 % of a fit to an ngspice transient of the sized schematic, in which Q1 steps from 5 I_u to I_u during hold and vout is read 80 ns and 230 ns into the next track (55.9 ns). With Cboost at a hundredth of its size, the tool's residue at ss_hot is above 50 uV. On commit 016163c the whole ``size`` command took 3.35 s to 3.50 s in three runs from existing tables (GNU time, one core).
 
 Run time
 --------

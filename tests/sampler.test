@@ -264,8 +264,8 @@ test sampler-settling-second-simulation {the time constant at ss_hot is within 1
 
 # Agreement with ngspice on the sized schematic: benches/predict at ss_hot and ff_hot, as
 # signoff runs it, with the tool's predictions of build/size/predictions.tcl. A case that
-# misses 20 % passes only while signoff/pending lists it as sizer:agreement:NAME, and a
-# listed case that meets it fails, so that its row goes.
+# misses 20 % passes only while the plan:tool:prediction_tests row of signoff/pending names
+# it, and a named case that meets it fails, so that the name goes.
 proc predict_at {name} {
     if {[info exists ::predict_runs($name)]} {
         return $::predict_runs($name)
@@ -293,7 +293,10 @@ proc predict_at {name} {
 
 proc listed {name} {
     set pending [slurp [file join $::root signoff pending]]
-    return [regexp -line "^sizer:agreement:$name\\s" $pending]
+    if {![regexp -line {^plan:tool:prediction_tests\s+(.*)$} $pending -> reason]} {
+        return 0
+    }
+    return [regexp "\\m$name\\M" $reason]
 }
 
 proc agreement {name corner label} {
@@ -316,6 +319,7 @@ foreach {name corner label} {
     ron_ss_hot       ss_hot ron
     hold_ff_hot      ff_hot {hold leakage}
     track_ff_hot     ff_hot {track leakage}
+    track_ss_hot     ss_hot {track leakage}
     injection_ff_hot ff_hot {switch charge}
 } {
     test sampler-agreement-$name "the tool's $label at $corner is within 20 % of ngspice on the schematic, or listed" -body {

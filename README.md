@@ -1,10 +1,10 @@
 # Vbe sampling front-end on IHP SG13G2
 
-This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell, and our Tcl tool hydragate-sizer is meant to size both.
+This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell, and our Tcl tool hydragate-sizer sizes them.
 
-Today the sampler is built (sizes, schematic, layout and testbenches) and signed off as far as its own rows go: leakage in hold, over mismatch and in track, and our own injection and pull-up timing rows. Its switch is two thin-oxide NMOS (Mswitch_in and Mswitch_out) in series on a bootstrapped gate, with a thick-oxide pull-up that holds their middle node at vdd in hold. The bias cell is not built yet. Of hydragate-sizer, the characterisation of the kit's devices is built, and the sizing commands are not, so the sampler's sizes are still set by hand.
+Today the sampler is built (sizes, schematic, layout and testbenches) and signed off as far as its own rows go: leakage in hold, over mismatch and in track, and our own injection and pull-up timing rows. Its switch is two thin-oxide NMOS (Mswitch_in and Mswitch_out) in series on a bootstrapped gate, with a thick-oxide pull-up that holds their middle node at vdd in hold. The bias cell is not built yet. hydragate-sizer characterises the kit's devices and sizes the sampler from those tables, and the sampler's sizes file and schematic are its output.
 
-Every device size of the sampler lives in `sizes/sampler.tcl`. The sizes are written into the xschem schematic `xschem/sampler.sch`, and xschem then netlists the schematic into `build/netlist/sampler.spice`. That netlist is the one that LVS compares with the layout. The Magic script `layout/sampler.tcl` draws the layout from the same sizes file into `build/gds/sampler.gds`, so a change of sizes moves schematic and layout together. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The design and its results are described in the Sampler document, and the review findings with their tests in the Design review findings document, both under `doc/`.
+Every device size of the sampler lives in `sizes/sampler.tcl`, which `hydragate-sizer size` writes from `spec/frontend.spec`. The sizes are written into the xschem schematic `xschem/sampler.sch`, and xschem then netlists the schematic into `build/netlist/sampler.spice`. That netlist is the one that LVS compares with the layout. The Magic script `layout/sampler.tcl` draws the layout from the same sizes file into `build/gds/sampler.gds`, so a change of sizes moves schematic and layout together. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The design and its results are described in the Sampler document, and the review findings with their tests in the Design review findings document, both under `doc/`.
 
 ## Set-up
 
@@ -30,11 +30,12 @@ The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds 
 | Command | What it does |
 | --- | --- |
 | `make char` | characterises the kit's devices into `build/char` (516 ngspice jobs) |
-| `make` | runs `make char`, writes the sizes into the schematic, builds `build/netlist/sampler.spice` and draws `build/gds/sampler.gds` |
+| `make` | runs `make char`, sizes the sampler (`sizes/sampler.tcl`, `xschem/sampler.sch` and `build/size/`), builds `build/netlist/sampler.spice` and draws `build/gds/sampler.gds` |
+| `make views` | builds the netlist and the GDS from the sizes file as it stands, without sizing (the fault runs of signoff use it) |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
-| `make check` | runs the tests, the build and then `signoff run signoff/frontend.toml`, and prints signoff's spec table after the verdict |
+| `make check` | runs the build, the tests and then `signoff run signoff/frontend.toml`, and prints signoff's spec table after the verdict |
 
-`make` prints one line for the layout, such as `sampler: 61.84 x 99.46 um, 6151 um2, 0 Magic DRC errors`. Magic's own output goes to `build/layout/magic.log`, and when Magic fails, the error lines of that log are printed. The GDS is written with fixed date stamps, so the same sources give the same bytes.
+`make` prints one line for the sizing, such as `size: sampler sized in 3.3 s (sizes/sampler.tcl unchanged, xschem/sampler.sch unchanged)`, and one for the layout, such as `sampler: 55.90 x 88.46 um, 4945 um2, 0 Magic DRC errors`. Magic's own output goes to `build/layout/magic.log`, and when Magic fails, the error lines of that log are printed. The GDS is written with fixed date stamps, so the same sources give the same bytes.
 
 The usual run times are below. The machine has 8 cores, and the 2-core figures were taken with `taskset -c 0,1`.
 
@@ -86,18 +87,19 @@ The largest voltages across the sampler's devices come from a study deck that is
 ## hydragate-sizer
 
     bin/hydragate-sizer characterise spec/frontend.spec
+    bin/hydragate-sizer size spec/frontend.spec
     bin/hydragate-sizer help
 
-`characterise` simulates sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd and cap_cmim over the kit's corners and -40, 27, 85 and 125 C, one ngspice job a corner, temperature and length, run side by side by GNU parallel (`--jobs N`, or `make char JOBS=N`). Each job has its own folder under `build/runs/char`, and the tables go to `build/char` as CSV. `make char` reruns it only when the tool or the specification changes. The specification's keys, the tables and the lookup are described in the hydragate-sizer document.
+`characterise` simulates sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd and cap_cmim over the kit's corners and -40, 27, 85 and 125 C, one ngspice job a corner, temperature and length, run side by side by GNU parallel (`--jobs N`, or `make char JOBS=N`). Each job has its own folder under `build/runs/char`, and the tables go to `build/char` as CSV. `make char` reruns it only when the tool or the specification changes. `size` reads the tables and writes `sizes/sampler.tcl`, the sizes in `xschem/sampler.sch`, the predictions that the predict bench holds against ngspice (`build/size/predictions.tcl`) and a report of every prediction against its limit (`build/size/report.rst`). A file is replaced only when its new content is complete and differs. When no size meets every limit, the command names the closest point and the limit it misses, and leaves every file as it was. CI sizes again from the committed specification and fails when `sizes/sampler.tcl` or `xschem/sampler.sch` differ from the committed ones. The specification's keys, the tables, the lookup and the sizing are described in the hydragate-sizer document.
 
 ## Sizes file
 
-The file is plain Tcl that sets `sizes` to a dict keyed by the schematic's instance names. For example:
+The file is plain Tcl that sets `sizes` to a dict keyed by the schematic's instance names. hydragate-sizer writes it, and its first line names the command. For example:
 
     set sizes {
-        Mswitch_in  {w 0.9 l 0.13 ng 1 m 1}
-        Mswitch_out {w 0.3 l 0.13 ng 1 m 1}
-        Chold       {w 28.3 l 28.3 m 4}
+        Mswitch_in  {w 1.0 l 0.13 ng 1 m 1}
+        Mswitch_out {w 0.25 l 0.13 ng 1 m 1}
+        Chold       {w 25.0 l 25.0 m 4}
     }
 
 | Symbol (sg13g2_pr) | Parameters |
@@ -128,4 +130,4 @@ Both scripts create `$HOME/.xschem` first, because xschem in batch can exit 1 wi
 
 ## Tests
 
-`make test` runs `tests/all.tcl`, which runs every `tests/*.test` in its own tclsh. The inputs are under `tests/cases/`, including a toy cell (one sg13_lv_nmos, one cap_cmim, ports a, b, g and vss) that proves the writer and the netlist command. The characterisation tests run a part of the grid into a scratch folder and hold one point of each kind of table against a direct ngspice run or a hand calculation. The tests work from any folder, use an empty scratch HOME and write only to scratch folders.
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` in its own tclsh. The inputs are under `tests/cases/`, including a toy cell (one sg13_lv_nmos, one cap_cmim, ports a, b, g and vss) that proves the writer and the netlist command. The characterisation tests run a part of the grid into a scratch folder and hold one point of each kind of table against a direct ngspice run or a hand calculation. `tests/sampler.test` sizes the sampler on the full tables and runs the predict bench on the sized schematic, so it needs `make` first, which `make check` runs before the tests. The tests work from any folder, use an empty scratch HOME and write only to scratch folders.
