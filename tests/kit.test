@@ -40,7 +40,7 @@ set kit_files {magic/ihp-sg13g2.magicrc xschem/xschemrc ngspice/models/cornerMOS
 # make
 test kit-make-unset {make stops with one line when PDK_ROOT is unset, for every target} -body {
     set results {}
-    foreach target {all char test check clean} {
+    foreach target {all char size views test check clean} {
         lappend results [make_without "" $target]
     }
     lsort -unique $results
