@@ -37,7 +37,7 @@ namespace eval sampler {
     variable boost_ratio 50
 
     # Wiring on each switched node, added to the device capacitances. The extracted
-    # sampler carries about 80 fF of wiring spread over a dozen nets.
+    # sampler carries 70 fF to 80 fF of wiring spread over a dozen nets.
     variable wiring_f 5e-15
 
     # Pelgrom coefficient of sg13_lv_nmos threshold mismatch, in V um
@@ -188,6 +188,7 @@ proc sampler::hv_devices {spec boost gate_load} {
         Mpass       sg13_hv_pmos $gate_load [expr {$boost_share * $track / 10}] 0 [expr {$vin + $vdd}] \
         Mgate_off   sg13_hv_nmos $gate_load [expr {$boost_share * $track / 10}] 0 $vdd]
     set devices {}
+    # The thick-oxide table stops at vgs = 1.6 V, which reads Mpass a little slow
     foreach {name device load time vsb vgs} $rules {
         set chosen {}
         foreach width $hv_widths {
@@ -251,7 +252,7 @@ proc sampler::gate_load {corner temp vdd vin point hv} {
         set load [expr {$load + [mos sg13_hv_nmos iv cgg_f $corner $temp $width $length vsb_v $vin vds_v 0 vgs_v $on]}]
         # Mcharge's gate sits at its own source in track, Mpass and Mgate_off add a drain
         lassign [dict get $hv Mcharge] device width length
-        set load [expr {$load + [mos sg13_hv_pmos iv cgg_f $corner $temp $width $length vsb_v 0 vds_v 0.6 vgs_v 0]}]
+        set load [expr {$load + [mos sg13_hv_pmos iv cgg_f $corner $temp $width $length vsb_v 0 vds_v $vin vgs_v 0]}]
         foreach name {Mpass Mgate_off} kind {sg13_hv_pmos sg13_hv_nmos} {
             lassign [dict get $hv $name] device width length
             set load [expr {$load + [mos $kind iv cjd_f $corner $temp $width $length vsb_v 0 vds_v 0 vgs_v 0]
@@ -268,17 +269,15 @@ proc sampler::boost_side {load} {
     variable cap_grid
     set target [expr {$boost_ratio * $load}]
     set corner {cap typ}
-    for {set side [lindex $cap_sides 0]} {$side <= [lindex $cap_sides 1]} {set side [expr {$side + 1.0}]} {
-        if {[cap $corner 27 $side] >= $target} {
-            break
-        }
+    lassign $cap_sides least greatest
+    if {[cap $corner 27 $greatest] < $target} {
+        fail "Cboost would need more than a $greatest um square"
     }
+    for {set side $least} {[cap $corner 27 $side] < $target} {set side [expr {$side + 1.0}]} {}
+
     # back down on the fine grid
-    while {$side - $cap_grid >= [lindex $cap_sides 0] && [cap $corner 27 [expr {$side - $cap_grid}]] >= $target} {
+    while {$side - $cap_grid >= $least && [cap $corner 27 [expr {$side - $cap_grid}]] >= $target} {
         set side [expr {$side - $cap_grid}]
-    }
-    if {[cap $corner 27 $side] < $target} {
-        fail "Cboost would need more than a [lindex $cap_sides 1] um square"
     }
     return [format %.2f $side]
 }
@@ -294,7 +293,7 @@ proc sampler::boost_scale {point} {
 }
 
 # Boosted gate in track. The gate load is taken at the typical corner, where it was
-# sized, because it moves the boost by well under 1 % between corners.
+# sized, because between corners it moves the boost by under 0.1 %.
 proc sampler::boosted_gate {point corner temp vdd vin} {
     set load [dict get $point gate_load]
     set boost [expr {[cap $corner $temp [dict get $point boost_side]] * [boost_scale $point]}]
@@ -471,17 +470,19 @@ proc sampler::settling {spec point corner temp vdd vin} {
 # Point of a candidate pair: hv devices, Cboost, Cin and Chold for the settling target
 proc sampler::candidate {spec l w_out w_in} {
     variable budgets
+    variable cap_sides
+    variable cap_grid
     set point [dict create l $l w_out $w_out w_in $w_in w_dummy [snap [expr {$w_out * 1.5}]] hv {}]
 
     # Cboost against the gate load at the typical corner, then the devices that it needs
     set typical [corner $spec [typical_name $spec]]
     set vin [lindex [levels $spec $typical] end]
-    set load [gate_load $typical 27 [dict get $typical vdd] $vin $point {}]
+    set load [gate_load $typical [dict get $typical temp] [dict get $typical vdd] $vin $point {}]
     set side [boost_side $load]
     set boost [cap {cap typ} 27 $side]
     set hv [hv_devices $spec $boost $load]
     dict set point hv $hv
-    set load [gate_load $typical 27 [dict get $typical vdd] $vin $point $hv]
+    set load [gate_load $typical [dict get $typical temp] [dict get $typical vdd] $vin $point $hv]
     dict set point gate_load $load
     set side [boost_side $load]
     dict set point boost_side $side
@@ -493,8 +494,7 @@ proc sampler::candidate {spec l w_out w_in} {
     set vdd [dict get $slow vdd]
     set vin [lindex [levels $spec $slow] end]
     set limit [dict get $budgets tau]
-    set low 5.0
-    set high 50.0
+    lassign $cap_sides low high
     dict set point hold_side $low
     if {[dict get [settling $spec $point $slow $temp $vdd $vin] tau_s] > $limit} {
         return [dict set point hold_side {}]
@@ -508,7 +508,7 @@ proc sampler::candidate {spec l w_out w_in} {
             set low $middle
         }
     }
-    dict set point hold_side [format %.2f [expr {floor($low / 0.05) * 0.05}]]
+    dict set point hold_side [format %.2f [expr {floor($low / $cap_grid + 1e-9) * $cap_grid}]]
 
     # Dummy that cancels the injection at the fast hot corner
     dict set point w_dummy [dummy_width $spec $point]
@@ -590,7 +590,7 @@ proc sampler::checks {spec point} {
             dict set corner name $name
             set worst 0.0
             foreach vin $hot_levels {
-                set value [abs_value [$check $point $corner $temp [dict get $corner vdd] $vin]]
+                set value [expr {abs([$check $point $corner $temp [dict get $corner vdd] $vin])}]
                 set worst [expr {max($worst, $value)}]
             }
             lappend rows [list $check $name $worst $limit A]
@@ -642,10 +642,6 @@ proc sampler::tighter {budget limit} {
         return $budget
     }
     return [expr {min($budget, $limit)}]
-}
-
-proc sampler::abs_value {value} {
-    return [expr {abs($value)}]
 }
 
 # Worst ratio of value to limit over the checks, and the check that gives it
