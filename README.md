@@ -41,11 +41,11 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 
 | Run | 8 cores | 2 cores | Source |
 | --- | --- | --- | --- |
-| `make test` | 37 s | | measured on commit 00c74b1 |
-| `make` with the tables already built | 2.2 s | | measured on commit af8d5e1 |
-| `make char` from an empty `build/char` | 2 min 20 s | 8 min 2 s | the hydragate-sizer document, section Run time (commit dfb947c on 8 cores, d0da8a0 on 2 cores) |
-| `signoff run` alone | 51 s | | measured on commit 47ea776 |
-| whole `.ci/run` | 3 min 1 s | 15 min 2 s | commit f21e58a (8 cores, before the series switch), commit 49e3ed1 (2 cores) |
+| `make test` | 68 s | | measured on commit 7735200 |
+| `hydragate-sizer size` with the tables built | 3.4 s | | three runs on commit 016163c, the hydragate-sizer document |
+| `make char` from an empty `build/char` | 2 min 44 s | | inside the whole `.ci/run` on commit 1e18e07 |
+| `signoff run` alone | 47 s | | on commit 016163c, with the predict bench |
+| whole `.ci/run` | 4 min 54 s | 15 min 2 s | commit 1e18e07 (8 cores), commit 49e3ed1 before the sizer (2 cores) |
 
 ## Sign-off results
 
