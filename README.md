@@ -43,9 +43,9 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 | --- | --- | --- | --- |
 | `make test` | 68 s | | measured on commit 7735200 |
 | `hydragate-sizer size` with the tables built | 3.4 s | | three runs on commit 016163c, the hydragate-sizer document |
-| `make char` from an empty `build/char` | 2 min 44 s | | inside the whole `.ci/run` on commit 1e18e07 |
+| `make char` from an empty `build/char` | 2 min 44 s | 7 min 55 s | inside the whole `.ci/run`, commit 1e18e07 (8 cores) and cec840f (2 cores) |
 | `signoff run` alone | 47 s | | on commit 016163c, with the predict bench |
-| whole `.ci/run` | 4 min 54 s | 15 min 2 s | commit 1e18e07 (8 cores), commit 49e3ed1 before the sizer (2 cores) |
+| whole `.ci/run` | 4 min 54 s | 12 min 39 s | commit 1e18e07 (8 cores), commit cec840f (2 cores) |
 
 ## Sign-off results
 
