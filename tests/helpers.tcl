@@ -45,7 +45,7 @@ file mkdir $scratch_root
 configure -tmpdir $scratch_root
 set env(HOME) [scratch]
 
-# Run a command and return its exit code, output and error output
+# run a command
 proc run {args} {
     set out [file join [scratch] out]
     set err [file join [file dirname $out] err]
@@ -86,6 +86,23 @@ proc write_sizes {sizes schematic} {
         lines [llength [split $message \n]] \
         untouched [expr {[slurp $schematic] eq $before && [inode $schematic] == $node}] \
         leftovers [llength [glob -nocomplain -directory $folder -types {f hidden} .$cell.*]]]
+}
+
+# Environment variable saved for a test, whether set or not
+proc env_save {name} {
+    if {[info exists ::env($name)]} {
+        return [list 1 $::env($name)]
+    }
+    return {0 {}}
+}
+
+proc env_restore {name saved} {
+    lassign $saved was value
+    if {$was} {
+        set ::env($name) $value
+    } else {
+        unset -nocomplain ::env($name)
+    }
 }
 
 proc finish {} {

@@ -41,14 +41,25 @@ test netlist-toy {the sized toy cell netlists as a subcircuit of kit devices} -b
 } -result [list {0 {} 1} $toy_netlist]
 
 test netlist-pdk-variable {the kit is ihp-sg13g2 whatever PDK says} -setup {
-    set saved $env(PDK)
+    set saved [env_save PDK]
     set env(PDK) nokit
 } -body {
     set schematic [sized_toy]
     set output [file join [file dirname $schematic] toy.spice]
     list [netlist $schematic $output] [body $output]
 } -cleanup {
-    set env(PDK) $saved
+    env_restore PDK $saved
+} -result [list {0 {} 1} $toy_netlist]
+
+test netlist-pdk-unset {the kit is ihp-sg13g2 when PDK is unset} -setup {
+    set saved [env_save PDK]
+    unset -nocomplain env(PDK)
+} -body {
+    set schematic [sized_toy]
+    set output [file join [file dirname $schematic] toy.spice]
+    list [netlist $schematic $output] [body $output]
+} -cleanup {
+    env_restore PDK $saved
 } -result [list {0 {} 1} $toy_netlist]
 
 test netlist-no-kit {a kit root without the kit fails and writes nothing} -setup {
@@ -79,7 +90,7 @@ test netlist-ngspice {a testbench instantiates the netlist by name} -body {
     netlist $schematic [file join $folder toy.spice]
     file copy [case toy_op.cir] $folder
     file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set saved $env(PDK)
+    set saved [env_save PDK]
     set env(PDK) ihp-sg13g2
     set here [pwd]
     cd $folder
@@ -87,7 +98,7 @@ test netlist-ngspice {a testbench instantiates the netlist by name} -body {
         set outcome [run ngspice -b toy_op.cir]
     } finally {
         cd $here
-        set env(PDK) $saved
+        env_restore PDK $saved
     }
     set output [dict get $outcome stdout][dict get $outcome stderr]
     set voltage {}
