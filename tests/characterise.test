@@ -269,6 +269,12 @@ test characterise-off-grid-length {a length off the grid stops the command} -bod
 } -result {1 {hydragate-sizer: length "0.14" is on no chosen MOS grid (sg13_lv_nmos: 0.13, 0.18, 0.25, 0.5, 1, 2, 5 um)
 }}
 
+test characterise-options-after {options after the specification are read as options} -body {
+    set outcome [run [info nameofexecutable] $command characterise $specification --devices nokit_nmos --runs [scratch]]
+    list [dict get $outcome code] [dict get $outcome stderr]
+} -match glob -result {1 {hydragate-sizer: unknown device "nokit_nmos" (characterise knows *)
+}}
+
 test characterise-no-kit {an unset PDK_ROOT stops the command with one line} -body {
     set outcome [run env -u PDK_ROOT [info nameofexecutable] $command characterise --runs [scratch] $specification]
     list [dict get $outcome code] [dict get $outcome stderr]

@@ -1,4 +1,4 @@
-# The sampler sizing on the full tables: its limits, its table errors and its what-ifs
+# Sampler sizing on full tables
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 package require spec
@@ -9,7 +9,7 @@ set char [file join $root build char]
 set spec_path [file join $root spec frontend.spec]
 set command [file join $root bin hydragate-sizer]
 
-# The tables come from make char; without them every test here fails
+# Tables from make char
 if {![file exists [file join $char .done]]} {
     puts "sampler.test: no tables in $char (run make char first)"
 }
@@ -26,7 +26,7 @@ proc sized {} {
     return $::sized
 }
 
-# The specification text with one limit line replaced
+# Spec with one limit replaced
 proc spec_with {name line} {
     set text [slurp $::spec_path]
     set lines [lmap old [split $text \n] {
@@ -37,9 +37,9 @@ proc spec_with {name line} {
     return $path
 }
 
-# The figure that a failure message gives for the point closest to a limit
+# Figure of the closest point
 proc closest_figure {message} {
-    if {![regexp {closest: .*; it misses \S+ at \S+ is ([0-9.eE+-]+) (nA|uV)} $message -> value unit]} {
+    if {![regexp {closest: .*; it misses \S+ with ([0-9.eE+-]+) (nA|uV) \(} $message -> value unit]} {
         return -code error "no figure in: $message"
     }
     return $value
@@ -72,15 +72,15 @@ test sampler-sizes-committed {the committed sizes file holds what the model size
 test sampler-every-check-met {every check of the sized point is inside its limit} -body {
     set misses {}
     foreach row [dict get [sized] checks] {
-        lassign $row check name value limit
-        if {$value > $limit} {
+        lassign $row check name temp value budget limit
+        if {$value > [sampler::applied $budget $limit]} {
             lappend misses $row
         }
     }
     set misses
 } -result {}
 
-test sampler-grid {every MOS size is on the 5 nm grid, with one finger of at least 0.15 um} -body {
+test sampler-grid {every width and length is a multiple of 5 nm, and every MOS has one finger at least 0.15 um wide} -body {
     set wrong {}
     dict for {name entry} [dict get [sized] sizes] {
         foreach key {w l} {
@@ -95,6 +95,16 @@ test sampler-grid {every MOS size is on the 5 nm grid, with one finger of at lea
     set wrong
 } -result {}
 
+test sampler-width-grid {every MOS width that the sizer picks is on the 10 nm grid of the kit's generator} -body {
+    set wrong {}
+    dict for {name entry} [dict get [sized] sizes] {
+        if {[dict exists $entry ng] && [sizes::nanometres [dict get $entry w]] % 10 != 0} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
+
 test sampler-runs-hot {the leakage that the model reads at 125 C is far above the one at -40 C} -body {
     set point [dict get [sized] point]
     set corner [sampler::corner $specification ff_hot]
@@ -103,7 +113,7 @@ test sampler-runs-hot {the leakage that the model reads at 125 C is far above th
     expr {$hot > 50 * $cold}
 } -result 1
 
-# Hand calculations of figures that no bench re-simulates
+# Hand calculations
 test sampler-emitter-resistance {r_e at tt and 6 uA is kT/(q I) within 5 %, from the npn13G2 table} -body {
     set tt [dict get [sized] predictions tt]
     set hand [expr {1.380649e-23 * 300.15 / 1.602176634e-19 / [dict get $tt iu_a]}]
@@ -123,7 +133,8 @@ test sampler-boosted-gate {the boosted gate at tt is within 2 % under vin + vdd,
     list [expr {$gate < $full}] [expr {$gate > 0.98 * $full}]
 } -result {1 1}
 
-# R4: with Cboost at one hundredth the gate loses about half its boost
+# With Cboost at a hundredth, the predicted residue at ss_hot must exceed the 50 uV settling
+# limit, while the sized Cboost stays under it.
 test sampler-small-boot-cap {Cboost at one hundredth gives a residue above 50 uV at ss_hot} -body {
     set point [dict get [sized] point]
     dict set point boost_scale 0.01
@@ -133,7 +144,42 @@ test sampler-small-boot-cap {Cboost at one hundredth gives a residue above 50 uV
     list [expr {$residue > 50e-6}] [expr {[dict get [sampler::settling $specification [dict get [sized] point] $corner 125 1.08 $vin] residue_v] < 50e-6}]
 } -result {1 1}
 
-# Past each limit: just under the best that the search reaches fails with the closest point
+# Summary of the sized point
+test sampler-summary {the summary names the chosen sizes, and budgets beside the limits that they tighten} -body {
+    lassign [dict get [sized] summary] chosen worst
+    set rows [dict create]
+    foreach row [lindex $worst 2] {
+        dict set rows [lindex $row 0] $row
+    }
+    list [lmap row [lindex $chosen 2] {lindex $row 0}] [lindex $worst 1] \
+        [lrange [dict get $rows residue] 0 2] [lindex [dict get $rows residue] 4] \
+        [lrange [dict get $rows hold_leakage] 1 2] [lindex [dict get $rows hold_leakage] 4] \
+        [lindex [dict get $rows tau] 4] [lindex [dict get $rows held_error] 4]
+} -result {{Mswitch_in Mswitch_out Mdummy Chold Cboost} {check corner {simulated at} predicted {held to} margin verdict} {residue ss_hot {ss at 125 C, 1.08 V}} {budget 30 uV (limit 50 uV)} {ff_cold {ff at 125 C, 1.32 V}} {budget 0.5 nA (limit 2 nA)} {budget 60 ns} {budget 85 uV (limit 100 uV)}}
+
+test sampler-out {size --out on a copy of the specification writes into its folder and leaves the committed files} -body {
+    set variant [scratch]
+    set copy [file join $variant copy.spec]
+    file copy $spec_path $copy
+    set out [file join $variant out]
+    file mkdir $out
+    set watched [list [file join $root sizes sampler.tcl] [file join $root xschem sampler.sch] \
+        [file join $root build size report.rst] [file join $root build size predictions.tcl]]
+    set before [lmap path $watched {list [file mtime $path] [slurp $path]}]
+    set here [pwd]
+    cd $root
+    try {
+        set outcome [run [info nameofexecutable] $command size --out $out $copy]
+    } finally {
+        cd $here
+    }
+    list [dict get $outcome code] [dict get $outcome stderr] \
+        [expr {[lmap path $watched {list [file mtime $path] [slurp $path]}] eq $before}] \
+        [lsort [lmap path [glob -directory $out *] {file tail $path}]] \
+        [expr {[sizes::read [file join $out sampler.tcl]] eq [sizes::read [file join $root sizes sampler.tcl]]}]
+} -result {0 {} 1 {predictions.tcl report.rst report.txt sampler.sch sampler.sym sampler.tcl} 1}
+
+# Limits around the best point
 foreach {limit line unit} {
     leakage        {limit leakage           max %s nA    temp 125 C}  nA
     track_leakage  {limit track_leakage     max %s nA    temp 125 C  stretch}  nA
@@ -150,7 +196,7 @@ foreach {limit line unit} {
     } -result {fail SAMPLER {fail SAMPLER} ok}
 }
 
-# The command with a garbled or a missing table: it fails naming the file and leaves the sizes
+# Command on broken tables
 proc char_copy {broken} {
     set copy [file join [scratch] char]
     file mkdir $copy
@@ -212,11 +258,10 @@ test sampler-missing-table {a missing table stops the command with its folder an
 test sampler-closest-point {a limit that no size meets stops the command with the closest point and the row} -body {
     set path [spec_with leakage {limit leakage max 0.001 nA temp 125 C}]
     lassign [size_command $char $path] code message kept report
-    list $code [regexp {closest: Mswitch_in .* it misses hold_leakage at \S+ is [0-9.]+ nA against 0.001 nA} $message] $kept $report
+    list $code [regexp {closest: Mswitch_in .* it misses hold_leakage with [0-9.]+ nA \([a-z]+ at 125 C, [0-9.]+ V\) against limit 0.001 nA$} $message] $kept $report
 } -result {1 1 1 0}
 
-# Second simulation: the settling time constant of the sized schematic at ss_hot, fitted to
-# the track phase after Q1 steps from 5 I_u to I_u, against the model's
+# Settling time constant in ngspice
 proc corner_header {name} {
     set corner [dict get $::specification corners $name]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
@@ -262,10 +307,9 @@ test sampler-settling-second-simulation {the time constant at ss_hot is within 1
     }
 } -result ok
 
-# Agreement with ngspice on the sized schematic: benches/predict at ss_hot and ff_hot, as
-# signoff runs it, with the tool's predictions of build/size/predictions.tcl. A case that
-# misses 20 % passes only while the plan:tool:prediction_tests row of signoff/pending names
-# it, and a named case that meets it fails, so that the name goes.
+# Agreement with the predict bench
+# A case beyond 20 % passes only while the plan:tool:prediction_tests row of signoff/pending
+# names it. A named case within 20 % fails, to get its name removed from the row.
 proc predict_at {name} {
     if {[info exists ::predict_runs($name)]} {
         return $::predict_runs($name)

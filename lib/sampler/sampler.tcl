@@ -1,11 +1,10 @@
-# Sizing of the bootstrapped series-switch sampler from the device tables
+# Sampler sizing from the device tables
 
 package require Tcl 8.6
 package require table
 
 namespace eval sampler {
-    # Budgets of the front-end plan. A check holds a prediction to the budget or to the
-    # specification's limit, whichever is tighter.
+    # budgets of the plan
     variable budgets {
         hold_leakage   0.5e-9
         track_leakage  0.5e-9
@@ -23,30 +22,29 @@ namespace eval sampler {
     variable out_widths {0.2 0.25 0.3 0.35 0.4 0.5}
     variable in_ratios {2 3 4}
 
-    # Thick-oxide widths to pick from, at their least length
+    # thick-oxide widths, least length
     variable hv_widths {0.3 0.5 0.75 1.0 1.5 2.0 3.0}
     variable hv_length 0.45
 
-    # Time constants that set the bootstrap and pull-up devices, as fractions of the
-    # track and hold phases. Cboost must be back at vdd well inside a hold, and the
-    # boosted gate must reach vin + vdd within the first few ns of a track.
+    # Bootstrap time constants, as shares of the hold and track phases. Cboost must be
+    # back at vdd well inside a hold, and the gate must be boosted within a few ns.
     variable recharge_share 0.02
     variable boost_share 0.01
 
-    # Cboost against what the boosted gate drives, so that under 2 % of the boost is lost
+    # Cboost over gate load, for under 2 % boost loss
     variable boost_ratio 50
 
     # Wiring on each switched node, added to the device capacitances. The extracted
     # sampler carries 70 fF to 80 fF of wiring spread over a dozen nets.
     variable wiring_f 5e-15
 
-    # Pelgrom coefficient of sg13_lv_nmos threshold mismatch, in V um
+    # A_VT of sg13_lv_nmos, V um
     variable avt 3.9e-3
 
-    # Gate swing of the switch has settled this long after sample rises
+    # boosted gate settled after sample rises
     variable boost_delay 5e-9
 
-    # Logic of the clock phases, kept at fixed sizes
+    # clock phase logic, fixed sizes
     variable logic {
         Mclock_p  {sg13_lv_pmos 1.0 0.13}   Mclock_n  {sg13_lv_nmos 0.5 0.13}
         Mdelay1_p {sg13_lv_pmos 0.3 0.13}   Mdelay1_n {sg13_lv_nmos 0.15 0.13}
@@ -57,19 +55,21 @@ namespace eval sampler {
         Mnor_na   {sg13_lv_nmos 0.3 0.13}   Mnor_nb   {sg13_lv_nmos 0.3 0.13}
     }
 
-    # Hold capacitor units (one cap_cmim each), and the vin levels at 125 C in V
+    # Chold units, vin levels at 125 C
     variable hold_units 4
     variable hot_levels {0.55 0.70}
 
-    # The level at which the predict bench compares the tool with ngspice
+    # vin of the predict bench
     variable predict_level 0.70
 
-    # cap_cmim side limits of the table, and the grid of a side in um
+    # cap_cmim side range and grid, um
     variable cap_sides {5.0 50.0}
     variable cap_grid 0.05
 
-    # rppd geometry whose corner and temperature factors set the unit current
+    # rppd shape for I_u
     variable rppd_shape {w_um 1 l_um 20}
+
+    variable check_columns {check corner {simulated at} predicted {held to} margin verdict}
 
     variable char {}
     variable memo {}
@@ -93,7 +93,7 @@ proc sampler::lookup {device kind column point} {
     return $value
 }
 
-# MOS value at a corner dict, with voltages in the table's sense (a pmos mirrored)
+# MOS lookup, pmos voltages mirrored
 proc sampler::mos {device kind column corner temp w l args} {
     set point [list corner [dict get $corner process] temp_c $temp l_um $l w_um $w]
     foreach {name value} $args {
@@ -124,7 +124,7 @@ proc sampler::snap {value {grid 0.01}} {
     return [format %.3f [expr {$steps * $grid}]]
 }
 
-# Unit current and emitter resistance of Q1 at p = 1
+# unit current and r_e at p = 1
 
 proc sampler::unit_current {inputs corner temp} {
     set kelvin [expr {$temp + 273.15}]
@@ -137,7 +137,7 @@ proc sampler::emitter_resistance {corner temp current} {
     expr {([vbe $corner $temp $high] - [vbe $corner $temp $low]) / ($high - $low)}
 }
 
-# Largest step of the Q1 node between successive ratios
+# largest Q1 step between ratios
 proc sampler::largest_step {inputs corner temp current} {
     set ratios [dict get $inputs ratios]
     set step 0.0
@@ -148,8 +148,7 @@ proc sampler::largest_step {inputs corner temp current} {
     return $step
 }
 
-# Gate charge that reaches a terminal while the gate moves from vgs first to last, by
-# the capacitance columns (cgd_f for one side, cgs_f plus cgd_f for both)
+# gate charge over a vgs swing (cgd_f one side, cgs_f and cgd_f both)
 proc sampler::gate_charge {device corner temp w l vsb first last columns} {
     set count [expr {max(4, int(ceil(abs($last - $first) / 0.1)))}]
     set step [expr {($last - $first) / $count}]
@@ -166,7 +165,7 @@ proc sampler::gate_charge {device corner temp w l vsb first last columns} {
 
 # Sizes
 
-# Bootstrap and pull-up devices for a Cboost and a gate load, at the slowest corner
+# bootstrap and pull-up devices
 proc sampler::hv_devices {spec boost gate_load} {
     variable hv_widths
     variable hv_length
@@ -210,8 +209,7 @@ proc sampler::hv_devices {spec boost gate_load} {
     return $devices
 }
 
-# Corner with the least vdd and the lowest temperature among those, where thick-oxide
-# devices conduct least
+# slowest corner (least vdd, then coldest)
 proc sampler::slowest {spec} {
     set best {}
     dict for {name corner} [dict get $spec corners] {
@@ -230,7 +228,7 @@ proc sampler::corner {spec name} {
     return $corner
 }
 
-# Q1 node at the least and the greatest ratio of a corner
+# Q1 node at the least and greatest ratio
 proc sampler::levels {spec corner} {
     set inputs [dict get $spec inputs]
     set temp [dict get $corner temp]
@@ -240,7 +238,7 @@ proc sampler::levels {spec corner} {
         [vbe $corner $temp [expr {[lindex $ratios end] * $current}]]]
 }
 
-# Capacitance that the boosted gate drives in track, per device
+# boosted gate load in track
 proc sampler::gate_load {corner temp vdd vin point hv} {
     variable wiring_f
     dict with point {}
@@ -262,7 +260,7 @@ proc sampler::gate_load {corner temp vdd vin point hv} {
     return [expr {$load + $wiring_f}]
 }
 
-# Cboost side for a gate load, on the cap grid
+# Cboost side on the cap grid
 proc sampler::boost_side {load} {
     variable boost_ratio
     variable cap_sides
@@ -282,9 +280,9 @@ proc sampler::boost_side {load} {
     return [format %.2f $side]
 }
 
-# Predictions at one corner and temperature for a sized point
+# Predictions at one corner
 
-# What-if factor on Cboost, 1 for a sized point
+# Cboost what-if factor
 proc sampler::boost_scale {point} {
     if {[dict exists $point boost_scale]} {
         return [dict get $point boost_scale]
@@ -312,8 +310,7 @@ proc sampler::on_resistance {point corner temp vdd vin} {
         + [mos sg13_lv_nmos ron ron_ohm $corner $temp $w_out $l vsb_v $vin vgs_v $vgs]}
 }
 
-# Current drawn from vin in hold: the vin-side switch with its source on vin and the
-# middle node at vdd, and Mbottom_in with its drain on vin and Cboost's bottom plate at 0
+# vin current in hold (Mswitch_in and Mbottom_in)
 proc sampler::hold_leakage {point corner temp vdd vin} {
     dict with point {}
     set switch [mos sg13_lv_nmos iv is_a $corner $temp $w_in $l vsb_v $vin vds_v [expr {$vdd - $vin}] vgs_v [expr {-$vin}]]
@@ -331,28 +328,28 @@ proc sampler::track_leakage {point corner temp vdd vin} {
     set on [expr {min($gate - $vin, 1.4)}]
     set total 0.0
 
-    # Switch pair and dummy, thin oxide
+    # switch pair and dummy
     foreach width [list $w_in $w_out] {
         set total [expr {$total - [mos sg13_lv_nmos iv ib_a $corner $temp $width $l vsb_v $vin vds_v 0 vgs_v $on]}]
     }
     set total [expr {$total - [mos sg13_lv_nmos iv ib_a $corner $temp $w_dummy $l vsb_v $vin vds_v 0 vgs_v [expr {-$vin}]]
         - [mos sg13_lv_nmos iv ig_a $corner $temp $w_dummy $l vsb_v $vin vds_v 0 vgs_v [expr {-$vin}]]}]
 
-    # Closed Mbottom_in: its junctions, taken at vgs = 0
+    # closed Mbottom_in, junctions at vgs = 0
     lassign [dict get $hv Mbottom_in] device width length
     set total [expr {$total - [mos $device off ib_a $corner $temp $width $length vsb_v $vin vds_v 0]}]
 
-    # Open Mbottom_off from the bottom plate, Mgate_off from the gate
+    # open Mbottom_off and Mgate_off
     lassign [dict get $hv Mbottom_off] device width length
     set total [expr {$total + [mos $device off id_a $corner $temp $width $length vsb_v 0 vds_v $vin]}]
     lassign [dict get $hv Mgate_off] device width length
     set total [expr {$total + [mos $device off id_a $corner $temp $width $length vsb_v 0 vds_v [expr {min($gate, 2.2)}]]}]
 
-    # Mcharge from boost_top to vdd (a pmos row gives the current out of its drain)
+    # Mcharge to vdd (a pmos row gives the drain current out)
     lassign [dict get $hv Mcharge] device width length
     set total [expr {$total + [mos $device off id_a $corner $temp $width $length vsb_v 0 vds_v [expr {max($gate - $vdd, 0)}]]}]
 
-    # Pull-up stack into the middle node
+    # pull-up stack
     set total [expr {$total - [stack_current $point $corner $temp $vdd $vin]}]
     return $total
 }
@@ -389,7 +386,7 @@ proc sampler::late_current {device corner temp width length vdd vin node} {
     return [expr {$current * exp($gm / $current * ($node - $vdd))}]
 }
 
-# Hold capacitance: Chold, the junctions and overlaps on vout, and wiring
+# hold capacitance
 proc sampler::hold_capacitance {point corner temp vin} {
     variable hold_units
     variable wiring_f
@@ -423,13 +420,13 @@ proc sampler::injection {point corner temp vdd vin} {
     return [list [expr {$dummy - $switch}] $switch $dummy]
 }
 
-# Channel charge of one device for the mismatch spread: what its gate holds on, less off
+# channel charge for the spread
 proc sampler::channel_capacitance {corner temp w l vin} {
     expr {[mos sg13_lv_nmos iv cgg_f $corner $temp $w $l vsb_v $vin vds_v 0 vgs_v 1.0]
         - [mos sg13_lv_nmos iv cgg_f $corner $temp $w $l vsb_v $vin vds_v 0 vgs_v [expr {-$vin}]]}
 }
 
-# Three sigma of the held error from threshold mismatch of Mswitch_out and the dummy
+# 3 sigma spread of Mswitch_out and Mdummy
 proc sampler::spread {point corner temp vin} {
     variable avt
     dict with point {}
@@ -438,8 +435,7 @@ proc sampler::spread {point corner temp vin} {
     expr {3 * hypot($out, $dummy) / [hold_capacitance $point $corner $temp $vin]}
 }
 
-# Current drawn from vout in the first part of a hold: Mswitch_out with its drain on the
-# pulled-up middle node, and the dummy, now on
+# vout current early in hold
 proc sampler::droop_current {point corner temp vdd vout} {
     dict with point {}
     set switch [mos sg13_lv_nmos iv is_a $corner $temp $w_out $l vsb_v $vout vds_v [expr {$vdd - $vout}] vgs_v [expr {-$vout}]]
@@ -449,7 +445,7 @@ proc sampler::droop_current {point corner temp vdd vout} {
     return [expr {$switch + $dummy}]
 }
 
-# Settling at one corner: time constant of the dominant pole and the residue
+# settling tau and residue
 proc sampler::settling {spec point corner temp vdd vin} {
     variable boost_delay
     set inputs [dict get $spec inputs]
@@ -467,14 +463,14 @@ proc sampler::settling {spec point corner temp vdd vin} {
 
 # The search
 
-# Point of a candidate pair: hv devices, Cboost, Cin and Chold for the settling target
+# candidate point of one pair
 proc sampler::candidate {spec l w_out w_in} {
     variable budgets
     variable cap_sides
     variable cap_grid
     set point [dict create l $l w_out $w_out w_in $w_in w_dummy [snap [expr {$w_out * 1.5}]] hv {}]
 
-    # Cboost against the gate load at the typical corner, then the devices that it needs
+    # Cboost at the typical corner, then its devices
     set typical [corner $spec [typical_name $spec]]
     set vin [lindex [levels $spec $typical] end]
     set load [gate_load $typical [dict get $typical temp] [dict get $typical vdd] $vin $point {}]
@@ -488,7 +484,7 @@ proc sampler::candidate {spec l w_out w_in} {
     dict set point boost_side $side
     dict set point input_side $side
 
-    # Chold: the largest that settles within the time-constant budget at the slow hot corner
+    # largest Chold within the tau budget
     set slow [corner $spec [slow_hot_name $spec]]
     set temp [dict get $slow temp]
     set vdd [dict get $slow vdd]
@@ -510,7 +506,7 @@ proc sampler::candidate {spec l w_out w_in} {
     }
     dict set point hold_side [format %.2f [expr {floor($low / $cap_grid + 1e-9) * $cap_grid}]]
 
-    # Dummy that cancels the injection at the fast hot corner
+    # dummy
     dict set point w_dummy [dummy_width $spec $point]
     return $point
 }
@@ -550,7 +546,7 @@ proc sampler::extreme {spec process sense} {
     return $best
 }
 
-# Dummy width on the grid whose charge comes closest to what Mswitch_out leaves
+# dummy width nearest to cancelling
 proc sampler::dummy_width {spec point} {
     set fast [corner $spec [fast_hot_name $spec]]
     set temp [dict get $fast temp]
@@ -574,17 +570,18 @@ proc sampler::dummy_width {spec point} {
     return $best
 }
 
-# Checks of a point against the budgets and the limits, as a list of
-# {check corner value limit unit}, values and limits in SI units
+# Checks as rows of {check corner temp value budget limit unit}, SI units. A check is
+# held to the tighter of budget and limit, and either may be empty.
 proc sampler::checks {spec point} {
     variable budgets
     variable hot_levels
     set limits [dict get $spec limits]
     set rows {}
 
-    # Leakage at 125 C at every corner, worst over the vin levels
-    foreach {check budget row} {hold_leakage hold_leakage leakage track_leakage track_leakage track_leakage} {
-        set limit [tighter [dict get $budgets $budget] [dict get $limits $row max]]
+    # leakage at 125 C
+    foreach {check row} {hold_leakage leakage track_leakage track_leakage} {
+        set budget [dict get $budgets $check]
+        set limit [dict get $limits $row max]
         set temp [dict get $limits $row temp]
         dict for {name corner} [dict get $spec corners] {
             dict set corner name $name
@@ -593,26 +590,27 @@ proc sampler::checks {spec point} {
                 set value [expr {abs([$check $point $corner $temp [dict get $corner vdd] $vin])}]
                 set worst [expr {max($worst, $value)}]
             }
-            lappend rows [list $check $name $worst $limit A]
+            lappend rows [list $check $name $temp $worst $budget $limit A]
         }
     }
 
-    # Settling residue at every corner, and the time constant at the slow hot corner
+    # residue, and tau when slow and hot
     set settling_limit [dict get $limits settling max]
     set slow [slow_hot_name $spec]
     dict for {name corner} [dict get $spec corners] {
         dict set corner name $name
-        set settled [settling $spec $point $corner [dict get $corner temp] [dict get $corner vdd] [lindex [levels $spec $corner] end]]
-        set limit $settling_limit
+        set temp [dict get $corner temp]
+        set settled [settling $spec $point $corner $temp [dict get $corner vdd] [lindex [levels $spec $corner] end]]
+        set budget {}
         if {$name eq $slow} {
-            set limit [tighter $limit [dict get $budgets residue]]
-            lappend rows [list tau $name [dict get $settled tau_s] [dict get $budgets tau] s]
+            set budget [dict get $budgets residue]
+            lappend rows [list tau $name $temp [dict get $settled tau_s] [dict get $budgets tau] {} s]
             set residue [dict get $settled residue_v]
         }
-        lappend rows [list residue $name [dict get $settled residue_v] $limit V]
+        lappend rows [list residue $name $temp [dict get $settled residue_v] $budget $settling_limit V]
     }
 
-    # Injection and droop at the fast hot corner, spread at the typical one
+    # injection and droop, fast and hot
     set fast [corner $spec [fast_hot_name $spec]]
     set temp [dict get $fast temp]
     set vdd [dict get $fast vdd]
@@ -625,31 +623,39 @@ proc sampler::checks {spec point} {
         set current [droop_current $point $fast $temp $vdd $vin]
         set droop [expr {max($droop, abs($current) * 50e-9 / $held)}]
     }
-    lappend rows [list injection [dict get $fast name] $injection [dict get $budgets injection] V]
-    lappend rows [list droop [dict get $fast name] $droop [dict get $budgets droop] V]
-    set typical [corner $spec [typical_name $spec]]
-    set spread [spread $point $typical [dict get $typical temp] [lindex [levels $spec $typical] 0]]
-    lappend rows [list spread [dict get $typical name] $spread [dict get $budgets spread] V]
+    lappend rows [list injection [dict get $fast name] $temp $injection [dict get $budgets injection] {} V]
+    lappend rows [list droop [dict get $fast name] $temp $droop [dict get $budgets droop] {} V]
 
-    set held_limit [tighter [dict get $budgets held_error] \
-        [expr {min(abs([dict get $limits held_error max]), abs([dict get $limits held_error min]))}]]
-    lappend rows [list held_error all [expr {$residue + $injection + $spread + $droop}] $held_limit V]
+    # spread, typical
+    set typical [corner $spec [typical_name $spec]]
+    set temp [dict get $typical temp]
+    set spread [spread $point $typical $temp [lindex [levels $spec $typical] 0]]
+    lappend rows [list spread [dict get $typical name] $temp $spread [dict get $budgets spread] {} V]
+
+    # held error, worst parts summed
+    set held_limit [expr {min(abs([dict get $limits held_error max]), abs([dict get $limits held_error min]))}]
+    lappend rows [list held_error all {} [expr {$residue + $injection + $spread + $droop}] \
+        [dict get $budgets held_error] $held_limit V]
     return $rows
 }
 
-proc sampler::tighter {budget limit} {
+# tighter of budget and limit
+proc sampler::applied {budget limit} {
     if {$limit eq ""} {
         return $budget
+    }
+    if {$budget eq ""} {
+        return $limit
     }
     return [expr {min($budget, $limit)}]
 }
 
-# Worst ratio of value to limit over the checks, and the check that gives it
+# worst ratio to what applies
 proc sampler::excess {rows} {
     set worst {}
     foreach row $rows {
-        lassign $row check name value limit
-        set ratio [expr {$value / $limit}]
+        lassign $row check name temp value budget limit
+        set ratio [expr {$value / [applied $budget $limit]}]
         if {$worst eq "" || $ratio > [lindex $worst 0]} {
             set worst [list $ratio $row]
         }
@@ -660,7 +666,7 @@ proc sampler::excess {rows} {
 proc sampler::held_error {rows} {
     foreach row $rows {
         if {[lindex $row 0] eq "held_error"} {
-            return [lindex $row 2]
+            return [lindex $row 3]
         }
     }
 }
@@ -688,7 +694,7 @@ proc sampler::size {spec folder} {
                 set w_in [snap [expr {$w_out * $ratio}]]
                 set point [candidate $spec $l $w_out $w_in]
                 if {[dict get $point hold_side] eq ""} {
-                    set rows [list [list tau [slow_hot_name $spec] inf 1 s]]
+                    set rows [list [list tau [slow_hot_name $spec] {} inf 1 {} s]]
                     set worst [list inf [lindex $rows 0]]
                 } else {
                     set rows [checks $spec $point]
@@ -712,18 +718,18 @@ proc sampler::size {spec folder} {
 
     if {$best eq ""} {
         lassign $closest point worst
-        lassign [lindex $worst 1] check name value limit unit
+        lassign [lindex $worst 1] check name temp value budget limit unit
         if {$value eq "inf"} {
             set reason "no hold capacitor settles within [show s [dict get $::sampler::budgets tau]] at $name"
         } else {
-            set reason "$check at $name is [show $unit $value] against [show $unit $limit]"
+            set reason "$check with [show $unit $value] ([where $spec $name $temp]) against [held_to $unit $budget $limit]"
         }
         fail "no size meets every limit; closest: [describe $point]; it misses $reason"
     }
 
     lassign $best point held rows
     return [dict create point $point sizes [sizes $point] checks $rows \
-        predictions [predictions $spec $point] report [report $spec $point $rows]]
+        predictions [predictions $spec $point] summary [summary $spec $point $rows] report [report $spec $point $rows]]
 }
 
 proc sampler::show {unit value} {
@@ -751,7 +757,7 @@ proc sampler::describe {point} {
     return $text
 }
 
-# Sizes file entries, in the order of the schematic's rows
+# sizes file number format
 proc sampler::um {value} {
     set text [format %.3f $value]
     set text [string trimright $text 0]
@@ -761,6 +767,7 @@ proc sampler::um {value} {
     return $text
 }
 
+# sizes file entries, in schematic order
 proc sampler::sizes {point} {
     variable logic
     variable hold_units
@@ -787,8 +794,7 @@ proc sampler::sizes {point} {
     return $result
 }
 
-# Predictions at each corner's own temperature with vin at the bench level, for the
-# predict bench and the report
+# predictions at every corner
 proc sampler::predictions {spec point} {
     variable predict_level
     set result {}
@@ -825,7 +831,81 @@ proc sampler::predictions {spec point} {
     return $result
 }
 
-# Report sections: {title columns rows}
+# where a check was taken ("ff at 125 C, 1.32 V")
+proc sampler::where {spec name temp} {
+    if {$name eq "all"} {
+        return "each part at its worst"
+    }
+    set corner [dict get $spec corners $name]
+    return "[dict get $corner process] at [format %g $temp] C, [format %g [dict get $corner vdd]] V"
+}
+
+# budget and limit ("budget 30 uV (limit 50 uV)")
+proc sampler::held_to {unit budget limit} {
+    if {$budget ne "" && ($limit eq "" || $budget < $limit)} {
+        set text "budget [show $unit $budget]"
+        if {$limit ne ""} {
+            append text " (limit [show $unit $limit])"
+        }
+        return $text
+    }
+    return "limit [show $unit $limit]"
+}
+
+proc sampler::margin {unit value budget limit} {
+    set applied [applied $budget $limit]
+    set left [expr {$applied - $value}]
+    set share [expr {100.0 * $left / $applied}]
+    return "[show $unit $left] ([format [expr {abs($share) < 10 ? "%.1f" : "%.0f"}] $share] %)"
+}
+
+proc sampler::check_row {spec row} {
+    lassign $row check name temp value budget limit unit
+    set verdict [expr {$value <= [applied $budget $limit] ? "met" : "not met"}]
+    return [list $check $name [where $spec $name $temp] [show $unit $value] [held_to $unit $budget $limit] \
+        [margin $unit $value $budget $limit] $verdict]
+}
+
+# worst row of each check
+proc sampler::worst_rows {rows} {
+    set worst {}
+    foreach row $rows {
+        set check [lindex $row 0]
+        set ratio [lindex [excess [list $row]] 0]
+        if {![dict exists $worst $check] || $ratio > [lindex [dict get $worst $check] 0]} {
+            dict set worst $check [list $ratio $row]
+        }
+    }
+    return [lmap {check entry} $worst {lindex $entry 1}]
+}
+
+# summary for terminal and report
+proc sampler::summary {spec point rows} {
+    variable hold_units
+    set typical {cap typ}
+    set sections {}
+
+    # chosen sizes
+    set sizes [sizes $point]
+    set table {}
+    foreach {name role} {Mswitch_in {switch, vin side} Mswitch_out {switch, vout side} Mdummy {charge compensation}} {
+        set entry [dict get $sizes $name]
+        lappend table [list $name "[dict get $entry w] / [dict get $entry l] um" $role]
+    }
+    set hold [expr {$hold_units * [cap $typical 27 [dict get $point hold_side]]}]
+    set entry [dict get $sizes Chold]
+    lappend table [list Chold "$hold_units x [dict get $entry w] um square" [format "%.3g pF at typ" [expr {$hold * 1e12}]]]
+    set entry [dict get $sizes Cboost]
+    set boost [cap $typical 27 [dict get $point boost_side]]
+    lappend table [list Cboost "[dict get $entry w] um square" [format "%.3g pF at typ" [expr {$boost * 1e12}]]]
+    lappend sections [list "Chosen sizes" {instance size note} $table]
+
+    set table [lmap row [worst_rows $rows] {check_row $spec $row}]
+    lappend sections [list "Worst of each check" $::sampler::check_columns $table]
+    return $sections
+}
+
+# report sections {title columns rows}
 proc sampler::report {spec point rows} {
     set sections {}
 
@@ -836,12 +916,8 @@ proc sampler::report {spec point rows} {
     }
     lappend sections [list "Sizes (um)" {instance {w / l, or side x side} m} $table]
 
-    set table {}
-    foreach row $rows {
-        lassign $row check name value limit unit
-        lappend table [list $check $name [show $unit $value] [show $unit $limit] [expr {$value <= $limit ? "met" : "not met"}]]
-    }
-    lappend sections [list "Checks (leakage at 125 C, worst of vin 0.55 V and 0.70 V)" {check corner predicted limit verdict} $table]
+    set table [lmap row $rows {check_row $spec $row}]
+    lappend sections [list "Checks (leakage worst of vin 0.55 V and 0.70 V)" $::sampler::check_columns $table]
 
     set table {}
     dict for {name values} [predictions $spec $point] {

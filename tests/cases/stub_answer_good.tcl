@@ -9,6 +9,9 @@ dict for {corner settings} [dict get $specification corners] {
     dict set predictions $corner [list vdd_v [dict get $settings vdd] ron_ohm 6012.3 injection_c -4.2e-17]
 }
 dict set answer predictions $predictions
+dict set answer summary [list \
+    [list "Chosen sizes" {instance size} {{M1 {0.3 / 0.13 um}} {C1 {2 x 20.0 um square}}}] \
+    [list "Worst of each check" {check {held to}} {{residue {budget 30 uV (limit 50 uV)}}}]]
 dict set answer report [list \
     [list "Switch" {device w_um l_um} {{Mswitch_in 0.9 0.13} {Mswitch_out 0.3 0.13}}] \
     [list "Rows at tt" {row figure note} [list \

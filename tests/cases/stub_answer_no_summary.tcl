@@ -1,0 +1,3 @@
+# Stub answer: no summary
+source [file join [file dirname [info script]] good.tcl]
+dict unset answer summary
