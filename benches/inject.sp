@@ -21,7 +21,7 @@ meas tran settled find v(vbe) at=3.999u
 meas tran held find v(vout) at=4.15u
 let error = (held - settled) * 1e6
 
-* pull-up edges against the boosted gate, at the track edge (3.5 us) and the measured hold edge (4 us)
+* pull-up edge margins
 * a pull-up gate within 10 % of vdd is taken as off
 foreach edge supply sample_rise late_rise gate_rise sample_fall late_fall gate_fall
   let $edge = -1

@@ -1,5 +1,5 @@
 * leakage: current drawn from vin by the sampler, in hold and at the end of a track phase
-* vin at the ends of the 125 C range, vout at 0 V and at vdd in hold
+* sweep parameters and sources
 .param vin_level=0.55 vout_share=0 rout=1
 xdut vin vout sample vdd vss sampler
 vdd vdd 0 {vdd}
@@ -39,9 +39,9 @@ if points < 4
 end
 
 * track runs, sample clocked
-* The first hold lasts 1 us, so that Cboost is charged before the first track, and the
-* second track is measured. At ss a first track with Cboost still empty left vout far
-* from vin, and its slow recovery read as 0.24 nA.
+* The first hold lasts 1 us to charge Cboost, and only the second track is measured,
+* because a first track with Cboost still empty leaves vout far from vin and its slow
+* recovery would read as leakage.
 * vout is left on the hold capacitor, because a source there would take up part of any
 * current into the middle node. The 1e18 ohm tie carries about 1e-18 A, nine orders under the 2 nA limit.
 setplot const

@@ -2,8 +2,8 @@
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# Run a bench on a stand-in sampler at vdd = 1.2 V, as signoff supplies vdd, and return
-# the exit code, the lines that print the named figures and the bench's own complaints
+# Stand-in run with vdd supplied
+# The bench takes vdd from its header, so we put in 1.2 V as signoff does.
 proc bench {source figures standin {models {}}} {
     set name [file rootname [file tail $source]]
     set folder [scratch]
@@ -36,7 +36,7 @@ proc inject {standin {figures {error_uv pullup_on_margin_ns pullup_off_margin_ns
     bench [file join $::root benches inject.sp] $figures $standin [list ".lib $models hbt_typ"]
 }
 
-# Copy of a bench with a planted bug from tests/cases
+# Bench with a planted bug
 proc planted {bench patch} {
     set folder [scratch]
     file mkdir [file join $folder benches]

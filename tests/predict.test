@@ -2,11 +2,9 @@
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
-# Run the bench at a corner in a scratch project whose build/size/predictions.tcl is a copy
-# of the named case (none with an empty name), as signoff runs it from the project's root.
-# A bench that hangs is stopped after 60 s and fails with code 124.
-# The header carries the options that signoff puts in its own, because the default
-# chgtol of 1e-14 C loses 1.6 % of the stand-in's 12 fC.
+# Bench run in a scratch project
+# The header carries the options of the signoff header, because the default chgtol of
+# 1e-14 C loses 1.6 % of the stand-in's 12 fC.
 proc predict {predictions {corner tt} {standin predict_standin.cir} {script {}}} {
     if {$script eq ""} {
         set script [file join $::root benches predict]
@@ -44,7 +42,7 @@ proc predict {predictions {corner tt} {standin predict_standin.cir} {script {}}}
     return [list code [dict get $outcome code] figures $figures lines $lines complaints $complaints]
 }
 
-# The error that a comparison line prints for a quantity
+# Printed error by label
 proc printed_error {outcome label} {
     foreach line [dict get $outcome lines] {
         if {[regexp "^predict: $label predicted .* error (\\S+) %\$" $line -> error]} {
@@ -54,7 +52,7 @@ proc printed_error {outcome label} {
     return none
 }
 
-# Each judged figure rounded to 0.1 %, with the side of the 20 % limit that it is on
+# Judged figures against 20 %
 proc judged {outcome} {
     set result {}
     foreach name {ron_error_pct leakage_error_pct injection_error_pct} {
@@ -72,7 +70,7 @@ proc failure {outcome} {
     list [expr {[dict get $outcome code] != 0}] [dict get $outcome figures] [dict get $outcome complaints]
 }
 
-# Copy of the bench with a planted bug from tests/cases
+# Bench with a planted bug
 proc planted {patch} {
     set folder [scratch]
     file mkdir [file join $folder benches]
