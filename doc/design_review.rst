@@ -28,7 +28,7 @@ First review
    * - R3
      - Settling at ss_hot: cap wcs and the rppd temperature coefficient give 78 ns and 95 uV for a drawn 6.3 pF.
      - medium
-     - C_H is bounded with each corner's cap and rppd factors. The drawn C_H is 4.8 pF.
+     - C_H is bounded with each corner's cap and rppd factors. The plan aimed at 4.8 pF. The sizer takes the largest C_H whose time constant at ss_hot, with cap wcs and rppd wcs, stays within 60 ns, and that size is in the sizes file.
      - the tool's tau at ss_hot against a fit to an ngspice transient of the sized schematic (today, ``tests/sampler.test``); settling row at every corner (to come)
    * - R4
      - small_boot_cap at a tenth of C_B still passes the settling row, so the fault could not fail.
@@ -76,15 +76,15 @@ The first sampler confirmed C1 and C2 in simulation, and the switch was redrawn 
      - Mbottom_off is a thick-oxide sg13_hv_nmos. Mgate_off was one already, and the middle-node pull-up is a stack of two sg13_hv_pmos.
      - track_leakage row at every corner at 125 C (today); the tool's track leakage against ngspice on the schematic at ff_hot (today, ``tests/sampler.test``)
    * - C3
-     - A reader that resets vout to 0 V. At p = 1 the Q1 node then charges 4.8 pF with I_u alone, about 570 ns at tt, longer than the 500 ns track.
+     - A reader that resets vout to 0 V. At p = 1 the Q1 node then charges C_H with I_u alone. For the plan's 4.8 pF that takes about 570 ns at tt, longer than the 500 ns track.
      - medium
      - The stage that reads vout is high-impedance and never resets Chold or shares charge with it. vout at 0 V stays a leakage condition for power-up.
-     - port table of ``doc/sampler.rst`` (today)
+     - Ports section of the Sampler document (today)
    * - C4
      - A bias cell whose start-up branch is dead. A 1 V/us supply ramp couples enough current into the PMOS gate line to start the core, so every bench passes, while on a 1 ms to 10 ms supply the core may stay off at ss_cold.
      - medium
      - Every bench of a binding frontend row ramps vdd over 10 ms with the clocks still and fails on an unbiased Q1. A startup bench repeats the slow ramp on the bias cell over mismatch.
-     - startup and startup_mismatch rows, and a start-up fault patch that must fail the ratio rows (to come with the bias cell, ``doc/bias.rst``)
+     - startup and startup_mismatch rows, and a start-up fault patch that must fail the ratio rows (to come with the bias cell, see the Bias cell document)
    * - S1
      - Track leakage measured with a source on vout. Current entering the middle node splits between the vin and vout sources, so a thin-oxide pull-up read 1.79 nA at vin while Q1 carried 3.64 nA.
      - high

@@ -3,38 +3,52 @@ hydragate-sizer
 
 hydragate-sizer is our Tcl tool that sizes the Vbe sampling front-end. It reads the specification in ``spec/frontend.spec``, simulates the kit's devices with ngspice into tables, and sizes the sampler from those tables. It writes the sizes file and the schematic that the layout and LVS use, and a report of its predictions. Sizing of the bias cell is not built yet.
 
-It is a Tcl 8.6 program with tcllib, in packages under ``lib/`` with one namespace each.
+It is a Tcl 8.6 program with tcllib, in packages under ``lib/`` with one namespace each. ``bin/write-sizes`` and ``bin/netlist`` use the same packages.
 
-=============  ===========================================================
+=============  ==========================================================================
 package        job
-=============  ===========================================================
+=============  ==========================================================================
 spec           reads and checks the specification
 ngspice        writes a run folder, runs ngspice in it and reads the figures
 jobs           runs many run folders side by side with GNU parallel
 characterise   writes the device decks and turns their output into tables
 table          loads the tables and interpolates in them
 sampler        sizes the sampler and predicts its figures from the tables
-sizes          reads and writes sizes files
-=============  ===========================================================
+sizes          reads and writes sizes files, and sets them in a schematic inside xschem
+xschem_batch   runs xschem in batch mode for write-sizes and netlist, and reads its log
+=============  ==========================================================================
 
 Commands
 --------
 
-=========================================  =========================================================
-command                                    what it does
-=========================================  =========================================================
-``hydragate-sizer characterise SPEC``      simulates every device into ``build/char``
-``hydragate-sizer size SPEC``              sizes the sampler and writes its sizes, schematic, predictions and report
-``hydragate-sizer help``                   lists the commands and options
-``make char``                              the same characterisation, rebuilt only when the tool or the specification changes
-=========================================  =========================================================
+==============================================  =========================================================
+command                                         what it does
+==============================================  =========================================================
+``hydragate-sizer characterise SPEC``           simulates every device into ``build/char``
+``hydragate-sizer size SPEC``                   sizes the sampler, writes its sizes, schematic, predictions and report, and prints a summary
+``hydragate-sizer size --out DIR SPEC``         the same, with every file written into DIR
+``hydragate-sizer help``                        lists the commands and options
+``make char``                                   the same characterisation, rebuilt only when the tool or the specification changes
+==============================================  =========================================================
 
-``characterise`` takes ``--jobs N`` (ngspice runs side by side, one a core by default), ``--out`` and ``--runs`` for the two folders, and ``--devices``, ``--corners``, ``--temps`` and ``--lengths`` to narrow the work to part of the grid. The tests use the narrowing options; ``make`` always builds the whole set. Progress is printed as jobs finish, a line for every twentieth of them.
+Options may come before or after the specification, for both ``characterise`` and ``size``.
+
+``characterise`` takes ``--jobs N`` (ngspice runs side by side, one a core by default), ``--out`` and ``--runs`` for the two folders, and ``--devices``, ``--corners``, ``--temps`` and ``--lengths`` to narrow the work to part of the grid. The tests use the narrowing options. ``make`` always builds the whole set. Progress is printed as jobs finish, a line for every twentieth of them.
+
+``size`` reads the tables from ``--char`` (``build/char`` by default). Without ``--out`` it writes the sizes into ``sizes/sampler.tcl`` and ``xschem/sampler.sch``, the predictions into ``build/size/predictions.tcl`` and the report into ``build/size/report.rst``. ``--sizes``, ``--schematic``, ``--predictions`` and ``--report`` name other files. ``--report`` must name a ``.rst`` file, because a plain-text copy of the whole report is written beside it (``build/size/report.txt``). Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without ``--out``, sizing a specification other than ``spec/frontend.spec`` still rewrites the committed ``sizes/sampler.tcl`` and ``xschem/sampler.sch``, and the command says so in a warning line.
+
+To size a variant of the specification, give ``--out DIR``. The sizes (``DIR/sampler.tcl``), the schematic (``DIR/sampler.sch``), the predictions (``DIR/predictions.tcl``) and the report (``DIR/report.rst`` and ``DIR/report.txt``) then go into DIR, and the committed files are left alone. The schematic is first copied from the one that ``--schematic`` names (``xschem/sampler.sch`` by default), with its ``.sym`` beside it. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. ``--out`` can't be combined with ``--sizes``, ``--report`` or ``--predictions``. For example::
+
+    mkdir -p build/variant
+    cp spec/frontend.spec build/variant/lower_current.spec
+    bin/hydragate-sizer size build/variant/lower_current.spec --out build/variant
+
+After a successful ``size`` the command prints a short summary on the terminal. It gives the chosen sizes of the switch pair, the dummy, Chold and Cboost, and for each check its worst value, where that occurred (process, simulated temperature and vdd, such as ``ff at 125 C, 1.32 V``), the limit that applies and the margin. Where the tool's budget is tighter than the specification's limit, both are shown, as in ``budget 30 uV (limit 50 uV)``. The report begins with the same summary.
 
 Specification
 -------------
 
-The specification is read in a safe interpreter in which only its own keys exist. Each line gives a key and its value, and every value that has a unit must carry it as a separate word (``track_time 500 ns``). An unknown or missing key, a value without its unit or with a unit of the wrong kind, a value out of range and a line that does not parse are refused with the file, the line and the reason, for example::
+The file is read in a safe interpreter in which only the keys of the specification exist. Each line gives a key and its value, and every value that has a unit must carry it as a separate word (``track_time 500 ns``). An unknown or missing key, a value without its unit or with a unit of the wrong kind, a value out of range and a line that does not parse are refused with the file, the line and the reason, for example::
 
     spec/frontend.spec:16: 500 has no unit (give one of s, ms, us, ns, ps)
 
@@ -60,7 +74,7 @@ A limit line names a row of the specification and gives min and/or max with the 
 Characterisation
 ----------------
 
-Each device is simulated at every corner and temperature of the table below, one ngspice job for each corner, temperature and (for MOS) length. A job has its own folder under ``build/runs/char`` with its deck, a ``.spiceinit`` that loads the kit's OSDI models and sets one thread, and the ngspice log. A job fails when ngspice exits non-zero, when its log holds an error line, or when it prints no value where one is expected, and the command then fails with the job's folder named. A missing ngspice or GNU parallel stops the command before any job starts.
+Each device is simulated at every corner and temperature of the table below, one ngspice job for each corner, temperature and (for MOS) length. Each job runs in a folder under ``build/runs/char`` that holds its deck, a ``.spiceinit`` that loads the kit's OSDI models and sets one thread, and the ngspice log. A job fails when ngspice exits non-zero, when its log holds an error line, or when it prints no value where one is expected, and the command then fails with the job's folder named. A missing ngspice or GNU parallel stops the command before any job starts.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +102,7 @@ Every device is simulated at -40, 27, 85 and 125 C.
 
 The thin-oxide grid reaches vgs = -1.0 V and vsb = 0.9 V, because the vin-side switch device holds its source at vin (0.55 V to 0.88 V) with its gate at 0 V. The thick-oxide drains reach 2.2 V, because the bootstrap lifts its nodes to vin plus vdd.
 
-Every MOS is simulated with the kit's default ``pre_layout=1``, as the schematic gives it. That setting adds an estimate of the overlap and fringe capacitance that a layout brings, and the extracted netlist writes ``pre_layout=0`` with its own wiring. We tried tables made with ``pre_layout=0`` (commit ef1ea92, sized from them). They read the switch charge 21 % to 30 % low on the schematic and on the extracted sampler alike, where the default tables stay within 8 % (commit 016163c). The price of the default is the gate-induced drain leakage under the larger overlap, which is most of the hold current at 27 C and -40 C. There the tables read the extracted sampler's hold leakage 33 % to 50 % high, on currents under 0.3 pA (see Predictions against ngspice).
+Every MOS is simulated with the kit's default ``pre_layout=1``, as the schematic gives it. That setting adds an estimate of the overlap and fringe capacitance that a layout brings, and the extracted netlist writes ``pre_layout=0`` with the wiring that it extracted. We tried tables made with ``pre_layout=0`` (commit ef1ea92, sized from them). They read the switch charge 21 % to 30 % low on the schematic and on the extracted sampler alike, where the default tables stay within 8 % (commit 016163c). The price of the default is the gate-induced drain leakage under the larger overlap, which is most of the hold current at 27 C and -40 C. There the tables read the extracted sampler's hold leakage 33 % to 50 % high, on currents under 0.3 pA (see Predictions against ngspice).
 
 Tables
 ------
@@ -113,7 +127,7 @@ cap_cmim ``c``             w_um, l_um                       c_f, from the curren
 
 A few conventions to note:
 
-* A pmos is driven with every voltage mirrored, so its rows read like an nmos's: vgs is Vs - Vg, vds is Vs - Vd, vsb is Vb - Vs, and the currents flow out of each terminal. PSP reports its own values in the same mirrored sense.
+* A pmos is driven with every voltage mirrored, so its rows read like an nmos's: vgs is Vs - Vg, vds is Vs - Vd, vsb is Vb - Vs, and the currents flow out of each terminal. PSP reports its values in the same mirrored sense.
 * PSP's own cgg, cgs and cgd leave out the overlap capacitance. The tables add cgsol and cgdol back, so cgg_f is all the capacitance that the gate drives.
 * The npn13G2 is swept in vbe and the table is read off that sweep at each collector current, with ln(ic) straight between points 0.5 mV apart. A diode fed from a current source stalls the solver at 85 C. The kit's npn13G2 also prints a singular matrix at 85 C and above in its first operating point, which dynamic gmin stepping clears, so that warning does not void a run. An operating point that no stepping clears does.
 
@@ -125,7 +139,7 @@ Lookup
 Checks
 ------
 
-``tests/characterise.test`` characterises part of the grid and compares one point of each kind of column with a direct ngspice run or with a hand calculation from the same table. Points on the grid are chosen where the check is about the column and not the interpolation. The errors below are from a run of the test on this machine, on the commit that added it.
+``tests/characterise.test`` characterises part of the grid and compares one point of each kind of column with a direct ngspice run or with a hand calculation from the same table. Points on the grid are chosen where the check is about the column and not the interpolation. The errors below are from a run of the test on this machine on commit e729f60.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +234,7 @@ clock and delay logic       fixed sizes
 
 Thick-oxide devices stay at 0.45 um. Every MOS width is snapped up to 10 nm, because the kit's Magic generator draws widths on that grid (0.265 um comes out as 0.27 um and fails LVS). Capacitor sides are on 0.05 um.
 
-Each prediction is made at the corner's own process, supply, capacitor and resistor corner and temperature.
+Each prediction is made at the corner's process, supply, capacitor and resistor corner and temperature.
 
 ==================  ===========================================================================================
 prediction          how
@@ -237,7 +251,7 @@ spread              three sigma of the threshold mismatch of Mswitch_out and Mdu
 droop               the current out of vout in the first 50 ns of hold, over C_H
 ==================  ===========================================================================================
 
-The unit current follows the PTAT rule, I_u times T / 300 K over the rppd factor of the corner. The middle-node share of the switch charge matters: without it the model read Mswitch_out's charge 7 % to 13 % low.
+The unit current follows the PTAT rule, I_u times (T + 273.15) / 300.15, with T in C, over the rppd factor of the corner. The middle-node share of the switch charge matters. Without it the model read Mswitch_out's charge 7 % to 13 % low.
 
 A check holds a prediction to the plan's budget or to the specification's limit, whichever is tighter, so a specification with a tighter limit makes the command fail where it would otherwise pass.
 
@@ -254,14 +268,12 @@ droop              ff_hot                      5 uV
 held error         sum of the four above       85 uV      held_error, 100 uV
 =================  ==========================  =========  ==================
 
-The outputs are the sizes file, the schematic (through ``bin/write-sizes``), ``build/size/predictions.tcl`` for the predict bench and ``build/size/report.rst``. The report gives the sizes, every check with its limit, and the predictions corner by corner. When no point passes, the command prints the point that came closest and the check it misses. With the leakage limit set to 0.001 nA it prints::
-
-    hydragate-sizer: no size meets every limit; closest: Mswitch_in 0.4/0.13 um, Mswitch_out 0.2/0.13 um, Mdummy 0.26 um, Chold 4 x 23.45 um, Cboost 16.25 um; it misses hold_leakage at ff_cold is 0.05885 nA against 0.001 nA
+The outputs are the sizes file, the schematic (through ``bin/write-sizes``), the predictions for the predict bench and the report, as described under Commands. The report begins with the summary, then gives the sizes, every check with the limit that applies, and the predictions corner by corner. When no point passes, the command prints the point that came closest and the check that it misses, and writes nothing.
 
 Predictions against ngspice
 ---------------------------
 
-The predict bench (``benches/predict``) runs at each corner on whatever netlist it is given and compares four of the tool's predictions with ngspice at vin = 0.70 V and the corner's own temperature. R_on comes from the vout current with vout 1 mV above and then 1 mV below vin in track. Hold leakage is the vin current of an operating point in hold with vout at 0 V. Track leakage is measured as in the leakage bench. The switch charge is the charge into a vout source at the hold edge, on a copy of the netlist whose dummy has its gate held at vss. The net charge with the dummy in place is the small difference of two charges near 0.5 fC, so it is printed and not judged.
+The predict bench (``benches/predict``) runs at each corner on whatever netlist it is given and compares four of the tool's predictions with ngspice at vin = 0.70 V and the corner's temperature. R_on comes from the vout current with vout 1 mV above and then 1 mV below vin in track. Hold leakage is the vin current of an operating point in hold with vout at 0 V. Track leakage is measured as in the leakage bench. The switch charge is the charge into a vout source at the hold edge, on a copy of the netlist whose dummy has its gate held at vss. The net charge with the dummy in place is the small difference of two charges near 0.5 fC, so it is printed and not judged.
 
 The errors below are predicted over simulated, minus one. The schematic column is ``signoff sim signoff/frontend.toml predict --schematic`` and the extracted column is ``signoff run signoff/frontend.toml``, both on commit 016163c.
 

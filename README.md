@@ -23,19 +23,19 @@ The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds 
 | signoff | sign-off of the whole front-end |
 | GNU make | the build |
 | patch | the fault runs of signoff and the planted bugs of the tests |
-| git | the note that a rewritten schematic must be committed |
+| git | the notes that a rewritten sizes file or schematic must be committed |
 
 ## Building and checking
 
 | Command | What it does |
 | --- | --- |
 | `make char` | characterises the kit's devices into `build/char` (516 ngspice jobs) |
-| `make` | runs `make char`, sizes the sampler (`sizes/sampler.tcl`, `xschem/sampler.sch` and `build/size/`), builds `build/netlist/sampler.spice` and draws `build/gds/sampler.gds` |
+| `make` | runs `make char`, sizes the sampler (`sizes/sampler.tcl`, `xschem/sampler.sch` and `build/size/`), prints the sizing summary, builds `build/netlist/sampler.spice` and draws `build/gds/sampler.gds` |
 | `make views` | builds the netlist and the GDS from the sizes file as it stands, without sizing (the fault runs of signoff use it) |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
 | `make check` | runs the build, the tests and then `signoff run signoff/frontend.toml`, and prints signoff's spec table after the verdict |
 
-`make` prints one line for the sizing, such as `size: sampler sized in 3.3 s (sizes/sampler.tcl unchanged, xschem/sampler.sch unchanged)`, and one for the layout, such as `sampler: 55.90 x 88.46 um, 4945 um2, 0 Magic DRC errors`. Magic's own output goes to `build/layout/magic.log`, and when Magic fails, the error lines of that log are printed. The GDS is written with fixed date stamps, so the same sources give the same bytes.
+`make` prints one line for the sizing, such as `size: sampler sized in N s (sizes/sampler.tcl unchanged, xschem/sampler.sch unchanged)`, followed by the sizing summary (the chosen sizes and the worst value of each check). It prints one line for the layout, such as `sampler: 55.90 x 88.46 um, 4945 um2, 0 Magic DRC errors` for the layout of commit 016163c. Magic's own output goes to `build/layout/magic.log`, and when Magic fails, the error lines of that log are printed. The GDS is written with fixed date stamps, so the same sources give the same bytes.
 
 The usual run times are below. The machine has 8 cores, and the 2-core figures were taken with `taskset -c 0,1`.
 
@@ -55,7 +55,7 @@ signoff empties `build/signoff/frontend/` at the start of every run and leaves i
 
 | Path under `build/signoff/frontend/` | Contents |
 | --- | --- |
-| `spec/table.md` | the spec table, one line a row with its limit, worst value, unit, where the worst value was found, least and greatest value, and status (met, missed, not measured) |
+| `spec/table.md` | the spec table, one line a row, headed by the row's description and not its name, with its limit, worst value, unit, where the worst value was found, least and greatest value, and status (met, missed, not measured) |
 | `spec/values.csv` | every value behind the table, one line a run (row, where, value, unit, and whether it ran on the layout or the schematic) |
 | `report.json` | the verdict, the figures (for example `spec.leakage` and `sampler.area_um2`), and every check (lock, drc, lvs, pex, lef, spec, rebuilt, goals and faults) with its items |
 | `spec/BENCH/RUN/` | each bench run's deck (`run.sp`), cells, command line and ngspice log |
@@ -64,7 +64,7 @@ signoff empties `build/signoff/frontend/` at the start of every run and leaves i
 | `drc/` | the KLayout DRC logs and their reports (`.lyrdb`) |
 | `faults/NAME/` | each fault run with its patch, build and run logs |
 
-The leakage figure, for example, is the `leakage` line of `spec/table.md`, the `leakage` lines of `spec/values.csv` (one a corner) and `spec.leakage` in the figures of `report.json`.
+The leakage figure, for example, is in the `leakage` lines of `spec/values.csv` (one a corner), where every line starts with the row's name, and in `spec.leakage` among the figures of `report.json`.
 
 ## Working on the sampler
 
@@ -88,18 +88,29 @@ The largest voltages across the sampler's devices come from a study deck that is
 
     bin/hydragate-sizer characterise spec/frontend.spec
     bin/hydragate-sizer size spec/frontend.spec
+    bin/hydragate-sizer size --out DIR SPEC
     bin/hydragate-sizer help
 
-`characterise` simulates sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd and cap_cmim over the kit's corners and -40, 27, 85 and 125 C, one ngspice job a corner, temperature and length, run side by side by GNU parallel (`--jobs N`, or `make char JOBS=N`). Each job has its own folder under `build/runs/char`, and the tables go to `build/char` as CSV. `make char` reruns it only when the tool or the specification changes. `size` reads the tables and writes `sizes/sampler.tcl`, the sizes in `xschem/sampler.sch`, the predictions that the predict bench holds against ngspice (`build/size/predictions.tcl`) and a report of every prediction against its limit (`build/size/report.rst`). A file is replaced only when its new content is complete and differs. When no size meets every limit, the command names the closest point and the limit it misses, and leaves every file as it was. CI sizes again from the committed specification and fails when `sizes/sampler.tcl` or `xschem/sampler.sch` differ from the committed ones. The specification's keys, the tables, the lookup and the sizing are described in the hydragate-sizer document.
+Options may come before or after the specification, for both commands.
+
+`characterise` simulates sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd and cap_cmim over the kit's corners and -40, 27, 85 and 125 C, one ngspice job a corner, temperature and length, run side by side by GNU parallel (`--jobs N`, or `make char JOBS=N`). Each job runs in a folder under `build/runs/char`, and the tables go to `build/char` as CSV. `make char` reruns it only when the tool or the specification changes.
+
+`size` reads the tables and writes `sizes/sampler.tcl`, the sizes in `xschem/sampler.sch`, the predictions that the predict bench holds against ngspice (`build/size/predictions.tcl`) and a report of every prediction against its limit (`build/size/report.rst`, with a plain-text copy in `build/size/report.txt`). A file is replaced only when its new content is complete and differs. Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without `--out`, sizing a specification other than `spec/frontend.spec` rewrites the committed `sizes/sampler.tcl` and `xschem/sampler.sch`, and the command says so in a warning line.
+
+To size a variant of the specification, give `--out DIR`. The sizes (`DIR/sampler.tcl`), the schematic (`DIR/sampler.sch`, copied first from the one that `--schematic` names, with its `.sym` beside it), the predictions (`DIR/predictions.tcl`) and the report (`DIR/report.rst` and `DIR/report.txt`) then go into DIR, and the committed files are left alone. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. `--out` can't be combined with `--sizes`, `--report` or `--predictions`, and `--report` must name a `.rst` file.
+
+After a successful run, `size` prints a short summary. It gives the chosen sizes of the switch pair, the dummy, Chold and Cboost, and for each check its worst value, where it occurred (process, simulated temperature and vdd, such as `ff at 125 C, 1.32 V`), the limit that applies and the margin. Where the tool's budget is tighter than the specification's limit, both are shown, as in `budget 30 uV (limit 50 uV)`. The report begins with the same summary.
+
+When no size meets every limit, the command names the closest point and the limit it misses, and leaves every file as it was. CI sizes again from the committed specification and fails when `sizes/sampler.tcl` or `xschem/sampler.sch` differ from the committed ones. The specification's keys, the tables, the lookup and the sizing are described in the hydragate-sizer document.
 
 ## Sizes file
 
-The file is plain Tcl that sets `sizes` to a dict keyed by the schematic's instance names. hydragate-sizer writes it, and its first line names the command. For example:
+The file is plain Tcl that sets `sizes` to a dict keyed by the schematic's instance names. hydragate-sizer writes the sampler's file, and its first line names the command. The sampler's sizes change with each sizing, so the example below is the toy cell of the tests (`tests/cases/good.tcl`):
 
+    # Toy cell sizes
     set sizes {
-        Mswitch_in  {w 1.0 l 0.13 ng 1 m 1}
-        Mswitch_out {w 0.25 l 0.13 ng 1 m 1}
-        Chold       {w 25.0 l 25.0 m 4}
+        M1 {w 0.2 l 0.13 ng 1 m 1}
+        C1 {w 28.0 l 28.0 m 4}
     }
 
 | Symbol (sg13g2_pr) | Parameters |
