@@ -29,12 +29,12 @@ First review
      - Settling at ss_hot: cap wcs and the rppd temperature coefficient give 78 ns and 95 uV for a drawn 6.3 pF.
      - medium
      - C_H is bounded with each corner's cap and rppd factors. The plan aimed at 4.8 pF. The sizer takes the largest C_H whose time constant at ss_hot, with cap wcs and rppd wcs, stays within 60 ns, and that size is in the sizes file.
-     - the tool's tau at ss_hot against a fit to an ngspice transient of the sized schematic (today, ``tests/sampler.test``); settling row at every corner (to come)
+     - the tool's tau at ss_hot against a fit to an ngspice transient of the sized schematic (today, ``sampler-settling-second-simulation`` in ``tests/sampler.test``); settling row at every corner (to come)
    * - R4
      - small_boot_cap at a tenth of C_B still passes the settling row, so the fault could not fail.
      - medium
      - The patch shrinks C_B to a hundredth.
-     - the tool's residue at ss_hot with C_B at a hundredth, above 50 uV (today, ``tests/sampler.test``); small_boot_cap fault failing the settling row (to come)
+     - the tool's residue at ss_hot with C_B at a hundredth, above 50 uV (today, ``sampler-small-boot-cap`` in ``tests/sampler.test``); small_boot_cap fault failing the settling row (to come)
    * - R5
      - Per-width scaling from W = 1 um data misreads leakage at W = 0.15 um by 56 % and R_on by 50 %.
      - medium
