@@ -371,4 +371,13 @@ proc sizes::script {sizes {comment {}}} {
     return [join $lines \n]\n
 }
 
+# git tracks the file, so a rewrite must be committed
+proc sizes::tracked {path} {
+    if {[auto_execok git] eq ""} {
+        return 0
+    }
+    set folder [file dirname [file normalize $path]]
+    return [expr {![catch {exec git -C $folder ls-files --error-unmatch -- [file tail $path] 2>/dev/null}]}]
+}
+
 package provide sizes 1.0
