@@ -1,4 +1,4 @@
-# Sampler build and sign-off
+# Front-end build and sign-off
 
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
@@ -17,6 +17,9 @@ endif
 SIZES     := sizes/sampler.tcl
 SCHEMATIC := xschem/sampler.sch
 NETLIST   := build/netlist/sampler.spice
+BIAS_SIZES     := sizes/bias.tcl
+BIAS_SCHEMATIC := xschem/bias.sch
+BIAS_NETLIST   := build/netlist/bias.spice
 LAYOUT    := build/gds/sampler.gds
 MAGICRC   := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGICLOG  := build/layout/magic.log
@@ -30,7 +33,7 @@ CHAR  := build/char/.done
 SIZER := bin/hydragate-sizer \
          $(wildcard lib/spec/*.tcl lib/ngspice/*.tcl lib/jobs/*.tcl lib/characterise/*.tcl)
 
-# The sizing step rewrites the sizes and the schematic only when they change. make
+# The sizing step rewrites the sizes and the schematics only when they change. make
 # views clears SIZED, so that a fault build keeps its patched sizes.
 SIZED      := build/size/.done
 SIZE_TOOLS := bin/hydragate-sizer bin/write-sizes xschem/xschemrc $(wildcard lib/*/*.tcl)
@@ -41,14 +44,14 @@ JOBS ?=
 .PHONY: all char size views test check clean
 .DELETE_ON_ERROR:
 
-all: $(CHAR) $(SIZED) $(NETLIST) $(LAYOUT)
+all: $(CHAR) $(SIZED) $(NETLIST) $(BIAS_NETLIST) $(LAYOUT)
 
 char: $(CHAR)
 
 size: $(SIZED)
 
 views:
-	$(MAKE) SIZED= $(NETLIST) $(LAYOUT)
+	$(MAKE) SIZED= $(NETLIST) $(BIAS_NETLIST) $(LAYOUT)
 
 # Device tables for the sizing steps, rebuilt when the tool or the specification changes
 $(CHAR): $(SPEC) $(SIZER)
@@ -64,6 +67,10 @@ $(SIZED): $(SPEC) $(CHAR) $(SIZE_TOOLS)
 $(NETLIST): $(SIZED) $(SIZES) $(SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
 	bin/write-sizes $(SIZES) $(SCHEMATIC)
 	bin/netlist $(SCHEMATIC) $@
+
+$(BIAS_NETLIST): $(SIZED) $(BIAS_SIZES) $(BIAS_SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
+	bin/write-sizes $(BIAS_SIZES) $(BIAS_SCHEMATIC)
+	bin/netlist $(BIAS_SCHEMATIC) $@
 
 # Magic works in build/layout and writes the GDS there from the same sizes. Its output
 # goes to the log, and we print the size line, or the log's errors when Magic fails.

@@ -72,7 +72,7 @@ test reader-off-grid {a width off the 5 nm grid is refused} -body {
 
 test reader-unknown {an unknown parameter is refused} -body {
     refusal unknown_parameter.tcl
-} -result {unknown_parameter.tcl: M1: parameter nf is unknown (a MOS takes w, l, ng, m and a cap_cmim w, l, m)}
+} -result {unknown_parameter.tcl: M1: parameter nf is unknown (a MOS takes w, l, ng, m, a cap_cmim or rppd w, l, m and an npn13G2 nx, m)}
 
 test reader-unknown-for-kind {ng on a cap_cmim is refused once the kind is known} -body {
     refusal cap_with_ng.tcl $toy_kinds

@@ -164,6 +164,7 @@ test sampler-out {size --out on a copy of the specification writes into its fold
     set out [file join $variant out]
     file mkdir $out
     set watched [list [file join $root sizes sampler.tcl] [file join $root xschem sampler.sch] \
+        [file join $root sizes bias.tcl] [file join $root xschem bias.sch] \
         [file join $root build size report.rst] [file join $root build size predictions.tcl]]
     set before [lmap path $watched {list [file mtime $path] [slurp $path]}]
     set here [pwd]
@@ -177,7 +178,7 @@ test sampler-out {size --out on a copy of the specification writes into its fold
         [expr {[lmap path $watched {list [file mtime $path] [slurp $path]}] eq $before}] \
         [lsort [lmap path [glob -directory $out *] {file tail $path}]] \
         [expr {[sizes::read [file join $out sampler.tcl]] eq [sizes::read [file join $root sizes sampler.tcl]]}]
-} -result {0 {} 1 {predictions.tcl report.rst report.txt sampler.sch sampler.sym sampler.tcl} 1}
+} -result {0 {} 1 {bias.sch bias.sym bias.tcl predictions.tcl report.rst report.txt sampler.sch sampler.sym sampler.tcl} 1}
 
 # Limits around the best point
 foreach {limit line unit} {
@@ -227,7 +228,7 @@ proc size_command {copy {spec_path {}}} {
     file copy -force [file join $::root xschem sampler.sch] $schematic
     try {
         set before [slurp [file join $work sampler.tcl]]
-        set result [run [info nameofexecutable] $::command size --char $copy \
+        set result [run [info nameofexecutable] $::command size --cells sampler --char $copy \
             --sizes [file join $work sampler.tcl] --schematic $schematic \
             --report [file join $work report.rst] --predictions [file join $work predictions.tcl] $spec_path]
         set kept [expr {[slurp [file join $work sampler.tcl]] eq $before}]

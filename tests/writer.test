@@ -45,7 +45,7 @@ test writer-off-grid {a size off the 5 nm grid is refused} -body {
 
 test writer-unknown {an unknown parameter is refused} -body {
     refused [case unknown_parameter.tcl]
-} -result {1 1 1 0 {write-sizes: unknown_parameter.tcl: M1: parameter nf is unknown (a MOS takes w, l, ng, m and a cap_cmim w, l, m)}}
+} -result {1 1 1 0 {write-sizes: unknown_parameter.tcl: M1: parameter nf is unknown (a MOS takes w, l, ng, m, a cap_cmim or rppd w, l, m and an npn13G2 nx, m)}}
 
 test writer-unknown-for-kind {ng on the cap_cmim of the schematic is refused} -body {
     refused [case cap_with_ng.tcl]

@@ -24,7 +24,7 @@ namespace eval characterise {
             library cornerMOSlv.lib type p
             w {0.15 0.2 0.3 0.5 1 2 5} l {0.13 0.18 0.25 0.5 1 2 5}
             vgs {-1.0 1.4 0.1}
-            vds {0 0.05 0.1 0.2 0.35 0.55 0.7 0.9 1.1 1.4}
+            vds {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.45 0.55 0.7 0.9 1.1 1.4}
             vsb {0 0.15 0.3 0.45 0.6 0.75 0.9}
         }
         sg13_hv_nmos {
@@ -53,8 +53,9 @@ namespace eval characterise {
     }
     variable mos_log {w_um l_um id_a ig_a is_a ib_a gm_s gds_s gmb_s cgg_f cgs_f cgd_f cgb_f cjs_f cjd_f}
 
-    # Collector currents in uA; the readout runs Q1 from 6 uA to 5 times 8.7 uA
-    variable npn {nx {1 2 4 8} ic {1 1.5 2 3 4 5 6 8 10 12 15 20 25 30 40 50 60}}
+    # Collector currents in uA. The readout runs Q1 from 6 uA to 5 times 8.7 uA, and a
+    # cell of the bias cell's 1:N pair carries a fraction of a microampere when cold.
+    variable npn {nx {1 2 4 8} ic {0.1 0.15 0.2 0.3 0.4 0.5 0.7 1 1.5 2 3 4 5 6 8 10 12 15 20 25 30 40 50 60}}
 
     # vbe sweep in V, fine enough that ln(ic) is straight between its points. The top
     # falls with temperature, so that the largest device stops at tens of milliamperes
@@ -68,7 +69,7 @@ namespace eval characterise {
     variable passives {
         rppd {
             library cornerRES.lib section res table r column r_ohm what resistance
-            w {0.5 1 2} l {1 2 5 10 20 50}
+            w {0.5 1 2} l {1 2 5 10 20 50 100 200 500}
             source 0.1 nodes {0 0} parameters {b=0 m=1}
             analysis op figure {0.1 / (-i(v@))}
             about "driven with 0.1 V"

@@ -1,4 +1,4 @@
-# Reader of the sampler's sizes file (sizes/sampler.tcl)
+# Reader of the sizes files (sizes/sampler.tcl, sizes/bias.tcl)
 
 package require Tcl 8.6
 
@@ -10,11 +10,16 @@ namespace eval sizes {
         sg13_hv_nmos {w l ng m}
         sg13_hv_pmos {w l ng m}
         cap_cmim     {w l m}
+        rppd         {w l m}
+        npn13G2      {nx m}
     }
+
+    # Schematic properties whose names differ from the sizes file's
+    variable properties {npn13G2 {nx Nx}}
 
     variable lengths {w l}
     variable grid_nm 5
-    variable hint "a MOS takes w, l, ng, m and a cap_cmim w, l, m"
+    variable hint "a MOS takes w, l, ng, m, a cap_cmim or rppd w, l, m and an npn13G2 nx, m"
 }
 
 # Kind of a symbol reference such as sg13g2_pr/sg13_lv_nmos.sym, or "" for one that takes no sizes
@@ -25,6 +30,31 @@ proc sizes::kind_of {symbol} {
         return $kind
     }
     return {}
+}
+
+# Instance name without its vector range: QB[1:8] is QB, and its width 8. The width
+# of a plain name is 1.
+proc sizes::base_name {name} {
+    if {[regexp {^(.+)\[([0-9]+):([0-9]+)\]$} $name -> base first last]} {
+        scan $first %d first
+        scan $last %d last
+        return [list $base [expr {abs($first - $last) + 1}]]
+    }
+    return [list $name 1]
+}
+
+# Property of a sizes parameter in the schematic (nx of an npn13G2 is Nx)
+proc sizes::property {kind parameter} {
+    variable properties
+    if {[dict exists $properties $kind $parameter]} {
+        return [dict get $properties $kind $parameter]
+    }
+    return $parameter
+}
+
+# An npn13G2 takes no m, so its m parallel cells are drawn as one vector instance
+proc sizes::counted {kind parameter} {
+    return [expr {$kind eq "npn13G2" && $parameter eq "m"}]
 }
 
 # A length in um, such as 0.13, as an exact integer of nanometres. We never go through

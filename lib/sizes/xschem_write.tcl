@@ -31,49 +31,71 @@ proc write_sizes_run {} {
         error "xschem did not load $schematic"
     }
 
-    # Instances and their kinds
+    # Instances and their kinds, by name without a vector range
     set instances [write_sizes_instances]
     set kinds {}
+    set names {}
+    set others {}
     dict for {name instance} $instances {
         set symbol [dict get $instance symbol]
         if {[dict get $instance type] in {"" missing}} {
             error "$schematic: symbol $symbol of $name was not found (is the kit under \$PDK_ROOT?)"
         }
+        set base [lindex [sizes::base_name $name] 0]
         set kind [sizes::kind_of $symbol]
-        if {$kind ne ""} {
-            dict set kinds $name $kind
+        if {$kind eq ""} {
+            dict set others $base $name
+            continue
         }
+        if {[dict exists $names $base]} {
+            error "$schematic: $name and [dict get $names $base] share the name $base"
+        }
+        dict set kinds $base $kind
+        dict set names $base $name
     }
 
     set sizes [sizes::read $sizes_path $kinds]
 
     # Both lists must agree
     set unplaced {}
-    dict for {name entry} $sizes {
-        if {![dict exists $instances $name]} {
-            lappend unplaced $name
-        } elseif {![dict exists $kinds $name]} {
+    dict for {base entry} $sizes {
+        if {[dict exists $kinds $base]} {
+            continue
+        }
+        if {[dict exists $others $base]} {
+            set name [dict get $others $base]
             error "$schematic: $name is a [dict get $instances $name symbol], which takes no sizes"
         }
+        lappend unplaced $base
     }
     if {[llength $unplaced]} {
         error "$schematic: no instance [join $unplaced {, }] for the sizes in $sizes_path"
     }
     set unsized {}
-    dict for {name kind} $kinds {
-        if {![dict exists $sizes $name]} {
-            lappend unsized $name
+    dict for {base kind} $kinds {
+        if {![dict exists $sizes $base]} {
+            lappend unsized $base
         }
     }
     if {[llength $unsized]} {
         error "$sizes_path: no sizes for [join $unsized {, }] of $schematic"
     }
 
-    # Properties
+    # Properties, and new names where an npn13G2 changes its number of cells
     set wanted {}
-    dict for {name entry} $sizes {
+    set renames {}
+    dict for {base entry} $sizes {
+        set kind [dict get $kinds $base]
+        set name [dict get $names $base]
         dict for {parameter value} $entry {
-            dict set wanted $name $parameter [sizes::schematic_value $parameter $value]
+            if {[sizes::counted $kind $parameter]} {
+                set count [sizes::count $value]
+                if {$count != [lindex [sizes::base_name $name] 1]} {
+                    dict set renames $name [expr {$count == 1 ? $base : "$base\[1:$count\]"}]
+                }
+                continue
+            }
+            dict set wanted $name [sizes::property $kind $parameter] [sizes::schematic_value $parameter $value]
         }
     }
     set changed 0
@@ -84,6 +106,10 @@ proc write_sizes_run {} {
                 incr changed
             }
         }
+    }
+    dict for {name renamed} $renames {
+        xschem setprop instance $name name $renamed fast
+        incr changed
     }
     if {$changed == 0} {
         return [list result ok changed 0]
@@ -96,10 +122,16 @@ proc write_sizes_run {} {
     }
     xschem load $new
     set saved [write_sizes_instances]
-    if {[dict keys $saved] ne [dict keys $instances]} {
+    set expected [lmap name [dict keys $instances] {
+        expr {[dict exists $renames $name] ? [dict get $renames $name] : $name}
+    }]
+    if {[lsort [dict keys $saved]] ne [lsort $expected]} {
         error "the saved copy of $schematic lost instances"
     }
     dict for {name parameters} $wanted {
+        if {[dict exists $renames $name]} {
+            set name [dict get $renames $name]
+        }
         dict for {parameter value} $parameters {
             set found [xschem getprop instance $name $parameter]
             if {$found ne $value} {
