@@ -82,6 +82,18 @@ test reader-missing-parameter {a MOS without ng is refused once the kind is know
     refusal good.tcl {M1 sg13_lv_nmos C1 sg13_hv_pmos}
 } -result {good.tcl: C1: sg13_hv_pmos needs ng}
 
+test reader-npn-missing-m {an npn13G2 without m is refused once the kind is known} -body {
+    refusal toy_bias_no_m.tcl {Q1 npn13G2 R1 rppd}
+} -result {toy_bias_no_m.tcl: Q1: npn13G2 needs m}
+
+test reader-npn-zero-cells {an npn13G2 of no cells is refused} -body {
+    refusal toy_bias_zero_cells.tcl
+} -result {toy_bias_zero_cells.tcl: Q1: m 0 is zero}
+
+test reader-rppd-as-mos {an rppd with ng is refused once the kind is known} -body {
+    refusal good.tcl {M1 rppd C1 cap_cmim}
+} -result {good.tcl: M1: parameter ng is unknown for rppd (it takes w, l, m)}
+
 test reader-fractional-m {a non-integer m is refused} -body {
     refusal fractional_m.tcl
 } -result {fractional_m.tcl: M1: m 1.5 is not an integer}

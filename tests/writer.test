@@ -145,4 +145,39 @@ test writer-sampler-current {the committed sampler schematic holds the committed
     list [dict get $outcome code] [dict get $outcome untouched]
 } -result {0 1}
 
+test writer-bias-current {the committed bias schematic holds the committed sizes} -body {
+    set folder [scratch]
+    file copy [file join $::root xschem bias.sch] [file join $::root xschem bias.sym] $folder
+    set outcome [write_sizes [file join $::root sizes bias.tcl] [file join $folder bias.sch]]
+    list [dict get $outcome code] [dict get $outcome untouched]
+} -result {0 1}
+
+# npn13G2 cells in parallel and rppd
+proc toy_bias_netlist {sizes} {
+    set schematic [schematic_copy toy_bias]
+    set outcome [write_sizes $sizes $schematic]
+    set netlist [file join [file dirname $schematic] toy_bias.spice]
+    set result [run [file join $::root bin netlist] $schematic $netlist]
+    set lines [lsearch -all -inline -regexp [split [slurp $netlist] \n] {^X}]
+    return [list [dict get $outcome code] [dict get $outcome message] [dict get $outcome untouched] $lines]
+}
+
+test writer-npn-cells {an npn13G2 with m 4 becomes a vector instance of four Nx 1 cells, and rppd takes w and l} -body {
+    toy_bias_netlist [case toy_bias_cells.tcl]
+} -result {0 {} 0 {{XQ1[1] a a vss vss npn13G2 Nx=1} {XQ1[2] a a vss vss npn13G2 Nx=1} {XQ1[3] a a vss vss npn13G2 Nx=1} {XQ1[4] a a vss vss npn13G2 Nx=1} {XR1 a b vss rppd w=1u l=5u m=1 b=0}}}
+
+test writer-npn-one {an npn13G2 with m 1 is a plain instance, and nx goes into Nx} -body {
+    toy_bias_netlist [case toy_bias_one.tcl]
+} -result {0 {} 0 {{XQ1 a a vss vss npn13G2 Nx=2} {XR1 a b vss rppd w=0.5u l=2u m=1 b=0}}}
+
+test writer-npn-same {sizes that match the drawn cells leave the schematic as it is} -body {
+    lrange [toy_bias_netlist [case toy_bias_same.tcl]] 0 2
+} -result {0 {} 1}
+
+test writer-npn-no-m {an npn13G2 without m is refused} -body {
+    set schematic [schematic_copy toy_bias]
+    set outcome [write_sizes [case toy_bias_no_m.tcl] $schematic]
+    list [dict get $outcome code] [string map [list $::cases/ {}] [dict get $outcome message]] [dict get $outcome untouched]
+} -result {1 {write-sizes: toy_bias_no_m.tcl: Q1: parameters nx fit no device (a MOS takes w, l, ng, m, a cap_cmim or rppd w, l, m and an npn13G2 nx, m)} 1}
+
 finish
