@@ -1,7 +1,7 @@
 hydragate-sizer
 ===============
 
-hydragate-sizer is our Tcl tool that sizes the Vbe sampling front-end. It reads the specification in ``spec/frontend.spec``, simulates the kit's devices with ngspice into tables, and sizes the sampler from those tables. It writes the sizes file and the schematic that the layout and LVS use, and a report of its predictions. Sizing of the bias cell is not built yet.
+hydragate-sizer is our Tcl tool that sizes the Vbe sampling front-end. It reads the specification in ``spec/frontend.spec``, simulates the kit's devices with ngspice into tables, and sizes the sampler and the bias cell from those tables. For each cell it writes the sizes file and the schematic that the layout and LVS use, and it writes one report of its predictions.
 
 It is a Tcl 8.6 program with tcllib, in packages under ``lib/`` with one namespace each. ``bin/write-sizes`` and ``bin/netlist`` use the same packages.
 
@@ -14,6 +14,7 @@ jobs           runs many run folders side by side with GNU parallel
 characterise   writes the device decks and turns their output into tables
 table          loads the tables and interpolates in them
 sampler        sizes the sampler and predicts its figures from the tables
+bias           sizes the bias cell and predicts its figures from the tables
 sizes          reads and writes sizes files, and sets them in a schematic inside xschem
 xschem_batch   runs xschem in batch mode for write-sizes and netlist, and reads its log
 =============  ==========================================================================
@@ -25,7 +26,7 @@ Commands
 command                                         what it does
 ==============================================  =========================================================
 ``hydragate-sizer characterise SPEC``           simulates every device into ``build/char``
-``hydragate-sizer size SPEC``                   sizes the sampler, writes its sizes, schematic, predictions and report, and prints a summary
+``hydragate-sizer size SPEC``                   sizes both cells, writes their sizes and schematics, the predictions and the report, and prints a summary
 ``hydragate-sizer size --out DIR SPEC``         the same, with every file written into DIR
 ``hydragate-sizer help``                        lists the commands and options
 ``make char``                                   the same characterisation, rebuilt only when the tool or the specification changes
@@ -35,15 +36,15 @@ Options may come before or after the specification, for both ``characterise`` an
 
 ``characterise`` takes ``--jobs N`` (ngspice runs side by side, one a core by default), ``--out`` and ``--runs`` for the two folders, and ``--devices``, ``--corners``, ``--temps`` and ``--lengths`` to narrow the work to part of the grid. The tests use the narrowing options. ``make`` always builds the whole set. Progress is printed as jobs finish, a line for every twentieth of them.
 
-``size`` reads the tables from ``--char`` (``build/char`` by default). Without ``--out`` it writes the sizes into ``sizes/sampler.tcl`` and ``xschem/sampler.sch``, the predictions into ``build/size/predictions.tcl`` and the report into ``build/size/report.rst``. ``--sizes``, ``--schematic``, ``--predictions`` and ``--report`` name other files. ``--report`` must name a ``.rst`` file, because a plain-text copy of the whole report is written beside it (``build/size/report.txt``). Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without ``--out``, sizing a specification other than ``spec/frontend.spec`` still rewrites the committed ``sizes/sampler.tcl`` and ``xschem/sampler.sch``, and the command says so in a warning line.
+``size`` reads the tables from ``--char`` (``build/char`` by default) and sizes the sampler and then the bias cell. ``--cells sampler`` or ``--cells bias`` sizes one of them, and the files of the other are left alone. Without ``--out`` it writes the sizes into ``sizes/sampler.tcl`` and ``sizes/bias.tcl`` and into the schematics ``xschem/sampler.sch`` and ``xschem/bias.sch``, the predictions into ``build/size/predictions.tcl`` and the report into ``build/size/report.rst``. ``--sizes`` and ``--schematic`` name other files for the sampler, ``--bias-sizes`` and ``--bias-schematic`` for the bias cell, and ``--predictions`` and ``--report`` the shared ones. An option of a cell that ``--cells`` leaves out is refused. The predictions file sets ``predictions`` for the sampler, which the predict bench reads, and ``bias_predictions`` for the bias cell. ``--report`` must name a ``.rst`` file, because a plain-text copy of the whole report is written beside it (``build/size/report.txt``). Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without ``--out``, sizing a specification other than ``spec/frontend.spec`` still rewrites the committed sizes files and schematics, and the command says so in a warning line.
 
-To size a variant of the specification, give ``--out DIR``. The sizes (``DIR/sampler.tcl``), the schematic (``DIR/sampler.sch``), the predictions (``DIR/predictions.tcl``) and the report (``DIR/report.rst`` and ``DIR/report.txt``) then go into DIR, and the committed files are left alone. The schematic is first copied from the one that ``--schematic`` names (``xschem/sampler.sch`` by default), with its ``.sym`` beside it. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. ``--out`` can't be combined with ``--sizes``, ``--report`` or ``--predictions``. For example::
+To size a variant of the specification, give ``--out DIR``. The sizes (``DIR/sampler.tcl`` and ``DIR/bias.tcl``), the schematics (``DIR/sampler.sch`` and ``DIR/bias.sch``), the predictions (``DIR/predictions.tcl``) and the report (``DIR/report.rst`` and ``DIR/report.txt``) then go into DIR, and the committed files are left alone. Each schematic is first copied from the one that ``--schematic`` or ``--bias-schematic`` names, with its ``.sym`` beside it. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. ``--out`` can't be combined with ``--sizes``, ``--bias-sizes``, ``--report`` or ``--predictions``. For example::
 
     mkdir -p build/variant
     cp spec/frontend.spec build/variant/lower_current.spec
     bin/hydragate-sizer size build/variant/lower_current.spec --out build/variant
 
-After a successful ``size`` the command prints a short summary on the terminal. It gives the chosen sizes of the switch pair, the dummy, Chold and Cboost, and for each check its worst value, where that occurred (process, simulated temperature and vdd, such as ``ff at 125 C, 1.32 V``), the limit that applies and the margin. Where the tool's budget is tighter than the specification's limit, both are shown, as in ``budget 30 uV (limit 50 uV)``. The report begins with the same summary.
+After a successful ``size`` the command prints a short summary on the terminal. It gives the chosen sizes of the sampler's switch pair, dummy, Chold and Cboost and of the bias cell's main devices, and for each check its worst value, where that occurred (process, simulated temperature and vdd, such as ``ff at 125 C, 1.32 V``), the limit that applies and the margin. Where the tool's budget is tighter than the specification's limit, both are shown, as in ``budget 30 uV (limit 50 uV)``, and a check that holds a figure from below says ``at least``. The report begins with the same summary.
 
 Specification
 -------------
@@ -84,23 +85,23 @@ Each device is simulated at every corner and temperature of the table below, one
      - sweep
    * - sg13_lv_nmos, sg13_lv_pmos
      - tt ss ff sf fs
-     - w 0.15, 0.2, 0.3, 0.5, 1, 2, 5 um; l 0.13, 0.18, 0.25, 0.5, 1, 2, 5 um; vgs -1.0 V to 1.4 V in 0.1 V; vds 0 to 1.4 V (10 points); vsb 0 to 0.9 V in 0.15 V
+     - w 0.15, 0.2, 0.3, 0.5, 1, 2, 5 um; l 0.13, 0.18, 0.25, 0.5, 1, 2, 5 um; vgs -1.0 V to 1.4 V in 0.1 V; vds 0 to 1.4 V (10 points for the nmos, 14 for the pmos, with 0.15, 0.25, 0.3 and 0.45 V added); vsb 0 to 0.9 V in 0.15 V
    * - sg13_hv_nmos, sg13_hv_pmos
      - tt ss ff sf fs
      - w 0.15, 0.3, 0.5, 1, 2, 5 um; l 0.45, 0.6, 1, 2, 5 um; vgs -0.8 V to 1.6 V in 0.1 V; vds 0 to 2.2 V (12 points); vsb as above
    * - npn13G2
      - typ bcs wcs
-     - Nx 1, 2, 4, 8; collector current 1 uA to 60 uA (17 points)
+     - Nx 1, 2, 4, 8; collector current 0.1 uA to 60 uA (24 points)
    * - rppd
      - typ bcs wcs
-     - w 0.5, 1, 2 um; l 1 um to 50 um (6 points)
+     - w 0.5, 1, 2 um; l 1 um to 500 um (9 points)
    * - cap_cmim
      - typ bcs wcs
      - w and l 5 um to 50 um (5 points each)
 
 Every device is simulated at -40, 27, 85 and 125 C.
 
-The thin-oxide grid reaches vgs = -1.0 V and vsb = 0.9 V, because the vin-side switch device holds its source at vin (0.55 V to 0.88 V) with its gate at 0 V. The thick-oxide drains reach 2.2 V, because the bootstrap lifts its nodes to vin plus vdd.
+The thin-oxide grid reaches vgs = -1.0 V and vsb = 0.9 V, because the vin-side switch device holds its source at vin (0.55 V to 0.88 V) with its gate at 0 V. The thick-oxide drains reach 2.2 V, because the bootstrap lifts its nodes to vin plus vdd. The pmos has more vds points near its knee, where the bias cell's unit sources run, and the npn13G2 and rppd grids reach the small cell currents and long divider resistors of the bias cell.
 
 Every MOS is simulated with the kit's default ``pre_layout=1``, as the schematic gives it. That setting adds an estimate of the overlap and fringe capacitance that a layout brings, and the extracted netlist writes ``pre_layout=0`` with the wiring that it extracted. We tried tables made with ``pre_layout=0`` (commit ef1ea92, sized from them). They read the switch charge 21 % to 30 % low on the schematic and on the extracted sampler alike, where the default tables stay within 8 % (commit 016163c). The price of the default is the gate-induced drain leakage under the larger overlap, which is most of the hold current at 27 C and -40 C. There the tables read the extracted sampler's hold leakage 33 % to 50 % high, on currents under 0.3 pA (see Predictions against ngspice).
 
@@ -305,6 +306,65 @@ The errors below are predicted over simulated, minus one. The schematic column i
 The tests of ``tests/sampler.test`` hold R_on at ss_hot, hold leakage, track leakage and switch charge at ff_hot, each within 20 % on the schematic, and track leakage at ss_hot, which misses. A case that misses passes only while the ``plan:tool:prediction_tests`` row of ``signoff/pending`` names it. At the extracted corners below 125 C the hold current is under 0.3 pA and mostly gate-induced drain leakage, which the kit's ``pre_layout`` overlap estimate raises in the tables (see Characterisation). In track the node between the two pull-up devices is kicked above vdd at every track edge and feeds the middle node for microseconds. At ss_hot that turns the track current around, to 8.7 pA into vin where the tool predicts 9.0 pA drawn from it. At 27 C and -40 C the same charge is all that is left, about 10 pA into vin, where the tool predicts a fraction of a pA. The tool's stack model is a DC one.
 
 As a second simulation, the tool's time constant at ss_hot (59.2 ns on commit 016163c) is held within 15 % of a fit to an ngspice transient of the sized schematic, in which Q1 steps from 5 I_u to I_u during hold and vout is read 80 ns and 230 ns into the next track (55.9 ns). With Cboost at a hundredth of its size, the tool's residue at ss_hot is above 50 uV. On commit 016163c the whole ``size`` command took 3.35 s to 3.50 s in three runs from existing tables (GNU time, one core).
+
+Bias cell sizing
+----------------
+
+The bias package sizes the bias cell from the same tables, again with no simulation. The unit sources, the two core mirror devices (Mcore_a and Mcore_b) and the cascode branch's source (Mcasc) share one shape, so that the unit current is a copy of the core's at the same current density. For each candidate the length of the four Rptat segments is trimmed until the unit current into Q1 at tt is the specification's unit_current, and every check is then made at every corner. Candidates are tried in the order of their device area (MOS W L, 48 um2 for each npn13G2 cell and rppd w l), and the first that passes every check wins. Its Rptat is trimmed once more with its own steering point, because the steering moves the unit current by a fraction of a percent.
+
+======================  ============================================
+part                    candidates
+======================  ============================================
+QB                      8 or 24 cells around one QA cell (3 x 3 or 5 x 5)
+unit shape              20 / 2 um or 40 / 4 um, in fingers of 5 um
+steering switches       2, 3, 4, 6 or 8 um wide at 0.5 um, two fingers
+divider fraction        0.45, 0.5 or 0.55 of QC's Vbe
+Q1 and QD               2 or 4 cells each
+Rptat                   four segments 1 um wide, the length trimmed
+start-up and drivers    fixed sizes
+======================  ============================================
+
+Each figure is predicted at the corner's process, supply, resistor and npn13G2 corner and temperature.
+
+==================  ===========================================================================================
+prediction          how
+==================  ===========================================================================================
+core current        QB's collector current I that makes Vbe(QA) less Vbe of a QB cell at I/N equal to the emitter current times Rptat, with QA fed by Mcore_a at the gate voltage of the diode Mcore_b carrying I and at a drain of vdd less vb, and base currents from the npn13G2 table
+cascode level       QC's Vbe at Mcasc's current less the divider's, times the divider's share (rppd values at the corner)
+unit current        the node between a unit source and its switch where both carry the same current, with the switch's gate at the cascode level and its drain on the Q1 node (the npn13G2 table at p I_u over Q1's cells), plus what the switches of the units in the dump leak into Q1 with their gates at vdd
+ratio error         the Q1 current at p over p times the one at the least ratio, minus one
+headroom            vdd less the Q1 node at the greatest ratio, against the vdsat of the unit source and its switch at that point
+QB Vbc              vb less the core mirror's gate
+supply              two core branches, six units, the cascode branch and the start-up sink, which is four 10 um devices in series taken as one 40 um device from the 5 um table
+==================  ===========================================================================================
+
+The PMOS currents are cubic in vds and vgs between grid points, from the tables' gds and gm at the neighbouring points. In moderate inversion and near the knee ln(id) is curved, and a straight line between points 0.1 V apart reads the current of a steering switch low and the output conductance of a unit source at its knee far from ngspice's. The ratio error is made of that conductance, so the pmos tables also carry vds points 50 mV apart up to 0.35 V.
+
+==================  ===========================  ================  ==================
+check               where                        budget            limit
+==================  ===========================  ================  ==================
+headroom            every corner, greatest p     vdsat sum + 20 mV the two vdsat
+QB Vbc              every corner                 0.4 V
+unit current        every corner                                   startup, at least 3 uA
+supply              every corner                                   supply_current, 100 uA, with 3 uA kept for the sampler
+ratio error         the ratio rows' corners      0.05 %            ratio_p2, p3, p5, 0.1 %
+==================  ===========================  ================  ==================
+
+When no candidate passes, the command names the one that came closest and the check that it misses, as for the sampler. The ratio error rises faster than the headroom falls as the slow supply drops, so in the committed design the ratio check is the one that binds first.
+
+``tests/bias.test`` runs operating points of the sized schematic with fixed steering (units 0 to p - 1 in Q1) and holds the tool to them. The figures below are from the test run on commit 7820290. The tests allow 20 % for the currents and the ratio error, 10 % for the vdsat sum and 5 mV for the node voltages.
+
+======================================  =============  =============  ========
+figure                                  tool           ngspice        error
+======================================  =============  =============  ========
+unit current, tt                        5.999 uA       6.008 uA       -0.1 %
+unit current, ss_cold                   4.033 uA       4.036 uA       -0.1 %
+unit current, ff_hot                    9.030 uA       9.081 uA       -0.6 %
+ratio error at p = 5, ss_cold           -0.0402 %      -0.0404 %      -0.5 %
+headroom needed, ss_cold (vdsat sum)    230.1 mV       227.1 mV       +1.3 %
+======================================  =============  =============  ========
+
+The unit current at tt is also held within 5 % of kT/q ln N over Rptat from the same rppd table (5.91 uA by hand), and the bias supply at tt within 10 % of nine unit currents. On commit 7820290 the size command took 12.7 s for both cells, about 6 s of it for the bias cell, and a bias search that fails took about 30 s, because it tries every candidate.
 
 Run time
 --------
