@@ -14,6 +14,8 @@ vcasc is a fraction of a Vbe: QC is fed by Mcasc, a copy of a unit, and Rcasc_to
 
 Each switch gate is driven by an inverter whose low rail is vcasc. Its NMOS is strong and its PMOS weak and long, so a gate falls to vcasc quickly and rises to vdd slowly. The switch that takes the current therefore conducts before the other lets go (make before break), and the unit source never leaves saturation at a DEM step.
 
+Every node of the cell stays between vss and vdd, because nothing in it is boosted, so no device sees more than the 1.32 V of the highest supply, inside the rating of the thin-oxide devices and of the npn13G2.
+
 The self-biased core also has a state with no current. Mstart_copy, a fifth of a unit, compares the core current with Mstart_sink, four 0.15 um by 10 um NMOS in series with their gates on vdd that sink a fraction of a microampere. While the core is off the sink holds node start low, the inverter Mstart_inv drives start_n high and Mstart_kick pulls pg down, which turns every PMOS of the core on. Once the core runs the copy wins, start rises and the kick turns off. After start-up the branch draws only the sink current, 0.3 uA to 1.0 uA as the tool predicts it.
 
 Ports

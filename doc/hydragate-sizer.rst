@@ -15,6 +15,7 @@ characterise   writes the device decks and turns their output into tables
 table          loads the tables and interpolates in them
 sampler        sizes the sampler and predicts its figures from the tables
 bias           sizes the bias cell and predicts its figures from the tables
+checks         the check rows of both cell models, what each is held to, and their text
 sizes          reads and writes sizes files, and sets them in a schematic inside xschem
 xschem_batch   runs xschem in batch mode for write-sizes and netlist, and reads its log
 =============  ==========================================================================
@@ -36,9 +37,9 @@ Options may come before or after the specification, for both ``characterise`` an
 
 ``characterise`` takes ``--jobs N`` (ngspice runs side by side, one a core by default), ``--out`` and ``--runs`` for the two folders, and ``--devices``, ``--corners``, ``--temps`` and ``--lengths`` to narrow the work to part of the grid. The tests use the narrowing options. ``make`` always builds the whole set. Progress is printed as jobs finish, a line for every twentieth of them.
 
-``size`` reads the tables from ``--char`` (``build/char`` by default) and sizes the sampler and then the bias cell. ``--cells sampler`` or ``--cells bias`` sizes one of them, and the files of the other are left alone. Without ``--out`` it writes the sizes into ``sizes/sampler.tcl`` and ``sizes/bias.tcl`` and into the schematics ``xschem/sampler.sch`` and ``xschem/bias.sch``, the predictions into ``build/size/predictions.tcl`` and the report into ``build/size/report.rst``. ``--sizes`` and ``--schematic`` name other files for the sampler, ``--bias-sizes`` and ``--bias-schematic`` for the bias cell, and ``--predictions`` and ``--report`` the shared ones. An option of a cell that ``--cells`` leaves out is refused. The predictions file sets ``predictions`` for the sampler, which the predict bench reads, and ``bias_predictions`` for the bias cell. ``--report`` must name a ``.rst`` file, because a plain-text copy of the whole report is written beside it (``build/size/report.txt``). Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without ``--out``, sizing a specification other than ``spec/frontend.spec`` still rewrites the committed sizes files and schematics, and the command says so in a warning line.
+``size`` reads the tables from ``--char`` (``build/char`` by default) and sizes the sampler and then the bias cell. ``--cells sampler`` or ``--cells bias`` sizes one of them, and the files of the other are left alone. Without ``--out`` it writes the sizes into ``sizes/sampler.tcl`` and ``sizes/bias.tcl`` and into the schematics ``xschem/sampler.sch`` and ``xschem/bias.sch``, the predictions into ``build/size/predictions.tcl`` and the report into ``build/size/report.rst``. ``--sizes`` and ``--schematic`` name other files for the sampler, ``--bias-sizes`` and ``--bias-schematic`` for the bias cell, ``--predictions`` the sampler's predictions and ``--report`` the report. An option of a cell that ``--cells`` leaves out is refused. The predictions file holds the sampler's predictions, which the predict bench reads, and is written only when the sampler is sized. The bias cell's predictions are in the report. ``--report`` must name a ``.rst`` file, because a plain-text copy of the whole report is written beside it (``build/size/report.txt``). Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without ``--out``, sizing a specification other than ``spec/frontend.spec`` still rewrites the committed sizes files and schematics, and the command says so in a warning line.
 
-To size a variant of the specification, give ``--out DIR``. The sizes (``DIR/sampler.tcl`` and ``DIR/bias.tcl``), the schematics (``DIR/sampler.sch`` and ``DIR/bias.sch``), the predictions (``DIR/predictions.tcl``) and the report (``DIR/report.rst`` and ``DIR/report.txt``) then go into DIR, and the committed files are left alone. Each schematic is first copied from the one that ``--schematic`` or ``--bias-schematic`` names, with its ``.sym`` beside it. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. ``--out`` can't be combined with ``--sizes``, ``--bias-sizes``, ``--report`` or ``--predictions``. For example::
+To size a variant of the specification, give ``--out DIR``. The sizes (``DIR/sampler.tcl`` and ``DIR/bias.tcl``), the schematics (``DIR/sampler.sch`` and ``DIR/bias.sch``), the sampler's predictions (``DIR/predictions.tcl``) and the report (``DIR/report.rst`` and ``DIR/report.txt``) then go into DIR, and the committed files are left alone. Each schematic is first copied from the one that ``--schematic`` or ``--bias-schematic`` names, with its ``.sym`` beside it. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. ``--out`` can't be combined with ``--sizes``, ``--bias-sizes``, ``--report`` or ``--predictions``. For example::
 
     mkdir -p build/variant
     cp spec/frontend.spec build/variant/lower_current.spec

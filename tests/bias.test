@@ -69,7 +69,7 @@ proc size_alone {spec_path {budgets {}}} {
 proc worst_of {rows check} {
     set worst {}
     foreach row $rows {
-        if {[lindex $row 0] eq $check && ($worst eq "" || [bias::excess $row] > [bias::excess $worst])} {
+        if {[lindex $row 0] eq $check && ($worst eq "" || [checks::excess $row] > [checks::excess $worst])} {
             set worst $row
         }
     }
@@ -79,13 +79,13 @@ proc worst_of {rows check} {
 # Rows, worst picks and the solver, without tables
 test bias-excess-edges {a max row just over its tighter bound and a min row just under its greater bound miss} -body {
     list \
-        [expr {[bias::excess {vbc ss_cold -40 0.4001 0.4 {} V max}] > 1}] \
-        [expr {[bias::excess {vbc ss_cold -40 0.3999 0.4 {} V max}] > 1}] \
-        [expr {[bias::excess {ratio_p5 tt 27 0.0501 0.05 0.1 % max}] > 1}] \
-        [expr {[bias::excess {unit_current tt 27 2.999e-6 {} 3e-6 A min}] > 1}] \
-        [expr {[bias::excess {unit_current tt 27 3.001e-6 {} 3e-6 A min}] > 1}] \
-        [expr {[bias::excess {headroom tt 27 0.2599 0.26 0.24 V min}] > 1}] \
-        [expr {[bias::excess {headroom tt 27 0.2601 0.26 0.24 V min}] > 1}]
+        [expr {[checks::excess {vbc ss_cold -40 0.4001 0.4 {} V max}] > 1}] \
+        [expr {[checks::excess {vbc ss_cold -40 0.3999 0.4 {} V max}] > 1}] \
+        [expr {[checks::excess {ratio_p5 tt 27 0.0501 0.05 0.1 % max}] > 1}] \
+        [expr {[checks::excess {unit_current tt 27 2.999e-6 {} 3e-6 A min}] > 1}] \
+        [expr {[checks::excess {unit_current tt 27 3.001e-6 {} 3e-6 A min}] > 1}] \
+        [expr {[checks::excess {headroom tt 27 0.2599 0.26 0.24 V min}] > 1}] \
+        [expr {[checks::excess {headroom tt 27 0.2601 0.26 0.24 V min}] > 1}]
 } -result {1 0 1 1 0 1 0}
 
 test bias-worst-both-orders {the worst row of a check is the one furthest past its bound, in either order} -body {
@@ -93,14 +93,15 @@ test bias-worst-both-orders {the worst row of a check is the one furthest past i
     set high {unit_current ff_hot 125 9.0e-6 {} 3e-6 A min}
     set small {ratio_p5 tt 27 0.01 0.05 0.1 % max}
     set large {ratio_p5 ss_cold -40 0.04 0.05 0.1 % max}
-    list [lmap row [bias::worst_rows [list $low $high $small $large]] {lindex $row 1}] \
-        [lmap row [bias::worst_rows [list $high $low $large $small]] {lindex $row 1}] \
-        [lindex [bias::worst [list $small $low]] 1 0] [lindex [bias::worst [list $low $small]] 1 0]
+    list [lmap row [checks::worst_rows [list $low $high $small $large]] {lindex $row 1}] \
+        [lmap row [checks::worst_rows [list $high $low $large $small]] {lindex $row 1}] \
+        [lindex [checks::worst [list $small $low]] 1 0] [lindex [checks::worst [list $low $small]] 1 0]
 } -result {{ss_cold ss_cold} {ss_cold ss_cold} unit_current unit_current}
 
 test bias-held-to {a min row is shown as at least its bound, and its margin is what it has over it} -body {
-    list [bias::held_to A {} 3e-6 min] [bias::held_to V 0.26 0.24 min] [bias::held_to % 0.05 0.1 max] \
-        [bias::margin A 4e-6 {} 3e-6 min] [bias::margin % 0.04 0.05 0.1 max]
+    set scales $bias::scales
+    list [checks::held_to $scales A {} 3e-6 min] [checks::held_to $scales V 0.26 0.24 min] [checks::held_to $scales % 0.05 0.1 max] \
+        [checks::margin $scales A 4e-6 {} 3e-6 min] [checks::margin $scales % 0.04 0.05 0.1 max]
 } -result {{limit at least 3 uA} {budget at least 260 mV (limit at least 240 mV)} {budget 0.05 % (limit 0.1 %)} {1 uA (33 %)} {0.01 % (20 %)}}
 
 test bias-root {the solver finds a root to its tolerance, on a linear and on a log scale} -body {
@@ -136,7 +137,7 @@ test bias-committed {the committed sizes/bias.tcl is the sizing of the committed
 } -result {{} 1}
 
 test bias-every-check-met {every check of the sized point is inside what it is held to} -body {
-    lmap row [dict get [sized] checks] {expr {[bias::excess $row] <= 1 ? [continue] : $row}}
+    lmap row [dict get [sized] checks] {expr {[checks::excess $row] <= 1 ? [continue] : $row}}
 } -result {}
 
 test bias-grid {lengths sit on the 5 nm grid, MOS widths on 10 nm, and every npn13G2 cell is Nx = 1} -body {
@@ -263,7 +264,7 @@ foreach {corner figure tolerance} {
 # Saturation voltages of a unit source and its steering switch at the tool's own
 # operating point, against PSP's vdss
 test bias-second-needed {the headroom that the tool needs at ss_cold is within 10 % of the two devices' vdss in ngspice} -body {
-    set corner [bias::corner $specification ss_cold]
+    set corner [checks::corner $specification ss_cold]
     set point [dict get [sized] point]
     set core [bias::core $corner -40 $point]
     set vcasc [dict get [bias::cascode $corner -40 $point $core] vcasc_v]
@@ -373,6 +374,11 @@ proc size_command {copy {spec_path {}}} {
     }
     return [list [dict get $result code] [string trim [dict get $result stderr]] [glob -nocomplain -tails -directory $out *]]
 }
+
+test bias-cells-out {size --cells bias --out writes the bias cell's files and the report, and no sampler predictions} -body {
+    lassign [size_command $char] code message written
+    list $code $message [lsort $written]
+} -result {0 {} {bias.sch bias.sym bias.tcl report.rst report.txt}}
 
 test bias-missing-npn-table {a missing npn13G2 table stops the command with its folder and slice, and writes nothing} -body {
     set copy [char_copy npn13G2/vbe]

@@ -73,7 +73,7 @@ test sampler-every-check-met {every check of the sized point is inside its limit
     set misses {}
     foreach row [dict get [sized] checks] {
         lassign $row check name temp value budget limit
-        if {$value > [sampler::applied $budget $limit]} {
+        if {$value > [checks::applied $budget $limit]} {
             lappend misses $row
         }
     }
@@ -107,7 +107,7 @@ test sampler-width-grid {every MOS width that the sizer picks is on the 10 nm gr
 
 test sampler-runs-hot {the leakage that the model reads at 125 C is far above the one at -40 C} -body {
     set point [dict get [sized] point]
-    set corner [sampler::corner $specification ff_hot]
+    set corner [checks::corner $specification ff_hot]
     set hot [sampler::hold_leakage $point $corner 125 1.32 0.70]
     set cold [sampler::hold_leakage $point $corner -40 1.32 0.70]
     expr {$hot > 50 * $cold}
@@ -138,7 +138,7 @@ test sampler-boosted-gate {the boosted gate at tt is within 2 % under vin + vdd,
 test sampler-small-boot-cap {Cboost at one hundredth gives a residue above 50 uV at ss_hot} -body {
     set point [dict get [sized] point]
     dict set point boost_scale 0.01
-    set corner [sampler::corner $specification ss_hot]
+    set corner [checks::corner $specification ss_hot]
     set vin [lindex [sampler::levels $specification $corner] end]
     set residue [dict get [sampler::settling $specification $point $corner 125 1.08 $vin] residue_v]
     list [expr {$residue > 50e-6}] [expr {[dict get [sampler::settling $specification [dict get [sized] point] $corner 125 1.08 $vin] residue_v] < 50e-6}]
@@ -278,7 +278,7 @@ proc corner_header {name} {
 }
 
 test sampler-settling-second-simulation {the time constant at ss_hot is within 15 % of a fit to an ngspice transient} -body {
-    set corner [sampler::corner $specification ss_hot]
+    set corner [checks::corner $specification ss_hot]
     set vin [lindex [sampler::levels $specification $corner] 0]
     set settled [sampler::settling $specification [dict get [sized] point] $corner 125 1.08 $vin]
     set current [dict get $settled iu_a]

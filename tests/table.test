@@ -68,6 +68,22 @@ test table-between-everything {between grid points on every axis at once} -body 
 } -result 9
 
 # Points outside the table
+# Values remembered by cached until forget
+test table-cached {a cached value is the looked-up one, and forget lets a changed file be read again} -body {
+    set copy [file join [scratch] table]
+    file copy $hand $copy
+    set first [table::cached $copy up [at x 2]]
+    set path [file join $copy cold.csv]
+    set text [slurp $path]
+    file delete $path
+    spill $path [string map {",2," ",20,"} $text]
+    set remembered [table::cached $copy up [at x 2]]
+    table::forget
+    set again [table::cached $copy up [at x 2]]
+    list [format %g $first] [format %g [table::value $hand up [at x 2]]] [format %g $remembered] \
+        [expr {$again != $first}]
+} -result {4 4 4 1}
+
 test table-below {a point below an axis is refused with the axis and the value} -body {
     refusal $hand up [at x 0.9]
 } -result {table_hand/cold.csv: x 0.9 is outside the table (1 to 3)}

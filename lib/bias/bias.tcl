@@ -2,9 +2,10 @@
 
 package require Tcl 8.6
 package require table
+package require checks
 
 namespace eval bias {
-    # budgets of the plan; the ratio error in percent, the rest in SI units
+    # budgets; the ratio error in percent, the rest in SI units
     variable budgets {
         ratio_error     0.05
         vbc             0.4
@@ -38,7 +39,7 @@ namespace eval bias {
     variable npn_area 48.0
 
     # Start-up and steering drivers, fixed: kind, w, l, ng. The start-up sink is four
-    # 10 um devices in series, because the kit's NMOS is not modelled beyond 10 um.
+    # 10 um devices in series, because the kit's symbol check allows 10 um at most.
     variable fixed {
         Mstart_copy   {sg13_lv_pmos 8.0  4.0  2}
         Mstart_sink   {sg13_lv_nmos 0.15 10.0 1}
@@ -60,7 +61,7 @@ namespace eval bias {
     variable stack_steps 30
     variable trim_steps 5
 
-    variable check_columns {check corner {simulated at} predicted {held to} margin verdict}
+    variable scales {A {1e6 uA} V {1e3 mV}}
 
     variable char {}
     variable memo {}
@@ -74,14 +75,7 @@ proc bias::fail {message} {
 
 proc bias::lookup {device kind column point} {
     variable char
-    variable memo
-    set key [list $device $kind $column {*}$point]
-    if {[dict exists $memo $key]} {
-        return [dict get $memo $key]
-    }
-    set value [table::value [file join $char $device $kind] $column $point]
-    dict set memo $key $value
-    return $value
+    return [table::cached $char/$device/$kind $column $point]
 }
 
 # Grid of an inner axis of a MOS table
@@ -122,8 +116,8 @@ proc bias::hermite {t span y0 y1 m0 m1} {
 }
 
 # Drain current of one finger, cubic in vds and vgs from the tables' gds and gm. Between
-# grid points ln(id) is concave in moderate inversion and near the knee, and the tables'
-# straight-line blend ran 15 % low on a 0.5 um PMOS at 0.05 V off a 0.1 V step.
+# grid points ln(id) is concave in moderate inversion and near the knee, where the
+# tables' straight-line blend reads the current low and the output conductance wrong.
 proc bias::finger_current {device corner temp w l vgs vds vsb} {
     set gates [grid $device vgs_v]
     set drains [grid $device vds_v]
@@ -422,7 +416,7 @@ proc bias::operating {spec corner point {every 1}} {
 proc bias::trim {spec point} {
     variable trim_steps
     variable rptat_lengths
-    set typical [corner $spec [typical_name $spec]]
+    set typical [::checks::corner $spec [typical_name $spec]]
     set target [dict get $spec inputs unit_current]
     set length [dict get $point l_rptat]
     for {set step 0} {$step < $trim_steps} {incr step} {
@@ -442,19 +436,13 @@ proc bias::snap {value {grid 0.01}} {
 }
 
 proc bias::typical_name {spec} {
-    dict for {name corner} [dict get $spec corners] {
-        if {[dict get $corner process] eq "tt"} {
-            return $name
-        }
+    set name [::checks::named $spec tt]
+    if {$name eq ""} {
+        fail "the specification has no corner at tt"
     }
-    fail "the specification has no corner at tt"
+    return $name
 }
 
-proc bias::corner {spec name} {
-    set corner [dict get $spec corners $name]
-    dict set corner name $name
-    return $corner
-}
 
 proc bias::area {point} {
     variable npn_area
@@ -529,35 +517,8 @@ proc bias::checks {spec point} {
     return $rows
 }
 
-# what a row is held to: the tighter of budget and limit
-proc bias::applied {budget limit sense} {
-    set values [lmap value [list $budget $limit] {expr {$value eq "" ? [continue] : $value}}]
-    if {$sense eq "min"} {
-        return [tcl::mathfunc::max {*}$values]
-    }
-    return [tcl::mathfunc::min {*}$values]
-}
 
-# how far past what applies, above 1 for a miss
-proc bias::excess {row} {
-    lassign $row check name temp value budget limit unit sense
-    set applied [applied $budget $limit $sense]
-    if {$sense eq "min"} {
-        return [expr {$value > 0 ? $applied / $value : inf}]
-    }
-    return [expr {$value / $applied}]
-}
 
-proc bias::worst {rows} {
-    set worst {}
-    foreach row $rows {
-        set ratio [excess $row]
-        if {$worst eq "" || $ratio > [lindex $worst 0]} {
-            set worst [list $ratio $row]
-        }
-    }
-    return $worst
-}
 
 # Candidates in order of area; the first that meets every check wins
 proc bias::candidates {spec} {
@@ -610,7 +571,7 @@ proc bias::size {spec folder} {
     set closest {}
     foreach point [candidates $spec] {
         set rows [checks $spec $point]
-        set worst [worst $rows]
+        set worst [::checks::worst $rows]
         if {$closest eq "" || [lindex $worst 0] < [lindex $closest 1 0]} {
             set closest [list $point $worst]
         }
@@ -623,7 +584,7 @@ proc bias::size {spec folder} {
         }
         dict set point l_rptat $length
         set rows [checks $spec $point]
-        if {[lindex [worst $rows] 0] <= 1} {
+        if {[lindex [::checks::worst $rows] 0] <= 1} {
             set best [list $point $rows]
             break
         }
@@ -635,7 +596,7 @@ proc bias::size {spec folder} {
         lassign $closest point worst
         lassign [lindex $worst 1] check name temp value budget limit unit sense
         fail "no bias size meets every limit; closest: [describe $point]; it misses $check with\
-            [show $unit $value] ([where $spec $name $temp]) against [held_to $unit $budget $limit $sense]"
+            [show $unit $value] ([::checks::where $spec $name $temp]) against [::checks::held_to $::bias::scales $unit $budget $limit $sense]"
     }
     lassign $best point rows
     return [dict create point $point sizes [sizes $point] checks $rows \
@@ -646,14 +607,8 @@ proc bias::size {spec folder} {
 # Text
 
 proc bias::show {unit value} {
-    if {$value eq "inf"} {
-        return inf
-    }
-    switch -- $unit {
-        A {return [format "%.4g uA" [expr {$value * 1e6}]]}
-        V {return [format "%.4g mV" [expr {$value * 1e3}]]}
-        default {return [format "%.3g %s" $value $unit]}
-    }
+    variable scales
+    return [::checks::show $scales $unit $value]
 }
 
 proc bias::um {value} {
@@ -671,48 +626,10 @@ proc bias::describe {point} {
         divider at [format %g $fraction] of Vbe, Q1 [set q1] cells"
 }
 
-proc bias::where {spec name temp} {
-    set corner [dict get $spec corners $name]
-    return "[dict get $corner process] at [format %g $temp] C, [format %g [dict get $corner vdd]] V"
-}
 
-proc bias::held_to {unit budget limit sense} {
-    set word [expr {$sense eq "min" ? "at least " : ""}]
-    if {$budget ne "" && ($limit eq "" || ($sense eq "min" ? $budget > $limit : $budget < $limit))} {
-        set text "budget $word[show $unit $budget]"
-        if {$limit ne ""} {
-            append text " (limit $word[show $unit $limit])"
-        }
-        return $text
-    }
-    return "limit $word[show $unit $limit]"
-}
 
-proc bias::margin {unit value budget limit sense} {
-    set applied [applied $budget $limit $sense]
-    set left [expr {$sense eq "min" ? $value - $applied : $applied - $value}]
-    set share [expr {100.0 * $left / abs($applied)}]
-    return "[show $unit $left] ([format [expr {abs($share) < 10 ? "%.1f" : "%.0f"}] $share] %)"
-}
 
-proc bias::check_row {spec row} {
-    lassign $row check name temp value budget limit unit sense
-    set verdict [expr {[excess $row] <= 1 ? "met" : "not met"}]
-    return [list $check $name [where $spec $name $temp] [show $unit $value] \
-        [held_to $unit $budget $limit $sense] [margin $unit $value $budget $limit $sense] $verdict]
-}
 
-proc bias::worst_rows {rows} {
-    set worst {}
-    foreach row $rows {
-        set check [lindex $row 0]
-        set ratio [excess $row]
-        if {![dict exists $worst $check] || $ratio > [lindex [dict get $worst $check] 0]} {
-            dict set worst $check [list $ratio $row]
-        }
-    }
-    return [lmap {check entry} $worst {lindex $entry 1}]
-}
 
 # sizes file entries
 proc bias::sizes {point} {
@@ -773,8 +690,8 @@ proc bias::summary {spec point rows} {
     lappend table [list Rcasc_bottom "[format %g $fraction] of the divider" "cascode level over QC's Vbe"]
     lappend sections [list "Bias cell: chosen sizes" {instance size note} $table]
 
-    set table [lmap row [worst_rows $rows] {check_row $spec $row}]
-    lappend sections [list "Bias cell: worst of each check" $::bias::check_columns $table]
+    set table [lmap row [::checks::worst_rows $rows] {::checks::check_row $spec $::bias::scales $row}]
+    lappend sections [list "Bias cell: worst of each check" $::checks::columns $table]
     return $sections
 }
 
@@ -793,8 +710,8 @@ proc bias::report {spec point rows} {
     }
     lappend sections [list "Bias cell: sizes (um)" {instance {w / l, or Nx} {m (npn13G2: cells)}} $table]
 
-    set table [lmap row $rows {check_row $spec $row}]
-    lappend sections [list "Bias cell: checks" $::bias::check_columns $table]
+    set table [lmap row $rows {::checks::check_row $spec $::bias::scales $row}]
+    lappend sections [list "Bias cell: checks" $::checks::columns $table]
 
     set table {}
     set ratios [lrange [dict get $spec inputs ratios] 1 end]

@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 package require table
+package require checks
 
 namespace eval sampler {
     # budgets of the plan
@@ -69,10 +70,9 @@ namespace eval sampler {
     # rppd shape for I_u
     variable rppd_shape {w_um 1 l_um 20}
 
-    variable check_columns {check corner {simulated at} predicted {held to} margin verdict}
+    variable scales {A {1e9 nA} V {1e6 uV} s {1e9 ns}}
 
     variable char {}
-    variable memo {}
 }
 
 proc sampler::fail {message} {
@@ -83,14 +83,7 @@ proc sampler::fail {message} {
 
 proc sampler::lookup {device kind column point} {
     variable char
-    variable memo
-    set key [list $device $kind $column {*}$point]
-    if {[dict exists $memo $key]} {
-        return [dict get $memo $key]
-    }
-    set value [table::value [file join $char $device $kind] $column $point]
-    dict set memo $key $value
-    return $value
+    return [table::cached $char/$device/$kind $column $point]
 }
 
 # MOS lookup, pmos voltages mirrored
@@ -222,11 +215,6 @@ proc sampler::slowest {spec} {
     return $best
 }
 
-proc sampler::corner {spec name} {
-    set corner [dict get $spec corners $name]
-    dict set corner name $name
-    return $corner
-}
 
 # Q1 node at the least and greatest ratio
 proc sampler::levels {spec corner} {
@@ -471,7 +459,7 @@ proc sampler::candidate {spec l w_out w_in} {
     set point [dict create l $l w_out $w_out w_in $w_in w_dummy [snap [expr {$w_out * 1.5}]] hv {}]
 
     # Cboost at the typical corner, then its devices
-    set typical [corner $spec [typical_name $spec]]
+    set typical [::checks::corner $spec [typical_name $spec]]
     set vin [lindex [levels $spec $typical] end]
     set load [gate_load $typical [dict get $typical temp] [dict get $typical vdd] $vin $point {}]
     set side [boost_side $load]
@@ -485,7 +473,7 @@ proc sampler::candidate {spec l w_out w_in} {
     dict set point input_side $side
 
     # largest Chold within the tau budget
-    set slow [corner $spec [slow_hot_name $spec]]
+    set slow [::checks::corner $spec [slow_hot_name $spec]]
     set temp [dict get $slow temp]
     set vdd [dict get $slow vdd]
     set vin [lindex [levels $spec $slow] end]
@@ -512,12 +500,11 @@ proc sampler::candidate {spec l w_out w_in} {
 }
 
 proc sampler::typical_name {spec} {
-    dict for {name corner} [dict get $spec corners] {
-        if {[dict get $corner process] eq "tt"} {
-            return $name
-        }
+    set name [::checks::named $spec tt]
+    if {$name eq ""} {
+        fail "the specification has no corner at tt"
     }
-    fail "the specification has no corner at tt"
+    return $name
 }
 
 proc sampler::slow_hot_name {spec} {
@@ -548,7 +535,7 @@ proc sampler::extreme {spec process sense} {
 
 # dummy width nearest to cancelling
 proc sampler::dummy_width {spec point} {
-    set fast [corner $spec [fast_hot_name $spec]]
+    set fast [::checks::corner $spec [fast_hot_name $spec]]
     set temp [dict get $fast temp]
     set vdd [dict get $fast vdd]
     set vin [lindex [levels $spec $fast] end]
@@ -611,7 +598,7 @@ proc sampler::checks {spec point} {
     }
 
     # injection and droop, fast and hot
-    set fast [corner $spec [fast_hot_name $spec]]
+    set fast [::checks::corner $spec [fast_hot_name $spec]]
     set temp [dict get $fast temp]
     set vdd [dict get $fast vdd]
     set injection 0.0
@@ -627,7 +614,7 @@ proc sampler::checks {spec point} {
     lappend rows [list droop [dict get $fast name] $temp $droop [dict get $budgets droop] {} V]
 
     # spread, typical
-    set typical [corner $spec [typical_name $spec]]
+    set typical [::checks::corner $spec [typical_name $spec]]
     set temp [dict get $typical temp]
     set spread [spread $point $typical $temp [lindex [levels $spec $typical] 0]]
     lappend rows [list spread [dict get $typical name] $temp $spread [dict get $budgets spread] {} V]
@@ -639,29 +626,7 @@ proc sampler::checks {spec point} {
     return $rows
 }
 
-# tighter of budget and limit
-proc sampler::applied {budget limit} {
-    if {$limit eq ""} {
-        return $budget
-    }
-    if {$budget eq ""} {
-        return $limit
-    }
-    return [expr {min($budget, $limit)}]
-}
 
-# worst ratio to what applies
-proc sampler::excess {rows} {
-    set worst {}
-    foreach row $rows {
-        lassign $row check name temp value budget limit
-        set ratio [expr {$value / [applied $budget $limit]}]
-        if {$worst eq "" || $ratio > [lindex $worst 0]} {
-            set worst [list $ratio $row]
-        }
-    }
-    return $worst
-}
 
 proc sampler::held_error {rows} {
     foreach row $rows {
@@ -676,12 +641,10 @@ proc sampler::held_error {rows} {
 # smaller hold capacitor between equals.
 proc sampler::size {spec folder} {
     variable char
-    variable memo
     variable lengths
     variable out_widths
     variable in_ratios
     set char $folder
-    set memo {}
     if {![file isdirectory $folder]} {
         return -code error -errorcode [list TABLE $folder] "$folder: no such table folder"
     }
@@ -698,7 +661,7 @@ proc sampler::size {spec folder} {
                     set worst [list inf [lindex $rows 0]]
                 } else {
                     set rows [checks $spec $point]
-                    set worst [excess $rows]
+                    set worst [::checks::worst $rows]
                 }
                 if {$closest eq "" || [lindex $worst 0] < [lindex $closest 1 0]} {
                     set closest [list $point $worst]
@@ -722,7 +685,7 @@ proc sampler::size {spec folder} {
         if {$value eq "inf"} {
             set reason "no hold capacitor settles within [show s [dict get $::sampler::budgets tau]] at $name"
         } else {
-            set reason "$check with [show $unit $value] ([where $spec $name $temp]) against [held_to $unit $budget $limit]"
+            set reason "$check with [show $unit $value] ([::checks::where $spec $name $temp]) against [::checks::held_to $::sampler::scales $unit $budget $limit]"
         }
         fail "no size meets every limit; closest: [describe $point]; it misses $reason"
     }
@@ -733,15 +696,8 @@ proc sampler::size {spec folder} {
 }
 
 proc sampler::show {unit value} {
-    if {$value eq "inf"} {
-        return inf
-    }
-    switch -- $unit {
-        A {return [format "%.4g nA" [expr {$value * 1e9}]]}
-        V {return [format "%.4g uV" [expr {$value * 1e6}]]}
-        s {return [format "%.4g ns" [expr {$value * 1e9}]]}
-        default {return [format "%.4g %s" $value $unit]}
-    }
+    variable scales
+    return [::checks::show $scales $unit $value]
 }
 
 proc sampler::describe {point} {
@@ -831,53 +787,10 @@ proc sampler::predictions {spec point} {
     return $result
 }
 
-# where a check was taken ("ff at 125 C, 1.32 V")
-proc sampler::where {spec name temp} {
-    if {$name eq "all"} {
-        return "each part at its worst"
-    }
-    set corner [dict get $spec corners $name]
-    return "[dict get $corner process] at [format %g $temp] C, [format %g [dict get $corner vdd]] V"
-}
 
-# budget and limit ("budget 30 uV (limit 50 uV)")
-proc sampler::held_to {unit budget limit} {
-    if {$budget ne "" && ($limit eq "" || $budget < $limit)} {
-        set text "budget [show $unit $budget]"
-        if {$limit ne ""} {
-            append text " (limit [show $unit $limit])"
-        }
-        return $text
-    }
-    return "limit [show $unit $limit]"
-}
 
-proc sampler::margin {unit value budget limit} {
-    set applied [applied $budget $limit]
-    set left [expr {$applied - $value}]
-    set share [expr {100.0 * $left / $applied}]
-    return "[show $unit $left] ([format [expr {abs($share) < 10 ? "%.1f" : "%.0f"}] $share] %)"
-}
 
-proc sampler::check_row {spec row} {
-    lassign $row check name temp value budget limit unit
-    set verdict [expr {$value <= [applied $budget $limit] ? "met" : "not met"}]
-    return [list $check $name [where $spec $name $temp] [show $unit $value] [held_to $unit $budget $limit] \
-        [margin $unit $value $budget $limit] $verdict]
-}
 
-# worst row of each check
-proc sampler::worst_rows {rows} {
-    set worst {}
-    foreach row $rows {
-        set check [lindex $row 0]
-        set ratio [lindex [excess [list $row]] 0]
-        if {![dict exists $worst $check] || $ratio > [lindex [dict get $worst $check] 0]} {
-            dict set worst $check [list $ratio $row]
-        }
-    }
-    return [lmap {check entry} $worst {lindex $entry 1}]
-}
 
 # summary for terminal and report
 proc sampler::summary {spec point rows} {
@@ -900,8 +813,8 @@ proc sampler::summary {spec point rows} {
     lappend table [list Cboost "[dict get $entry w] um square" [format "%.3g pF at typ" [expr {$boost * 1e12}]]]
     lappend sections [list "Chosen sizes" {instance size note} $table]
 
-    set table [lmap row [worst_rows $rows] {check_row $spec $row}]
-    lappend sections [list "Worst of each check" $::sampler::check_columns $table]
+    set table [lmap row [::checks::worst_rows $rows] {::checks::check_row $spec $::sampler::scales $row}]
+    lappend sections [list "Worst of each check" $::checks::columns $table]
     return $sections
 }
 
@@ -916,8 +829,8 @@ proc sampler::report {spec point rows} {
     }
     lappend sections [list "Sizes (um)" {instance {w / l, or side x side} m} $table]
 
-    set table [lmap row $rows {check_row $spec $row}]
-    lappend sections [list "Checks (leakage worst of vin 0.55 V and 0.70 V)" $::sampler::check_columns $table]
+    set table [lmap row $rows {::checks::check_row $spec $::sampler::scales $row}]
+    lappend sections [list "Checks (leakage worst of vin 0.55 V and 0.70 V)" $::checks::columns $table]
 
     set table {}
     dict for {name values} [predictions $spec $point] {

@@ -8,6 +8,9 @@ namespace eval table {
     variable sets {}
     # File -> its axes and columns
     variable files {}
+    # Values already looked up
+    variable values
+    array set values {}
 }
 
 proc table::fail {where message} {
@@ -376,12 +379,24 @@ proc table::inner_value {path column point} {
     return [blend [expr {$column in $logs}] $pairs]
 }
 
+# value, remembered until forget
+proc table::cached {folder column point} {
+    variable values
+    set key [list $folder $column $point]
+    if {![info exists values($key)]} {
+        set values($key) [value $folder $column $point]
+    }
+    return $values($key)
+}
+
 # Forget every table, so that the next lookup reads the files again
 proc table::forget {} {
     variable sets
     variable files
+    variable values
     set sets {}
     set files {}
+    array unset values
 }
 
 package provide table 1.0

@@ -1,0 +1,1 @@
+package ifneeded checks 1.0 [list source [file join $dir checks.tcl]]

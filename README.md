@@ -98,7 +98,7 @@ Options may come before or after the specification, for both commands.
 
 `characterise` simulates sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, npn13G2, rppd and cap_cmim over the kit's corners and -40, 27, 85 and 125 C, one ngspice job a corner, temperature and length, run side by side by GNU parallel (`--jobs N`, or `make char JOBS=N`). Each job runs in a folder under `build/runs/char`, and the tables go to `build/char` as CSV. `make char` reruns it only when the tool or the specification changes.
 
-`size` reads the tables and sizes the sampler and the bias cell, or one of them with `--cells sampler` or `--cells bias`. It writes `sizes/sampler.tcl` and `sizes/bias.tcl`, the sizes in `xschem/sampler.sch` and `xschem/bias.sch`, the predictions (`build/size/predictions.tcl`, of which the predict bench reads the sampler's) and a report of every prediction against its limit (`build/size/report.rst`, with a plain-text copy in `build/size/report.txt`). `--sizes` and `--schematic` name other files for the sampler, `--bias-sizes` and `--bias-schematic` for the bias cell. A file is replaced only when its new content is complete and differs. Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without `--out`, sizing a specification other than `spec/frontend.spec` rewrites the committed sizes files and schematics, and the command says so in a warning line.
+`size` reads the tables and sizes the sampler and the bias cell, or one of them with `--cells sampler` or `--cells bias`. It writes `sizes/sampler.tcl` and `sizes/bias.tcl`, the sizes in `xschem/sampler.sch` and `xschem/bias.sch`, the sampler's predictions that the predict bench holds against ngspice (`build/size/predictions.tcl`, written only when the sampler is sized) and a report of every prediction against its limit (`build/size/report.rst`, with a plain-text copy in `build/size/report.txt`). `--sizes` and `--schematic` name other files for the sampler, `--bias-sizes` and `--bias-schematic` for the bias cell. A file is replaced only when its new content is complete and differs. Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without `--out`, sizing a specification other than `spec/frontend.spec` rewrites the committed sizes files and schematics, and the command says so in a warning line.
 
 To size a variant of the specification, give `--out DIR`. The sizes (`DIR/sampler.tcl`, `DIR/bias.tcl`), the schematics (`DIR/sampler.sch` and `DIR/bias.sch`, copied first from the ones that `--schematic` and `--bias-schematic` name, with their `.sym` beside them), the predictions (`DIR/predictions.tcl`) and the report (`DIR/report.rst` and `DIR/report.txt`) then go into DIR, and the committed files are left alone. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. `--out` can't be combined with `--sizes`, `--bias-sizes`, `--report` or `--predictions`, and `--report` must name a `.rst` file.
 
