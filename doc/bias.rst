@@ -12,7 +12,7 @@ Each unit source Munit[k] copies the core current from pg into its drain x[k]. T
 
 vcasc is a fraction of a Vbe: QC is fed by Mcasc, a copy of a unit, and Rcasc_top and Rcasc_bottom divide its Vbe. It therefore falls as the temperature rises, by about 0.6 mV/K. When cold the Q1 node is high and the switch needs a high gate to stay saturated. When hot the Q1 node is low, and the lower gate keeps the unit sources' drains, and so the sources of the open switches, well below vdd, where the open switches leak little into Q1. A cascode level that followed PTAT went the wrong way on both counts.
 
-Each switch gate is driven by an inverter whose low rail is vcasc. Its NMOS is strong and its PMOS weak and long, so a gate falls to vcasc quickly and rises to vdd slowly. The switch that takes the current therefore conducts before the other lets go (make before break), and the unit source never leaves saturation at a DEM step.
+Each switch gate is driven by an inverter whose low rail is vcasc. Its NMOS is strong and its PMOS weak and long, so a gate falls to vcasc quickly and rises to vdd slowly. The switch that takes the current therefore conducts before the other lets go (make before break), so the unit source's drain is never left open at a DEM step. No DEM step has been simulated yet, and the frontend's settle bench will show it.
 
 Every node of the cell stays between vss and vdd, because nothing in it is boosted, so no device sees more than the 1.32 V of the highest supply, inside the rating of the thin-oxide devices and of the npn13G2.
 
@@ -45,7 +45,7 @@ Munit[5:0]             sg13_lv_pmos  unit sources, the least area that meets the
 Msteer_q1, _dump       sg13_lv_pmos  steering switches and cascodes, 0.5 um long, narrow for little leakage into Q1
 Mcasc, QC              lv pmos, npn  cascode branch, one unit into one npn13G2 cell
 Rcasc_top, _bottom     rppd          700 um in all at 0.5 um wide, split at the fraction of Vbe that the tool picks
-Q1, QD                 npn13G2       2 or 4 cells each, diode-connected; more cells lower Q1's Vbe and give headroom
+Q1, QD                 npn13G2       2 or 4 cells each, diode-connected, and more cells lower Q1's Vbe for headroom
 Mstart_*               lv MOS        start-up branch, fixed sizes
 Msel_inv, Mdrive_*     lv MOS        steering drivers, fixed sizes
 =====================  ============  =========================================================================

@@ -370,6 +370,6 @@ The unit current at tt is also held within 5 % of kT/q ln N over Rptat from the 
 Run time
 --------
 
-The whole characterisation is 516 ngspice jobs: 280 thin-oxide and 200 thick-oxide MOS jobs, and 12 each for npn13G2, rppd and cap_cmim. ``make char`` from empty ``build/char`` and ``build/runs`` took 2 min 20 s on this machine's 8 cores (GNU time, whole process, on commit dfb947c), with 1045 s of user time. Held to two cores (``taskset -c 0,1``), the characterisation took 8 min 2 s of a whole ``.ci/run`` that took 9 min 14 s on commit d0da8a0. The tables take 1.1 GB, most of it in the MOS ``iv`` folders, and the run folders about 20 MB, because each MOS job deletes its raw sweep once its tables are written.
+The whole characterisation is 516 ngspice jobs: 280 thin-oxide and 200 thick-oxide MOS jobs, and 12 each for npn13G2, rppd and cap_cmim. Inside a whole ``.ci/run`` on commit 81f67d2 it took 146 s on this machine's 8 cores, and 427 s held to two cores (``taskset -c 0,1``) of a ``.ci/run`` that took 13 min 46 s. The pmos jobs have grown since commit dfb947c, where ``make char`` alone took 2 min 20 s on 8 cores, by their four extra vds points. The tables take 1.2 GB, most of it in the MOS ``iv`` folders, and the run folders about 20 MB, because each MOS job deletes its raw sweep once its tables are written.
 
 This is a benchmark figure, not a test. Nothing in CI is timed.

@@ -41,11 +41,12 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 
 | Run | 8 cores | 2 cores | Source |
 | --- | --- | --- | --- |
-| `make test` | 68 s | | measured on commit 7735200 |
-| `hydragate-sizer size` with the tables built | 3.4 s | | three runs on commit 016163c, the hydragate-sizer document |
-| `make char` from an empty `build/char` | 2 min 44 s | 7 min 55 s | inside the whole `.ci/run`, commit 1e18e07 (8 cores) and cec840f (2 cores) |
-| `signoff run` alone | 47 s | | on commit 016163c, with the predict bench |
-| whole `.ci/run` | 4 min 54 s | 12 min 39 s | commit 1e18e07 (8 cores), commit cec840f (2 cores) |
+| `make test` | 3 min 6 s | | measured on commit 81f67d2, with bias.test |
+| `hydragate-sizer size` with the tables built | 15 s to 20 s | | both cells, runs on commit 81f67d2 (the sampler alone took 3.4 s on commit 016163c) |
+| `make char` from an empty `build/char` | 2 min 26 s | 7 min 7 s | inside the whole `.ci/run`, commit 81f67d2 |
+| `signoff run` alone | 47 s | 3 min 24 s | 8 cores on commit 016163c with the predict bench, 2 cores on commit 81f67d2 with the startup bench |
+| one startup run (10 ms ramp) | 2.7 s to 3.2 s on one core | | `signoff sim` at ss_cold and ff_hot, commit 81f67d2 |
+| whole `.ci/run` | 7 min 9 s | 13 min 46 s | commit 81f67d2 |
 
 ## Sign-off results
 
