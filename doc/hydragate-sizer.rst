@@ -365,7 +365,7 @@ ratio error at p = 5, ss_cold           -0.0402 %      -0.0404 %      -0.5 %
 headroom needed, ss_cold (vdsat sum)    230.1 mV       227.1 mV       +1.3 %
 ======================================  =============  =============  ========
 
-The unit current at tt is also held within 5 % of kT/q ln N over Rptat from the same rppd table (5.91 uA by hand), and the bias supply at tt within 10 % of nine unit currents. On commit 7820290 the size command took 12.7 s for both cells, about 6 s of it for the bias cell, and a bias search that fails took about 30 s, because it tries every candidate.
+The unit current at tt is also held within 5 % of kT/q ln N over Rptat from the same rppd table (5.91 uA by hand), and the bias supply at tt within 10 % of nine unit currents. On commit 1a9b9cb the size command took 13 s to 20 s for both cells on 8 cores, and a bias search that fails took 37 s, because it tries every candidate (``--cells bias`` with a supply limit of 80 uA).
 
 Run time
 --------
