@@ -94,6 +94,10 @@ test reader-rppd-as-mos {an rppd with ng is refused once the kind is known} -bod
     refusal good.tcl {M1 rppd C1 cap_cmim}
 } -result {good.tcl: M1: parameter ng is unknown for rppd (it takes w, l, m)}
 
+test reader-um {lengths are written with their trailing zeros cut, and one decimal kept} -body {
+    lmap value {2 0.25 26.35 8.5700001 0.13} {sizes::um $value}
+} -result {2.0 0.25 26.35 8.57 0.13}
+
 test reader-fractional-m {a non-integer m is refused} -body {
     refusal fractional_m.tcl
 } -result {fractional_m.tcl: M1: m 1.5 is not an integer}

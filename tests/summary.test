@@ -34,6 +34,12 @@ test summary-where {a check names the process, the simulated temperature and vdd
         [checks::where $specification tt 27] [checks::where $specification all {}]
 } -result {{ff at 125 C, 1.32 V} {ss at 125 C, 1.08 V} {tt at 27 C, 1.2 V} {each part at its worst}}
 
+test summary-typical {the typical corner is found by its process, and a specification without one fails through the model's own command} -body {
+    set without $specification
+    dict unset without corners tt
+    list [checks::typical $specification {error}] [catch {checks::typical $without {error}} message] $message
+} -result {tt 1 {the specification has no corner at tt}}
+
 # The residue at ss_hot uses 67 % of its budget and the one at ss_cold 80 % of its limit
 test summary-worst-both-orders {the worst row of each check is found in either order} -body {
     list [checks::worst_rows [list $residue_hot $residue_cold $leakage_tt $leakage_ff]] \

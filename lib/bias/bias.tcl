@@ -3,6 +3,7 @@
 package require Tcl 8.6
 package require table
 package require checks
+package require sizes
 
 namespace eval bias {
     # budgets; the ratio error in percent, the rest in SI units
@@ -416,7 +417,7 @@ proc bias::operating {spec corner point {every 1}} {
 proc bias::trim {spec point} {
     variable trim_steps
     variable rptat_lengths
-    set typical [::checks::corner $spec [typical_name $spec]]
+    set typical [::checks::corner $spec [::checks::typical $spec ::bias::fail]]
     set target [dict get $spec inputs unit_current]
     set length [dict get $point l_rptat]
     for {set step 0} {$step < $trim_steps} {incr step} {
@@ -434,15 +435,6 @@ proc bias::trim {spec point} {
 proc bias::snap {value {grid 0.01}} {
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
-
-proc bias::typical_name {spec} {
-    set name [::checks::named $spec tt]
-    if {$name eq ""} {
-        fail "the specification has no corner at tt"
-    }
-    return $name
-}
-
 
 proc bias::area {point} {
     variable npn_area
@@ -516,9 +508,6 @@ proc bias::checks {spec point} {
     }
     return $rows
 }
-
-
-
 
 # Candidates in order of area; the first that meets every check wins
 proc bias::candidates {spec} {
@@ -611,25 +600,12 @@ proc bias::show {unit value} {
     return [::checks::show $scales $unit $value]
 }
 
-proc bias::um {value} {
-    set text [string trimright [format %.3f $value] 0]
-    if {[string index $text end] eq "."} {
-        append text 0
-    }
-    return $text
-}
-
 proc bias::describe {point} {
     dict with point {}
-    return "QB [set cells] cells, Rptat [set rptat_segments] x [um $rptat_width] / [um $l_rptat] um,\
-        units [um $w_unit] / [um $l_unit] um, steering [um $w_steer] / [um $::bias::steer_length] um,\
+    return "QB [set cells] cells, Rptat [set rptat_segments] x [::sizes::um $rptat_width] / [::sizes::um $l_rptat] um,\
+        units [::sizes::um $w_unit] / [::sizes::um $l_unit] um, steering [::sizes::um $w_steer] / [::sizes::um $::bias::steer_length] um,\
         divider at [format %g $fraction] of Vbe, Q1 [set q1] cells"
 }
-
-
-
-
-
 
 # sizes file entries
 proc bias::sizes {point} {
@@ -643,25 +619,25 @@ proc bias::sizes {point} {
     set fingers [expr {max(1, int(ceil($w_unit / $finger - 1e-9)))}]
     set result {}
     foreach name {Mcore_a Mcore_b Mcasc Munit} {
-        dict set result $name [list w [um $w_unit] l [um $l_unit] ng $fingers m 1]
+        dict set result $name [list w [::sizes::um $w_unit] l [::sizes::um $l_unit] ng $fingers m 1]
     }
     foreach name {Msteer_q1 Msteer_dump} {
-        dict set result $name [list w [um $w_steer] l [um $steer_length] ng $steer_fingers m 1]
+        dict set result $name [list w [::sizes::um $w_steer] l [::sizes::um $steer_length] ng $steer_fingers m 1]
     }
     dict for {name device} $fixed {
         lassign $device kind width length count
-        dict set result $name [list w [um $width] l [um $length] ng $count m 1]
+        dict set result $name [list w [::sizes::um $width] l [::sizes::um $length] ng $count m 1]
     }
     foreach {name count} [list QA 1 QB $cells QC 1 Q1 $q1 QD $q1] {
         dict set result $name [list nx 1 m $count]
     }
     for {set segment 1} {$segment <= $rptat_segments} {incr segment} {
-        dict set result Rptat$segment [list w [um $rptat_width] l [um $l_rptat] m 1]
+        dict set result Rptat$segment [list w [::sizes::um $rptat_width] l [::sizes::um $l_rptat] m 1]
     }
     set bottom [snap [expr {$fraction * $divider_length}]]
     set top [snap [expr {$divider_length - $bottom}]]
-    dict set result Rcasc_top [list w [um $divider_width] l [um $top] m 1]
-    dict set result Rcasc_bottom [list w [um $divider_width] l [um $bottom] m 1]
+    dict set result Rcasc_top [list w [::sizes::um $divider_width] l [::sizes::um $top] m 1]
+    dict set result Rcasc_bottom [list w [::sizes::um $divider_width] l [::sizes::um $bottom] m 1]
     return $result
 }
 
@@ -685,7 +661,7 @@ proc bias::summary {spec point rows} {
     }
     dict with point {}
     lappend table [list QB "$cells cells" "around one QA cell"]
-    lappend table [list Rptat "$rptat_segments x [um $rptat_width] / [um $l_rptat] um" "rppd, for the unit current at tt"]
+    lappend table [list Rptat "$rptat_segments x [::sizes::um $rptat_width] / [::sizes::um $l_rptat] um" "rppd, for the unit current at tt"]
     lappend table [list Q1 "$q1 cells" "and QD the same"]
     lappend table [list Rcasc_bottom "[format %g $fraction] of the divider" "cascode level over QC's Vbe"]
     lappend sections [list "Bias cell: chosen sizes" {instance size note} $table]

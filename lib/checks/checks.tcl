@@ -77,6 +77,15 @@ proc checks::named {spec process} {
     return {}
 }
 
+# the typical corner's name, or the model's own failure through its fail command
+proc checks::typical {spec fail} {
+    set name [named $spec tt]
+    if {$name eq ""} {
+        {*}$fail "the specification has no corner at tt"
+    }
+    return $name
+}
+
 # where a check was taken ("ff at 125 C, 1.32 V")
 proc checks::where {spec name temp} {
     if {$name eq "all"} {

@@ -3,6 +3,7 @@
 package require Tcl 8.6
 package require table
 package require checks
+package require sizes
 
 namespace eval sampler {
     # budgets of the plan
@@ -214,7 +215,6 @@ proc sampler::slowest {spec} {
     }
     return $best
 }
-
 
 # Q1 node at the least and greatest ratio
 proc sampler::levels {spec corner} {
@@ -459,7 +459,7 @@ proc sampler::candidate {spec l w_out w_in} {
     set point [dict create l $l w_out $w_out w_in $w_in w_dummy [snap [expr {$w_out * 1.5}]] hv {}]
 
     # Cboost at the typical corner, then its devices
-    set typical [::checks::corner $spec [typical_name $spec]]
+    set typical [::checks::corner $spec [::checks::typical $spec ::sampler::fail]]
     set vin [lindex [levels $spec $typical] end]
     set load [gate_load $typical [dict get $typical temp] [dict get $typical vdd] $vin $point {}]
     set side [boost_side $load]
@@ -497,14 +497,6 @@ proc sampler::candidate {spec l w_out w_in} {
     # dummy
     dict set point w_dummy [dummy_width $spec $point]
     return $point
-}
-
-proc sampler::typical_name {spec} {
-    set name [::checks::named $spec tt]
-    if {$name eq ""} {
-        fail "the specification has no corner at tt"
-    }
-    return $name
 }
 
 proc sampler::slow_hot_name {spec} {
@@ -614,7 +606,7 @@ proc sampler::checks {spec point} {
     lappend rows [list droop [dict get $fast name] $temp $droop [dict get $budgets droop] {} V]
 
     # spread, typical
-    set typical [::checks::corner $spec [typical_name $spec]]
+    set typical [::checks::corner $spec [::checks::typical $spec ::sampler::fail]]
     set temp [dict get $typical temp]
     set spread [spread $point $typical $temp [lindex [levels $spec $typical] 0]]
     lappend rows [list spread [dict get $typical name] $temp $spread [dict get $budgets spread] {} V]
@@ -625,8 +617,6 @@ proc sampler::checks {spec point} {
         [dict get $budgets held_error] $held_limit V]
     return $rows
 }
-
-
 
 proc sampler::held_error {rows} {
     foreach row $rows {
@@ -705,21 +695,11 @@ proc sampler::describe {point} {
         return none
     }
     dict with point {}
-    set text "Mswitch_in [um $w_in]/[um $l] um, Mswitch_out [um $w_out]/[um $l] um, Mdummy [um $w_dummy] um"
+    set text "Mswitch_in [::sizes::um $w_in]/[::sizes::um $l] um, Mswitch_out [::sizes::um $w_out]/[::sizes::um $l] um, Mdummy [::sizes::um $w_dummy] um"
     if {$hold_side ne ""} {
-        append text ", Chold [set ::sampler::hold_units] x [um $hold_side] um"
+        append text ", Chold [set ::sampler::hold_units] x [::sizes::um $hold_side] um"
     }
-    append text ", Cboost [um $boost_side] um"
-    return $text
-}
-
-# sizes file number format
-proc sampler::um {value} {
-    set text [format %.3f $value]
-    set text [string trimright $text 0]
-    if {[string index $text end] eq "."} {
-        append text 0
-    }
+    append text ", Cboost [::sizes::um $boost_side] um"
     return $text
 }
 
@@ -742,11 +722,11 @@ proc sampler::sizes {point} {
     }
     set result {}
     foreach {name width length} $mos {
-        dict set result $name [list w [um $width] l [um $length] ng 1 m 1]
+        dict set result $name [list w [::sizes::um $width] l [::sizes::um $length] ng 1 m 1]
     }
-    dict set result Cboost [list w [um $boost_side] l [um $boost_side] m 1]
-    dict set result Chold [list w [um $hold_side] l [um $hold_side] m $hold_units]
-    dict set result Cin [list w [um $input_side] l [um $input_side] m 1]
+    dict set result Cboost [list w [::sizes::um $boost_side] l [::sizes::um $boost_side] m 1]
+    dict set result Chold [list w [::sizes::um $hold_side] l [::sizes::um $hold_side] m $hold_units]
+    dict set result Cin [list w [::sizes::um $input_side] l [::sizes::um $input_side] m 1]
     return $result
 }
 
@@ -786,11 +766,6 @@ proc sampler::predictions {spec point} {
     }
     return $result
 }
-
-
-
-
-
 
 # summary for terminal and report
 proc sampler::summary {spec point rows} {

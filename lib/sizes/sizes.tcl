@@ -337,6 +337,15 @@ proc sizes::read {path {kinds {}}} {
     return $result
 }
 
+# A length as sizes files write it: 0.25, 2.0, 26.35
+proc sizes::um {value} {
+    set text [string trimright [::format %.3f $value] 0]
+    if {[string index $text end] eq "."} {
+        append text 0
+    }
+    return $text
+}
+
 # Text of a sizes file for the dict SIZES, with COMMENT as its first line. Values
 # are written as given, and each column is padded to its widest value except where
 # it ends its entry, so that the file reads as a table.
