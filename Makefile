@@ -1,6 +1,7 @@
 # Front-end build and sign-off
 
 TCLSH   ?= tclsh
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 
 # Every target stops here without the kit, because Magic and xschem would only fail
@@ -21,6 +22,7 @@ BIAS_SIZES     := sizes/bias.tcl
 BIAS_SCHEMATIC := xschem/bias.sch
 BIAS_NETLIST   := build/netlist/bias.spice
 LAYOUT    := build/gds/sampler.gds
+BIAS_LAYOUT := build/gds/bias.gds
 MAGICRC   := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGICLOG  := build/layout/magic.log
 TABLE     := build/signoff/frontend/spec/table.md
@@ -44,14 +46,14 @@ JOBS ?=
 .PHONY: all char size views test check clean
 .DELETE_ON_ERROR:
 
-all: $(CHAR) $(SIZED) $(NETLIST) $(BIAS_NETLIST) $(LAYOUT)
+all: $(CHAR) $(SIZED) $(NETLIST) $(BIAS_NETLIST) $(LAYOUT) $(BIAS_LAYOUT)
 
 char: $(CHAR)
 
 size: $(SIZED)
 
 views:
-	$(MAKE) SIZED= $(NETLIST) $(BIAS_NETLIST) $(LAYOUT)
+	$(MAKE) SIZED= $(NETLIST) $(BIAS_NETLIST) $(LAYOUT) $(BIAS_LAYOUT)
 
 # Device tables for the sizing steps, rebuilt when the tool or the specification changes
 $(CHAR): $(SPEC) $(SIZER)
@@ -83,6 +85,21 @@ $(LAYOUT): $(SIZED) layout/sampler.tcl layout/draw.tcl $(SIZES) $(wildcard lib/s
 	    grep -i -E 'error|invalid|couldn.t|can.t|^sampler layout:' $(MAGICLOG) >&2 || tail -n 20 $(MAGICLOG) >&2; \
 	    exit 1; \
 	fi
+
+# The bias cell goes through KLayout after Magic, which adds the EXTBlock that Magic
+# leaves out over rppd.
+BIAS_MAGICLOG := build/layout/bias.log
+
+$(BIAS_LAYOUT): $(SIZED) layout/bias.tcl layout/draw.tcl layout/extblock.py $(BIAS_SIZES) $(wildcard lib/sizes/*.tcl)
+	@mkdir -p $(dir $(BIAS_MAGICLOG)) $(dir $@)
+	@if magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl </dev/null >$(BIAS_MAGICLOG) 2>&1; then \
+	    grep '^bias: ' $(BIAS_MAGICLOG) || { echo "magic printed no size line, see $(BIAS_MAGICLOG)" >&2; exit 1; }; \
+	else \
+	    echo "magic failed on layout/bias.tcl, see $(BIAS_MAGICLOG):" >&2; \
+	    grep -i -E 'error|invalid|couldn.t|can.t|^bias layout:' $(BIAS_MAGICLOG) >&2 || tail -n 20 $(BIAS_MAGICLOG) >&2; \
+	    exit 1; \
+	fi
+	$(PYTHON) layout/extblock.py build/layout/bias.gds $@
 
 test:
 	$(TCLSH) tests/all.tcl

@@ -4,6 +4,19 @@ namespace eval draw {
     variable cells [dict create]
 }
 
+# a cell's sizes file, with an entry for every instance that the layout draws
+proc draw::sizes {root cell kinds} {
+    lappend ::auto_path [file join $root lib]
+    package require sizes
+    set sizes [sizes::read [file join $root sizes $cell.tcl] $kinds]
+    foreach inst [dict keys $kinds] {
+        if {![dict exists $sizes $inst]} {
+            error "sizes/$cell.tcl has no entry for $inst"
+        }
+    }
+    return $sizes
+}
+
 # generated cells, one per parameter set
 # gencell_makecell skips the generator's check, so we run it here. The check
 # clamps a size into the generator's range, and we stop on that rather than
@@ -140,4 +153,158 @@ proc draw::label {name layer x1 y1 x2 y2} {
     select area label
     magic::port make
     select clear
+}
+
+# Transistor on its row, with its diffusion's top or bottom edge at y
+# Rows are aligned on the edge that faces the channel, so the gate contacts
+# line up and a wider device grows towards its rail.
+proc draw::transistor {inst type params x edge y orient} {
+    draw::place $inst $type $params $x 0 $orient
+    set half [expr {[dict get $params w] / 2.0}]
+    lassign [draw::pin $inst D] -> pin_y
+    if {$edge eq "top"} {
+        set target [expr {$y - $half}]
+    } else {
+        set target [expr {$y + $half}]
+    }
+    draw::shift $inst 0 [draw::snap [expr {$target - $pin_y}]]
+}
+
+# contact to a Via1 beside it
+proc draw::side_via {inst pin x} {
+    lassign [draw::pin $inst $pin] px py
+    draw::path metal1 [list $px $py $x $py]
+    draw::via 1 $x $py
+    return [list $x $py]
+}
+
+# contact to a rail
+proc draw::to_rail {inst pin y} {
+    lassign [draw::pin $inst $pin] px py
+    draw::path metal1 [list $px $py $px $y]
+}
+
+# end of a wire on a gate contact
+# A 0.2 um wire ends 0.02 um short of the contact's centre, because the
+# contact's Metal1 is only 0.16 um tall and the diffusion contacts sit
+# 0.18 um beyond it.
+proc draw::gate_end {y towards} {
+    if {$towards > $y} {
+        return [expr {$y + 0.02}]
+    }
+    return [expr {$y - 0.02}]
+}
+
+# gate to a track
+proc draw::gate_to_track {inst track} {
+    lassign [draw::pin $inst G] x y
+    draw::path metal1 [list $x [gate_end $y $track] $x $track]
+    draw::stack $x $track 1 3
+    return $x
+}
+
+# p and n gates to a track
+proc draw::gate_column {p n track} {
+    lassign [draw::pin $p G] x1 y1
+    lassign [draw::pin $n G] x2 y2
+    draw::path metal1 [list $x1 [gate_end $y1 $y2] $x1 [gate_end $y2 $y1]]
+    draw::stack $x1 $track 1 3
+    return $x1
+}
+
+# Via1 to a track
+proc draw::to_track {point track} {
+    lassign $point x y
+    draw::path metal2 [list $x $y $x $track]
+    draw::via 2 $x $track
+    return $x
+}
+
+# p and n drains to a track
+proc draw::drain_column {p n x track} {
+    lassign [side_via $p D $x] -> y1
+    lassign [side_via $n D $x] -> y2
+    draw::path metal2 [list $x $y1 $x $y2]
+    draw::via 2 $x $track
+    return $x
+}
+
+proc draw::track {y x1 x2} {
+    draw::path metal3 [list $x1 $y $x2 $y]
+}
+
+# size of the top cell and Magic's own DRC count, for information
+proc draw::size_line {} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    drc check
+    drc catchup
+    set width [expr {$x2 - $x1}]
+    set height [expr {$y2 - $y1}]
+    return "[format %.2f $width] x [format %.2f $height] um, [format %.0f [expr {$width * $height}]] um2,\
+        [drc list count total] Magic DRC errors"
+}
+
+# GDS with fixed dates
+# Magic takes the library's creation date from gds datestamp, but stamps every
+# record's modification date from the clock in local time. We pin TZ and copy
+# the creation date over all the others, so the same sources give the same bytes.
+proc draw::write_gds {path} {
+    set ::env(TZ) UTC
+    gds datestamp 0
+    gds write $path
+    if {![file exists $path]} {
+        error "Magic wrote no $path"
+    }
+    fix_dates $path
+}
+
+# Every date of a GDS file (two in BGNLIB and in each BGNSTR) set to the library's creation date
+proc draw::fix_dates {path} {
+    set channel [open $path rb]
+    try {
+        set data [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set length [string length $data]
+    set offset 0
+    set stamp {}
+    set ended 0
+    while {$offset < $length} {
+        if {[binary scan $data @${offset}Sucu size type] != 2 || $size < 4 || $offset + $size > $length} {
+            error "$path: GDS record at byte $offset is cut short or garbled"
+        }
+        if {$type == 1 || $type == 5} {
+            if {$size != 28} {
+                error "$path: GDS date record at byte $offset is $size bytes long, not 28"
+            }
+            if {$stamp eq ""} {
+                if {$type != 1} {
+                    error "$path: GDS cell record at byte $offset comes before the library record"
+                }
+                set stamp [string range $data $offset+4 $offset+15]
+            }
+            set data [string replace $data $offset+4 $offset+27 $stamp$stamp]
+        }
+        incr offset $size
+        if {$type == 4} {
+            set ended 1
+            break
+        }
+    }
+    if {$stamp eq ""} {
+        error "$path: no GDS library record"
+    }
+    if {!$ended} {
+        error "$path: GDS file ends without its end-of-library record"
+    }
+
+    set channel [open $path wb]
+    try {
+        puts -nonewline $channel $data
+    } finally {
+        close $channel
+    }
 }

@@ -84,85 +84,15 @@ proc sampler::mos {inst} {
     return [list w [size $inst w] l [size $inst l] nf 1 viasrc 0 viadrn 0 viagate 0 botc 0]
 }
 
-# Transistor on its row
-# The p row is aligned on diffusion tops and the n row on diffusion bottoms, so
-# the gate contacts face the channel and a wider device grows towards its rail.
 proc sampler::transistor {inst x row orient} {
     variable kinds
     variable yp
     variable yn
-    draw::place $inst [dict get $kinds $inst] [mos $inst] $x 0 $orient
-    set half [expr {[size $inst w] / 2.0}]
-    lassign [draw::pin $inst D] -> y
     if {$row eq "p"} {
-        set target [expr {$yp - $half}]
+        draw::transistor $inst [dict get $kinds $inst] [mos $inst] $x top $yp $orient
     } else {
-        set target [expr {$yn + $half}]
+        draw::transistor $inst [dict get $kinds $inst] [mos $inst] $x bottom $yn $orient
     }
-    draw::shift $inst 0 [draw::snap [expr {$target - $y}]]
-}
-
-# contact to a Via1 beside it
-proc sampler::side_via {inst pin x} {
-    lassign [draw::pin $inst $pin] px py
-    draw::path metal1 [list $px $py $x $py]
-    draw::via 1 $x $py
-    return [list $x $py]
-}
-
-# contact to a rail
-proc sampler::to_rail {inst pin y} {
-    lassign [draw::pin $inst $pin] px py
-    draw::path metal1 [list $px $py $px $y]
-}
-
-# end of a wire on a gate contact
-# A 0.2 um wire ends 0.02 um short of the contact's centre, because the
-# contact's Metal1 is only 0.16 um tall and the diffusion contacts sit
-# 0.18 um beyond it.
-proc sampler::gate_end {y towards} {
-    if {$towards > $y} {
-        return [expr {$y + 0.02}]
-    }
-    return [expr {$y - 0.02}]
-}
-
-# gate to a track
-proc sampler::gate_to_track {inst track} {
-    lassign [draw::pin $inst G] x y
-    draw::path metal1 [list $x [gate_end $y $track] $x $track]
-    draw::stack $x $track 1 3
-    return $x
-}
-
-# p and n gates to a track
-proc sampler::gate_column {p n track} {
-    lassign [draw::pin $p G] x1 y1
-    lassign [draw::pin $n G] x2 y2
-    draw::path metal1 [list $x1 [gate_end $y1 $y2] $x1 [gate_end $y2 $y1]]
-    draw::stack $x1 $track 1 3
-    return $x1
-}
-
-# Via1 to a track
-proc sampler::to_track {point track} {
-    lassign $point x y
-    draw::path metal2 [list $x $y $x $track]
-    draw::via 2 $x $track
-    return $x
-}
-
-# p and n drains to a track
-proc sampler::drain_column {p n x track} {
-    lassign [side_via $p D $x] -> y1
-    lassign [side_via $n D $x] -> y2
-    draw::path metal2 [list $x $y1 $x $y2]
-    draw::via 2 $x $track
-    return $x
-}
-
-proc sampler::track {y x1 x2} {
-    draw::path metal3 [list $x1 $y $x2 $y]
 }
 
 # capacitor with its Metal5 plate's lower-left corner at (x, y)
@@ -212,14 +142,7 @@ proc sampler::draw {} {
     uplevel #0 [list source [file join $root layout draw.tcl]]
 
     # sizes
-    lappend ::auto_path [file join $root lib]
-    package require sizes
-    set sizes [sizes::read [file join $root sizes sampler.tcl] $kinds]
-    foreach inst [dict keys $kinds] {
-        if {![dict exists $sizes $inst]} {
-            error "sizes/sampler.tcl has no entry for $inst"
-        }
-    }
+    set sizes [draw::sizes $root sampler $kinds]
     foreach inst {Cboost Cin} {
         if {[size $inst m] != 1} {
             error "$inst: the layout draws m = 1 only, and the sizes give m [size $inst m]"
@@ -341,41 +264,41 @@ proc sampler::draw {} {
 
     # sources on the rails
     foreach inst {Mnor_pa Mdelay2_p Mdelay1_p Mclock_p Mdelay3_p Mdelay4_p Mpullup} {
-        to_rail $inst S $vdd_y
+        draw::to_rail $inst S $vdd_y
     }
-    to_rail Mcharge D $vdd_y
+    draw::to_rail Mcharge D $vdd_y
     foreach inst {Mnor_nb Mnor_na Mdelay2_n Mdelay1_n Mclock_n Mdelay3_n Mdelay4_n Mgate_off Mbottom_off} {
-        to_rail $inst S $vss_y
+        draw::to_rail $inst S $vss_y
     }
 
     # sample
-    set sample_end [gate_column Mclock_p Mclock_n $L3]
-    gate_column Mdelay1_p Mdelay1_n $L3
-    gate_column Mnor_pa Mnor_na $L3
-    track $L3 0.1 $sample_end
+    set sample_end [draw::gate_column Mclock_p Mclock_n $L3]
+    draw::gate_column Mdelay1_p Mdelay1_n $L3
+    draw::gate_column Mnor_pa Mnor_na $L3
+    draw::track $L3 0.1 $sample_end
     draw::stack $sample_end $L7 1 3
-    track $L7 $sample_end [gate_to_track Mpullup $L7]
+    draw::track $L7 $sample_end [draw::gate_to_track Mpullup $L7]
 
     # sample_n
-    set drain [drain_column Mclock_p Mclock_n [expr {$x(clock) - $side(clock)}] $L4]
-    gate_to_track Mdummy $L4
-    track $L4 $drain [gate_column Mpass Mgate_off $L4]
+    set drain [draw::drain_column Mclock_p Mclock_n [expr {$x(clock) - $side(clock)}] $L4]
+    draw::gate_to_track Mdummy $L4
+    draw::track $L4 $drain [draw::gate_column Mpass Mgate_off $L4]
 
     # delay1
-    set drain [drain_column Mdelay1_p Mdelay1_n [expr {$x(delay1) - $side(delay1)}] $L1]
-    track $L1 [gate_column Mdelay2_p Mdelay2_n $L1] $drain
+    set drain [draw::drain_column Mdelay1_p Mdelay1_n [expr {$x(delay1) - $side(delay1)}] $L1]
+    draw::track $L1 [draw::gate_column Mdelay2_p Mdelay2_n $L1] $drain
 
     # sample_late
-    drain_column Mdelay2_p Mdelay2_n [expr {$x(delay2) - $side(delay2)}] $L2
-    track $L2 [gate_column Mnor_pb Mnor_nb $L2] [gate_column Mdelay3_p Mdelay3_n $L2]
+    draw::drain_column Mdelay2_p Mdelay2_n [expr {$x(delay2) - $side(delay2)}] $L2
+    draw::track $L2 [draw::gate_column Mnor_pb Mnor_nb $L2] [draw::gate_column Mdelay3_p Mdelay3_n $L2]
 
     # delay3
-    set drain [drain_column Mdelay3_p Mdelay3_n [expr {$x(delay3) - $side(delay3)}] $L1]
-    track $L1 $drain [gate_column Mdelay4_p Mdelay4_n $L1]
+    set drain [draw::drain_column Mdelay3_p Mdelay3_n [expr {$x(delay3) - $side(delay3)}] $L1]
+    draw::track $L1 $drain [draw::gate_column Mdelay4_p Mdelay4_n $L1]
 
     # pullup_late
-    set drain [drain_column Mdelay4_p Mdelay4_n [expr {$x(delay4) - $side(delay4)}] $L6]
-    track $L6 $drain [gate_to_track Mpullup_late $L6]
+    set drain [draw::drain_column Mdelay4_p Mdelay4_n [expr {$x(delay4) - $side(delay4)}] $L6]
+    draw::track $L6 $drain [draw::gate_to_track Mpullup_late $L6]
 
     # pullup_stack
     lassign [draw::pin Mpullup D] xa ya
@@ -390,9 +313,9 @@ proc sampler::draw {} {
     draw::path metal1 [list $xa $ya $middle $ya $middle $yb $xb $yb]
     set y_middle [draw::snap [expr {($ya + $yb) / 2.0}]]
     draw::via 1 $middle $y_middle
-    set left [to_track [list $middle $y_middle] $L1]
-    set right [to_track [side_via Mpullup_late D [expr {$x(pullup_late) + $side(pullup_late)}]] $L1]
-    track $L1 $left $right
+    set left [draw::to_track [list $middle $y_middle] $L1]
+    set right [draw::to_track [draw::side_via Mpullup_late D [expr {$x(pullup_late) + $side(pullup_late)}]] $L1]
+    draw::track $L1 $left $right
 
     # nor_mid
     lassign [draw::pin Mnor_pb S] xa ya
@@ -401,29 +324,29 @@ proc sampler::draw {} {
     draw::path metal1 [list $xa $ya $middle $ya $middle $yb $xb $yb]
 
     # bottom_off
-    set drain [drain_column Mnor_pb Mnor_nb [expr {$x(nor_b) - $side(nor_b)}] $L5]
-    to_track [side_via Mnor_na D [expr {$x(nor_a) - $side(nor_a)}]] $L5
-    track $L5 $drain [gate_to_track Mbottom_off $L5]
+    set drain [draw::drain_column Mnor_pb Mnor_nb [expr {$x(nor_b) - $side(nor_b)}] $L5]
+    draw::to_track [draw::side_via Mnor_na D [expr {$x(nor_a) - $side(nor_a)}]] $L5
+    draw::track $L5 $drain [draw::gate_to_track Mbottom_off $L5]
 
     # gate
-    drain_column Mpass Mgate_off [expr {$x(pass) - $side(pass)}] $L2
-    gate_to_track Mswitch_in $L2
-    track $L2 [gate_to_track Mswitch_out $L2] [gate_column Mcharge Mbottom_in $L2]
+    draw::drain_column Mpass Mgate_off [expr {$x(pass) - $side(pass)}] $L2
+    draw::gate_to_track Mswitch_in $L2
+    draw::track $L2 [draw::gate_to_track Mswitch_out $L2] [draw::gate_column Mcharge Mbottom_in $L2]
 
     # vin
     # The Cin stack sits as far right on Cin as the TopMetal1 spacing (1.64 um)
     # to the boost_top strap allows.
-    set left [to_track [side_via Mswitch_in S [expr {$x(switch_in) + $side(switch_in)}]] $L3]
-    set right [to_track [side_via Mbottom_in S [expr {$x(charge) - $side(charge)}]] $L3]
+    set left [draw::to_track [draw::side_via Mswitch_in S [expr {$x(switch_in) + $side(switch_in)}]] $L3]
+    set right [draw::to_track [draw::side_via Mbottom_in S [expr {$x(charge) - $side(charge)}]] $L3]
     set x_vin [draw::snap [expr {max($left + 1.3, min($in_x2 - 0.8 - 1.12, $x_tap - 1.64 - 1.64 - 0.3))}]]
-    track $L3 $left $right
+    draw::track $L3 $left $right
     draw::stack $x_vin $L3 3 6
 
     # boost_bottom
-    set left [to_track [side_via Mbottom_in D [expr {$x(charge) + $side(charge)}]] $L1]
-    set right [to_track [side_via Mbottom_off D [expr {$x(bottom) - $side(bottom)}]] $L1]
+    set left [draw::to_track [draw::side_via Mbottom_in D [expr {$x(charge) + $side(charge)}]] $L1]
+    set right [draw::to_track [draw::side_via Mbottom_off D [expr {$x(bottom) - $side(bottom)}]] $L1]
     set x_bottom [draw::snap [expr {($left + $right) / 2.0}]]
-    track $L1 $left $right
+    draw::track $L1 $left $right
     draw::stack $x_bottom $L1 3 5
 
     # boost_top
@@ -514,76 +437,9 @@ proc sampler::draw {} {
     draw::label vin metal6 [expr {$x_vin - 0.5}] [expr {$in_y2 + 0.5}] [expr {$x_vin + 0.5}] [expr {$in_y2 + 1.0}]
     draw::label vout metal6 [expr {$x_vout - 0.5}] [expr {$hold_y1 - 0.5}] [expr {$x_vout + 0.5}] $hold_y1
 
-    # size and Magic's own DRC, for information
-    select top cell
-    lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
-    drc check
-    drc catchup
-    puts "sampler: [format %.2f [expr {$cell_x2 - $cell_x1}]] x [format %.2f [expr {$cell_y2 - $cell_y1}]] um,\
-          [format %.0f [expr {($cell_x2 - $cell_x1) * ($cell_y2 - $cell_y1)}]] um2,\
-          [drc list count total] Magic DRC errors"
+    puts "sampler: [draw::size_line]"
 
-    # GDS with fixed dates
-    # Magic takes the library's creation date from gds datestamp, but stamps every
-    # record's modification date from the clock in local time. We pin TZ and copy
-    # the creation date over all the others, so the same sources give the same bytes.
-    set ::env(TZ) UTC
-    gds datestamp 0
-    gds write $gds
-    if {![file exists $gds]} {
-        error "Magic wrote no $gds"
-    }
-    fix_dates $gds
-}
-
-# Every date of a GDS file (two in BGNLIB and in each BGNSTR) set to the library's creation date
-proc sampler::fix_dates {path} {
-    set channel [open $path rb]
-    try {
-        set data [read $channel]
-    } finally {
-        close $channel
-    }
-
-    set length [string length $data]
-    set offset 0
-    set stamp {}
-    set ended 0
-    while {$offset < $length} {
-        if {[binary scan $data @${offset}Sucu size type] != 2 || $size < 4 || $offset + $size > $length} {
-            error "$path: GDS record at byte $offset is cut short or garbled"
-        }
-        if {$type == 1 || $type == 5} {
-            if {$size != 28} {
-                error "$path: GDS date record at byte $offset is $size bytes long, not 28"
-            }
-            if {$stamp eq ""} {
-                if {$type != 1} {
-                    error "$path: GDS cell record at byte $offset comes before the library record"
-                }
-                set stamp [string range $data $offset+4 $offset+15]
-            }
-            set data [string replace $data $offset+4 $offset+27 $stamp$stamp]
-        }
-        incr offset $size
-        if {$type == 4} {
-            set ended 1
-            break
-        }
-    }
-    if {$stamp eq ""} {
-        error "$path: no GDS library record"
-    }
-    if {!$ended} {
-        error "$path: GDS file ends without its end-of-library record"
-    }
-
-    set channel [open $path wb]
-    try {
-        puts -nonewline $channel $data
-    } finally {
-        close $channel
-    }
+    draw::write_gds $gds
 }
 
 if {[catch {sampler::draw} message]} {

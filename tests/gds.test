@@ -1,4 +1,4 @@
-# The sampler GDS is the same, byte for byte, from build to build
+# The sampler and bias GDS are the same, byte for byte, from build to build
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -34,6 +34,24 @@ proc two_builds {{patch ""}} {
     return [list $first $second]
 }
 
+# The bias GDS in a copy, through Magic and the EXTBlock step, with the given time zone
+proc build_bias_gds {copy zone} {
+    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set outcome [run env TZ=$zone magic -dnull -noconsole -rcfile $rcfile [file join $copy layout bias.tcl]]
+    if {[dict get $outcome code] != 0} {
+        return -code error "Magic failed (exit code [dict get $outcome code]): [dict get $outcome stderr]"
+    }
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set gds [file join $copy build gds bias.gds]
+    file mkdir [file dirname $gds]
+    set outcome [run env TZ=$zone $python [file join $copy layout extblock.py] \
+        [file join $copy build layout bias.gds] $gds]
+    if {[dict get $outcome code] != 0 || ![file exists $gds]} {
+        return -code error "the EXTBlock step failed (exit code [dict get $outcome code]): [dict get $outcome stderr]"
+    }
+    return [slurp $gds]
+}
+
 # Dates of the BGNLIB and BGNSTR records, each as twelve numbers
 proc dates {data} {
     set found {}
@@ -48,20 +66,8 @@ proc dates {data} {
     return [lsort -unique $found]
 }
 
-# sampler::fix_dates taken out of the layout script, so that it runs without Magic
-set script [slurp [file join $root layout sampler.tcl]]
-if {![regexp -indices -line {^proc sampler::fix_dates } $script start]} {
-    error "layout/sampler.tcl has no proc sampler::fix_dates"
-}
-set definition {}
-foreach line [split [string range $script [lindex $start 0] end] \n] {
-    append definition $line \n
-    if {[info complete $definition]} {
-        break
-    }
-}
-namespace eval sampler {}
-eval $definition
+# The drawing procedures define nothing that needs Magic until they run
+source [file join $root layout draw.tcl]
 
 # GDS records for the fix_dates cases
 proc record {type data} {
@@ -78,7 +84,7 @@ set end [binary format Scc 4 4 0]
 proc fixed {data} {
     set path [file join [scratch] case.gds]
     spill $path $data
-    if {[catch {sampler::fix_dates $path} message]} {
+    if {[catch {draw::fix_dates $path} message]} {
         return [string map [list $path CASE] $message]
     }
     return [dates [slurp $path]]
@@ -95,13 +101,21 @@ test gds-clock-dates {with Magic's own dates the two builds differ, so the compa
     list [string length $first] [expr {$first eq $second}]
 } -match regexp -result {^[1-9][0-9]+ 0$}
 
+test gds-bias-same-bytes {two bias builds a second apart and in two time zones give the same bytes, with EXTBlock in them} -body {
+    set first [build_bias_gds [layout_copy] UTC]
+    after 1100
+    set second [build_bias_gds [layout_copy] America/New_York]
+    list [expr {[string length $first] > 1000}] [expr {$first eq $second}] \
+        [expr {[string first [binary format Scc 6 13 2][binary format S 111] $first] >= 0}]
+} -result {1 1 1}
+
 # fix_dates on its own
 test gds-fix-good {library and cell dates all become the library's creation date} -body {
     fixed $header$library$cell$end
 } -result {{70 1 1 0 0 0 70 1 1 0 0 0}}
 
 test gds-fix-missing {a missing file fails} -body {
-    catch {sampler::fix_dates [file join [scratch] none.gds]} message
+    catch {draw::fix_dates [file join [scratch] none.gds]} message
 } -result 1
 
 test gds-fix-cut {a file cut inside a record fails} -body {

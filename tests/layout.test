@@ -1,4 +1,4 @@
-# The sampler layout script on good, garbled and missing sizes files
+# The layout scripts on good, garbled and missing sizes files
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
@@ -29,5 +29,50 @@ test layout-garbled {a garbled sizes file fails with a message and no GDS} -body
 test layout-missing {a missing sizes file fails with a message and no GDS} -body {
     draw_layout ""
 } -result {0 0 1}
+
+# Run layout/bias.tcl in a scratch copy with the given sizes file and return
+# Magic's success, whether the Magic GDS exists and the script's complaint
+proc draw_bias {sizes} {
+    set copy [scratch]
+    file copy [file join $::root layout] [file join $::root lib] $copy
+    file mkdir [file join $copy sizes]
+    file copy $sizes [file join $copy sizes bias.tcl]
+    set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set outcome [run magic -dnull -noconsole -rcfile $rcfile [file join $copy layout bias.tcl]]
+    set gds [file exists [file join $copy build layout bias.gds]]
+    set complaint [lindex [regexp -inline -line {^bias layout: .*} [dict get $outcome stderr]] 0]
+    return [list [expr {[dict get $outcome code] == 0}] $gds $complaint]
+}
+
+# the committed bias sizes with one entry taken out
+proc bias_sizes_without {inst} {
+    set text [slurp [file join $::root sizes bias.tcl]]
+    set kept [lsearch -all -inline -not -regexp [split $text \n] "^\\s+$inst\\s"]
+    set path [file join [scratch] bias_without_$inst.tcl]
+    spill $path [join $kept \n]
+    return $path
+}
+
+test layout-bias-good {the committed bias sizes draw a GDS} -body {
+    draw_bias [file join $::root sizes bias.tcl]
+} -result {1 1 {}}
+
+test layout-bias-no-kick {bias sizes without Mstart_kick fail with the instance named and no GDS} -body {
+    draw_bias [bias_sizes_without Mstart_kick]
+} -result {0 0 {bias layout: sizes/bias.tcl has no entry for Mstart_kick}}
+
+test layout-bias-no-qb {bias sizes without QB fail with the instance named and no GDS} -body {
+    draw_bias [bias_sizes_without QB]
+} -result {0 0 {bias layout: sizes/bias.tcl has no entry for QB}}
+
+test layout-bias-qb-count {a QB of other than eight cells fails, because the array puts eight around QA} -body {
+    set path [file join [scratch] bias_qb.tcl]
+    spill $path [string map {"nx 1    m 8" "nx 1    m 6"} [slurp [file join $::root sizes bias.tcl]]]
+    draw_bias $path
+} -result {0 0 {bias layout: QB: the layout draws the eight cells around QA, and the sizes give m 6}}
+
+test layout-bias-garbled {a garbled bias sizes file fails with a message and no GDS} -body {
+    lrange [draw_bias [case sampler_garbled.tcl]] 0 1
+} -result {0 0}
 
 finish

@@ -179,8 +179,8 @@ test size-help {the usage names the command and its options} -body {
     set outcome [run [info nameofexecutable] [file join $root bin hydragate-sizer] help]
     set text [dict get $outcome stdout]
     list [dict get $outcome code] [regexp -line {^  size SPEC } $text] \
-        {*}[lmap option {--char --out --sizes --schematic --report --predictions} {regexp -line "^  $option " $text}]
-} -result {0 1 1 1 1 1 1 1}
+        {*}[lmap option {--char --out --sizes --schematic --report --predictions --bias-predictions} {regexp -line "^  $option " $text}]
+} -result {0 1 1 1 1 1 1 1 1}
 
 test size-writes {a run writes the sizes, the schematic, the predictions and the report, and says so} -body {
     set work [work_copy]
@@ -508,6 +508,7 @@ test size-arguments {a missing or extra specification, a bad option and missing 
         {--cells sampler,amplifier --schematic xschem/toy.sch spec/frontend.spec}
         {--cells sampler,sampler --schematic xschem/toy.sch spec/frontend.spec}
         {--bias-sizes sizes/bias.tcl --schematic xschem/toy.sch spec/frontend.spec}
+        {--bias-predictions build/size/bias_predictions.tcl --schematic xschem/toy.sch spec/frontend.spec}
     } {
         refused $work $tool {*}$arguments
     }
@@ -530,7 +531,8 @@ test size-arguments {a missing or extra specification, a bad option and missing 
     {1 1 1 {} {hydragate-sizer: xschem/nothing.sch: no such schematic}} \
     {1 1 1 {} {hydragate-sizer: --cells: unknown cell "amplifier" (give sampler, bias)}} \
     {1 1 1 {} {hydragate-sizer: --cells names a cell twice}} \
-    {1 1 1 {} {hydragate-sizer: --bias-sizes belongs to the bias cell, which --cells leaves out}}]
+    {1 1 1 {} {hydragate-sizer: --bias-sizes belongs to the bias cell, which --cells leaves out}} \
+    {1 1 1 {} {hydragate-sizer: --bias-predictions belongs to the bias cell, which --cells leaves out}}]
 
 # make
 proc make_in {folder args} {
@@ -550,12 +552,13 @@ proc make_copy {} {
     set old [expr {[clock seconds] - 100}]
     foreach file {spec/frontend.spec bin/hydragate-sizer bin/write-sizes bin/netlist xschem/xschemrc
             xschem/sampler.sch sizes/sampler.tcl xschem/bias.sch sizes/bias.tcl
-            layout/sampler.tcl layout/draw.tcl lib/sizes/sizes.tcl} {
+            layout/sampler.tcl layout/draw.tcl layout/bias.tcl layout/extblock.py lib/sizes/sizes.tcl} {
         file mkdir [file dirname [file join $copy $file]]
         close [open [file join $copy $file] w]
         file mtime [file join $copy $file] $old
     }
-    foreach file {build/char/.done build/netlist/sampler.spice build/netlist/bias.spice build/gds/sampler.gds} {
+    foreach file {build/char/.done build/netlist/sampler.spice build/netlist/bias.spice build/gds/sampler.gds
+            build/gds/bias.gds} {
         file mkdir [file dirname [file join $copy $file]]
         close [open [file join $copy $file] w]
     }
@@ -571,6 +574,8 @@ proc planned {copy target} {
             lappend lines $label
         } elseif {[string match "if magic *" $line]} {
             lappend lines magic
+        } elseif {[string match "* layout/extblock.py *" $line]} {
+            lappend lines extblock
         }
     }
     return [list [dict get $outcome code] $lines]
@@ -578,13 +583,13 @@ proc planned {copy target} {
 
 test size-make-all {make sizes after the tables and before the netlist and the layout} -body {
     planned [make_copy] all
-} -result {0 {bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist magic}}
+} -result {0 {bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist magic magic extblock}}
 
 test size-make-sized {make leaves the views alone once the sizing is newer than its inputs} -body {
     set copy [make_copy]
     file mkdir [file join $copy build size]
     close [open [file join $copy build size .done] w]
-    foreach file {build/netlist/sampler.spice build/netlist/bias.spice build/gds/sampler.gds} {
+    foreach file {build/netlist/sampler.spice build/netlist/bias.spice build/gds/sampler.gds build/gds/bias.gds} {
         file mtime [file join $copy $file] [expr {[clock seconds] + 10}]
     }
     planned $copy all
@@ -605,10 +610,10 @@ test size-make-views {make views builds the netlist and the layout from the size
         file mtime [file join $copy $file] [expr {[clock seconds] + 10}]
     }
     planned $copy views
-} -result {0 {make bin/write-sizes bin/netlist bin/write-sizes bin/netlist magic}}
+} -result {0 {make bin/write-sizes bin/netlist bin/write-sizes bin/netlist magic magic extblock}}
 
 test size-make-check {make check builds, sizing included, before it runs the tests} -body {
     lindex [planned [make_copy] check] 1
-} -result {make bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist magic make tclsh}
+} -result {make bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist magic magic extblock make tclsh}
 
 finish
