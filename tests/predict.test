@@ -74,7 +74,9 @@ proc failure {outcome} {
 proc planted {patch} {
     set folder [scratch]
     file mkdir [file join $folder benches]
-    file copy [file join $::root benches predict] [file join $folder benches]
+    foreach name {predict predict.tcl} {
+        file copy [file join $::root benches $name] [file join $folder benches]
+    }
     set here [pwd]
     cd $folder
     try {

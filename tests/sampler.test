@@ -165,7 +165,8 @@ test sampler-out {size --out on a copy of the specification writes into its fold
     file mkdir $out
     set watched [list [file join $root sizes sampler.tcl] [file join $root xschem sampler.sch] \
         [file join $root sizes bias.tcl] [file join $root xschem bias.sch] \
-        [file join $root build size report.rst] [file join $root build size predictions.tcl]]
+        [file join $root build size report.rst] [file join $root build size predictions.tcl] \
+        [file join $root build size bias_predictions.tcl]]
     set before [lmap path $watched {list [file mtime $path] [slurp $path]}]
     set here [pwd]
     cd $root
@@ -178,7 +179,7 @@ test sampler-out {size --out on a copy of the specification writes into its fold
         [expr {[lmap path $watched {list [file mtime $path] [slurp $path]}] eq $before}] \
         [lsort [lmap path [glob -directory $out *] {file tail $path}]] \
         [expr {[sizes::read [file join $out sampler.tcl]] eq [sizes::read [file join $root sizes sampler.tcl]]}]
-} -result {0 {} 1 {bias.sch bias.sym bias.tcl predictions.tcl report.rst report.txt sampler.sch sampler.sym sampler.tcl} 1}
+} -result {0 {} 1 {bias.sch bias.sym bias.tcl bias_predictions.tcl predictions.tcl report.rst report.txt sampler.sch sampler.sym sampler.tcl} 1}
 
 # Limits around the best point
 foreach {limit line unit} {
