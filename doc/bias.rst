@@ -1,7 +1,7 @@
 Bias cell
 =========
 
-The bias cell makes a PTAT unit current of about 6 uA, copies it into six PMOS unit sources and steers p of them into Q1 and the rest into the dump transistor QD. The unit current is ΔVbe of an npn13G2 pair at 1:N over an rppd resistor, so it rises with temperature and its ratios are set by counting units, not by matching them. Every size is in ``sizes/bias.tcl``, which hydragate-sizer writes from the specification into ``xschem/bias.sch``. The figures themselves are in the sizes file and the size report (``build/size/report.txt``), and how the tool arrives at them is in the hydragate-sizer document. The layout is not drawn yet.
+The bias cell makes a PTAT unit current of about 6 uA, copies it into six PMOS unit sources and steers p of them into Q1 and the rest into the dump transistor QD. The unit current is ΔVbe of an npn13G2 pair at 1:N over an rppd resistor, so it rises with temperature and its ratios are set by counting units, not by matching them. Every size is in ``sizes/bias.tcl``, which hydragate-sizer writes from the specification into ``xschem/bias.sch``. The figures themselves are in the sizes file and the size report (``build/size/report.txt``), and how the tool arrives at them is in the hydragate-sizer document. ``layout/bias.tcl`` draws the layout from the same sizes file, and signoff runs the benches on its extracted netlist.
 
 Operation
 ---------
@@ -50,7 +50,58 @@ Mstart_*               lv MOS        start-up branch, fixed sizes
 Msel_inv, Mdrive_*     lv MOS        steering drivers, fixed sizes
 =====================  ============  =========================================================================
 
-Each npn13G2 is drawn as cells of Nx = 1 in parallel, as one vector instance (``QB[1:8]`` is eight cells), and the sizes file gives the number of cells as m. The layout will place the kit's npn13G2 cell from ``sg13g2_pr.gds`` that many times, because that cell passes the kit's DRC deck and signoff's LVS as npn13G2 Nx = 1, while the layout from Magic's own npn13g2 generator fails seven rules of the deck. The schematic must then show the same cells. ``bin/write-sizes`` renames the instance when the number of cells changes.
+Each npn13G2 is drawn as cells of Nx = 1 in parallel, as one vector instance (``QB[1:8]`` is eight cells), and the sizes file gives the number of cells as m. The layout places the kit's npn13G2 cell that many times (see Layout), and ``bin/write-sizes`` renames the instance when the number of cells changes.
+
+Layout
+------
+
+The cell is 150.0 um by 79.2 um (11,884 um2). It is drawn in bands, from the bottom up:
+
+=====================  ==========================================================================================
+band                   contents
+=====================  ==========================================================================================
+drivers                vss rail and the vcasc track, the start-up sinks, inverter and kick, then six slices of three inverters (Msel_inv, Mdrive_q1, Mdrive_dump), p row over n row, and the drivers' vdd rail; sel[5:0] enter at the bottom edge
+channel C              the twelve steering gate tracks, gate_q1[k] and gate_dump[k]
+steering row           24 fingers of 3 / 0.5 um, one under each unit finger
+channel A              vbe, dump, x[0] to x[5], vb, pg, casc_top and start
+unit row               38 fingers of 5 / 2 um (dummy, core, units, core, dummy), then Mstart_copy's two fingers
+vdd rail               Metal1 to Metal3, 1.2 um wide, joined to the drivers' rail at both ends
+channel T              vbe, dump, vcasc, casc_top, pg and vb
+npn and resistors      Rcasc (20 segments), QC, QB around QA, Rptat (4 segments), QD and Q1, under the vss rail at the top edge
+=====================  ==========================================================================================
+
+Every MOS is drawn as single fingers from the kit's Magic generator, and LVS merges the fingers of an instance back into its w. The unit row holds the 24 unit fingers in the order 0 1 2 3 4 5 5 4 3 2 1 0 0 1 2 3 4 5 5 4 3 2 1 0, so each unit has a finger at k, 11 - k, 12 + k and 23 - k. All six units then have their centroid at the middle of the row, and a linear gradient of threshold or oxide moves them all alike. The core mirror (Mcore_a, Mcore_b) and Mcasc take three fingers at each end, in the order a b c c b a, which keeps the row symmetric. The dummies at the ends are unit fingers with every terminal on vdd. They sit outside the gate line, which runs unbroken over every other finger, and every source reaches the rail by the same strap. The rail carries about 50 uA, and we stacked it up to Metal3 to keep its drop small. A drop of 1 mV across the row would already move the end fingers' currents by more than 1 % against each other, because gm/Id of a unit is about 14 /V. The interleaving cancels a linear drop, and in the RC extraction below the six units of the nominal cell agreed to 0.0005 %.
+
+Each steering finger sits under a unit finger of its own unit. The Q1 switch takes the unit's first and last finger and the dump switch the middle two, so both switches also share the row's centroid.
+
+QA is the middle cell of a 3 by 3 array with the eight QB cells around it, on a 7.2 um by 7.6 um pitch. Bases and collectors leave the cells on Metal1 to Metal2 lines along each column, and the QB emitters are joined by a Metal3 ring that goes on to Rptat. QA's emitter rises on Metal4 to the vss rail. Q1 and QD are 2 by 2 arrays and QC is one cell.
+
+Each npn13G2 is the kit's device cell from ``sg13g2_pr.gds``. The script reads that library after ``gds readonly true``, so Magic writes the cell back with its own GDS layers, and places it as an Nx = 1 device. Magic's own npn13g2 generator draws a device that fails seven rules of the kit's DRC deck, while the kit's cell passes DRC and LVS through signoff. A larger device is therefore several such cells in parallel, and the schematic shows the same cells.
+
+The rppd segments come from Magic's generator with bar 0 and no guard ring. Magic writes no EXTBlock over them, so ``layout/extblock.py`` adds it in KLayout as the union of each resistor cell's pSD and SalBlock, which is what the kit's own rppd cell carries. Each resistor row has a dummy at each end with both heads on vss. The divider is drawn as equal segments, the longest ones up to 40 um that give the top part an even count, so that the vcasc tap lands on the bottom heads, here 20 segments of 35 um. Rptat hangs from the vss rail and is entered at its top, so its return to vss is a short strap. Any resistance there adds to Rptat.
+
+Long nets go up and down on Metal4 trunks at the left edge (vss, vdd, vcasc, start, pg, vb, casc_top) and the right edge (vbe, dump, and a second vdd feed). Every port is labelled on metal: sel[k] on Metal2 at the bottom edge, vdd on the unit row's rail, vss on the top rail above Rptat, vbe on its channel T track at the right edge and qe on Q1's emitter ring.
+
+Results after extraction
+------------------------
+
+signoff extracts the layout with capacitance only (its default), and the figures below are from ``signoff run signoff/frontend.toml`` on commit c93048a. DRC, LVS and extraction pass. The startup and startup_mismatch rows are met on the extracted netlist at every corner and sample.
+
+=========  =============  ===========  ==================  ===================
+corner     startup iu_ua  op I_u (uA)  op ratio p = 5 (%)  tool error (%)
+=========  =============  ===========  ==================  ===================
+tt         6.007          6.0075       -0.0174             0.14 and 0.24
+ss_cold    4.036          4.0356       -0.0402             0.07 and 0.07
+ss_hot     7.179
+ff_cold    5.227
+ff_hot     9.081          9.0808       -0.0397             0.56 and 6.53
+sf_hot     7.999
+fs_cold    4.659
+=========  =============  ===========  ==================  ===================
+
+The tool error columns are the unit current and then the ratio error, predicted over simulated minus one. Over 30 mismatch samples the startup current ran from 5.24 uA to 6.68 uA at tt and from 3.53 uA to 4.49 uA at ss_cold. The operating points come from the predict_bias bench, which holds the tool's predicted unit current and static ratio error at p = 5 against ngspice at tt, ss_cold and ff_hot, as our own rows bias_current_agreement and bias_ratio_agreement (20 % each, stretch). Both are met, and the largest difference is the ratio at ff_hot, 6.5 %.
+
+We also ran the same signoff run once with ``parasitics = "rc"`` for the bias cell (not kept). The unit current then came out 0.4 % lower at tt (5.982 uA against 6.008 uA in the startup bench), from about 40 ohm of wiring between the QB emitters and Rptat. Magic leaves the wires to an npn13G2 without resistance, so that netlist also ignores the matching wire to QA's emitter, and the real shift is somewhat smaller. With the rail and gate line resistive, the six units of the nominal cell still agreed to 0.0005 % (unit_spread_pct). The run took 4 min 14 s against 1 min 18 s on 8 cores, and signoff noted that some operating points of the units bench converged only by ngspice's transient fallback, so we keep the default.
 
 Results on the schematic
 ------------------------
@@ -77,6 +128,33 @@ The bias cell alone draws 82.4 uA from vdd at ff_hot, where the unit current is 
 
 The npn13G2's self-heating node can give NaN at sub-femtoampere currents when cold, which stops the trapezoidal rule part way up the ramp. The startup bench therefore runs with gear integration.
 
+Spread of the unit sources
+--------------------------
+
+DEM cancels the mismatch of the six unit sources only while the sequencer rotates, so a stuck sequencer turns the spread of the units straight into ratio error. The units bench (``benches/units.sp``) measures that spread with the steering held still. It solves six operating points in one run, each with one sel high and the others low, and with no initial conditions. It prints the six currents into qe (iu0_ua to iu5_ua), their mean (iu_ua), their sample standard deviation over the mean (unit_sigma_pct) and the largest minus the least over the mean (unit_spread_pct). An operating point that fails stops the run, so it never prints a current of zero. A run takes about 0.9 core-seconds.
+
+We hold the simulated spread against a Pelgrom estimate, which ``benches/units_pelgrom`` prints from the sizes file, the kit's mismatch parameters and gm/Id of one unit at 6 uA and tt, taken from an ngspice operating point of a diode-connected copy:
+
+::
+
+    sigma(I)/I = sqrt((gm/Id * A_VT / sqrt(2 W L m))^2 + (A_beta / sqrt(2 W L m))^2
+                      + (sigma_W / W)^2 + (sigma_L / L)^2)
+
+The kit draws a threshold shift and a mobility factor for every device, with sigmas of 2.2 mV and 0.33 % at 1 um2 for sg13_lv_pmos (sg13g2_lv_pmos_delvto_mm and sg13g2_lv_pmos_factuo_mm), scaled by 1/sqrt(W L m). A_VT and A_beta describe the difference of a pair, so they are sqrt(2) times these. The kit also draws W and L with absolute sigmas of 4 nm and 2 nm, and on the 2 um unit length that is the second largest part. Given signoff's spec/values.csv, the script also pools the per-sample sigmas of the unit_sigma_samples row as the root of their mean square and fails when the pooled sigma and the estimate differ by more than a factor of 1.5, which is enough to show a factor of 2 in A_VT or W and L swapped.
+
+=====================================================  ======================
+figure                                                 value
+=====================================================  ======================
+gm/Id of a unit at 6 uA, tt                            13.85 1/V
+A_VT, A_beta of a pair                                 3.11 mV um, 0.467 % um
+Pelgrom estimate of sigma(I)/I                         0.495 %
+pooled unit sigma, 30 samples at tt                    0.384 %
+unit_sigma_pct of one sample                           0.17 % to 0.76 %
+unit_spread_pct of one sample                          0.39 % to 1.86 %
+=====================================================  ======================
+
+On the extracted cell (the signoff run above) the same 30 samples pooled 0.498 %, 1.01 times the estimate, and the unit_sigma row read 0.482 %. The extracted netlist draws each finger's mismatch on its own, so its draw differs from the schematic's, where each unit is one device. On the schematic the pooled sigma is 0.77 times the estimate. The default draw of samples is a low one. The threshold shifts of the six units in those 30 samples have a sigma of 0.276 mV against the kit's 0.348 mV. Three further draws (``--seed 1`` to ``3``) pooled 0.448 %, 0.470 % and 0.530 %, and 200 unit-sized devices at a fixed bias spread by 0.522 %, so the estimate itself holds. The mean of six-unit sample sigmas is about 0.95 times the unit sigma, so a row on the mean of unit_sigma_pct over the samples holds it between 0.95/1.5 and 0.95 x 1.5 times the estimate (0.31 % to 0.71 %).
+
 Dead start-up
 -------------
 
@@ -89,4 +167,4 @@ tt         6.007 uA           6.007 uA
 ss_cold    0.0001 uA          0.00001 uA
 =========  =================  =================
 
-At tt the core leaves its zero-current state without the start-up branch on either ramp, on the leakage into its nodes, so tt can't show a dead start-up. At ss_cold it stays off on both ramps. In this cell the fast ramp does not hide the dead start-up at ss_cold, unlike the case that the design review describes (C4), but the binding benches still ramp over 10 ms so that no fast edge can start the core for them. With the 10 ms ramp at every corner, the core also started at ss_hot, ff_cold, ff_hot and sf_hot (7.18, 5.23, 9.05 and 8.00 uA). At fs_cold ngspice stopped on a timestep too small at the dump cells after the NaN of the self-heating node, even with gear integration, so that corner gave no value. A fault entry that gates CI comes with the frontend, where the ratio rows at ss_cold bind.
+At tt the core leaves its zero-current state without the start-up branch on either ramp, on the leakage into its nodes, so tt can't show a dead start-up. At ss_cold it stays off on both ramps. In this cell the fast ramp does not hide the dead start-up at ss_cold, unlike the case that the design review describes (C4), but the binding benches still ramp over 10 ms so that no fast edge can start the core for them. With the 10 ms ramp at every corner, the core also started at ss_hot, ff_cold, ff_hot and sf_hot (7.18, 5.23, 9.05 and 8.00 uA). At fs_cold ngspice stopped on a timestep too small at the dump cells after the NaN of the self-heating node, even with gear integration, so that corner gave no value. The patch does not yet take the start-up branch out of the layout, so it no longer builds the views. Its fault entry, against our bias_settle row, comes with the frontend's settle bench, and the patch will then remove the branch from ``layout/bias.tcl`` as well.

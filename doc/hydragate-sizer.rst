@@ -37,9 +37,9 @@ Options may come before or after the specification, for both ``characterise`` an
 
 ``characterise`` takes ``--jobs N`` (ngspice runs side by side, one a core by default), ``--out`` and ``--runs`` for the two folders, and ``--devices``, ``--corners``, ``--temps`` and ``--lengths`` to narrow the work to part of the grid. The tests use the narrowing options. ``make`` always builds the whole set. Progress is printed as jobs finish, a line for every twentieth of them.
 
-``size`` reads the tables from ``--char`` (``build/char`` by default) and sizes the sampler and then the bias cell. ``--cells sampler`` or ``--cells bias`` sizes one of them, and the files of the other are left alone. Without ``--out`` it writes the sizes into ``sizes/sampler.tcl`` and ``sizes/bias.tcl`` and into the schematics ``xschem/sampler.sch`` and ``xschem/bias.sch``, the predictions into ``build/size/predictions.tcl`` and the report into ``build/size/report.rst``. ``--sizes`` and ``--schematic`` name other files for the sampler, ``--bias-sizes`` and ``--bias-schematic`` for the bias cell, ``--predictions`` the sampler's predictions and ``--report`` the report. An option of a cell that ``--cells`` leaves out is refused. The predictions file holds the sampler's predictions, which the predict bench reads, and is written only when the sampler is sized. The bias cell's predictions are in the report. ``--report`` must name a ``.rst`` file, because a plain-text copy of the whole report is written beside it (``build/size/report.txt``). Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without ``--out``, sizing a specification other than ``spec/frontend.spec`` still rewrites the committed sizes files and schematics, and the command says so in a warning line.
+``size`` reads the tables from ``--char`` (``build/char`` by default) and sizes the sampler and then the bias cell. ``--cells sampler`` or ``--cells bias`` sizes one of them, and the files of the other are left alone. Without ``--out`` it writes the sizes into ``sizes/sampler.tcl`` and ``sizes/bias.tcl`` and into the schematics ``xschem/sampler.sch`` and ``xschem/bias.sch``, the predictions into ``build/size/predictions.tcl`` and ``build/size/bias_predictions.tcl``, and the report into ``build/size/report.rst``. ``--sizes`` and ``--schematic`` name other files for the sampler, ``--bias-sizes`` and ``--bias-schematic`` for the bias cell, ``--predictions`` and ``--bias-predictions`` the two predictions files, and ``--report`` the report. An option of a cell that ``--cells`` leaves out is refused. Each predictions file holds one cell's predictions at every corner, which its predict bench reads, and is written only when that cell is sized. The sampler's feed the predict bench and the bias cell's (``iu_a``, ``ratio_p5_pct`` and the rest of the bias table of the report) feed the predict_bias bench. ``--report`` must name a ``.rst`` file, because a plain-text copy of the whole report is written beside it (``build/size/report.txt``). Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without ``--out``, sizing a specification other than ``spec/frontend.spec`` still rewrites the committed sizes files and schematics, and the command says so in a warning line.
 
-To size a variant of the specification, give ``--out DIR``. The sizes (``DIR/sampler.tcl`` and ``DIR/bias.tcl``), the schematics (``DIR/sampler.sch`` and ``DIR/bias.sch``), the sampler's predictions (``DIR/predictions.tcl``) and the report (``DIR/report.rst`` and ``DIR/report.txt``) then go into DIR, and the committed files are left alone. Each schematic is first copied from the one that ``--schematic`` or ``--bias-schematic`` names, with its ``.sym`` beside it. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. ``--out`` can't be combined with ``--sizes``, ``--bias-sizes``, ``--report`` or ``--predictions``. For example::
+To size a variant of the specification, give ``--out DIR``. The sizes (``DIR/sampler.tcl`` and ``DIR/bias.tcl``), the schematics (``DIR/sampler.sch`` and ``DIR/bias.sch``), the predictions (``DIR/predictions.tcl`` and ``DIR/bias_predictions.tcl``) and the report (``DIR/report.rst`` and ``DIR/report.txt``) then go into DIR, and the committed files are left alone. Each schematic is first copied from the one that ``--schematic`` or ``--bias-schematic`` names, with its ``.sym`` beside it. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. ``--out`` can't be combined with ``--sizes``, ``--bias-sizes``, ``--report``, ``--predictions`` or ``--bias-predictions``. For example::
 
     mkdir -p build/variant
     cp spec/frontend.spec build/variant/lower_current.spec
@@ -341,15 +341,15 @@ supply              two core branches, six units, the cascode branch and the sta
 
 The PMOS currents are cubic in vds and vgs between grid points, from the tables' gds and gm at the neighbouring points. In moderate inversion and near the knee ln(id) is curved, and a straight line between points 0.1 V apart reads the current of a steering switch low and the output conductance of a unit source at its knee far from ngspice's. The ratio error is made of that conductance, so the pmos tables also carry vds points 50 mV apart up to 0.35 V.
 
-==================  ===========================  ================  ==================
-check               where                        budget            limit
-==================  ===========================  ================  ==================
-headroom            every corner, greatest p     vdsat sum + 20 mV the two vdsat
+==================  ===========================  ==================  ======================================================
+check               where                        budget              limit
+==================  ===========================  ==================  ======================================================
+headroom            every corner, greatest p     vdsat sum + 20 mV   the two vdsat
 QB Vbc              every corner                 0.4 V
-unit current        every corner                                   startup, at least 3 uA
-supply              every corner                                   supply_current, 100 uA, with 3 uA kept for the sampler
-ratio error         the ratio rows' corners      0.05 %            ratio_p2, p3, p5, 0.1 %
-==================  ===========================  ================  ==================
+unit current        every corner                                     startup, at least 3 uA
+supply              every corner                                     supply_current, 100 uA, with 3 uA kept for the sampler
+ratio error         the ratio rows' corners      0.05 %              ratio_p2, p3, p5, 0.1 %
+==================  ===========================  ==================  ======================================================
 
 When no candidate passes, the command names the one that came closest and the check that it misses, as for the sampler. The ratio error rises faster than the headroom falls as the slow supply drops, so in the committed design the ratio check is the one that binds first.
 
@@ -366,6 +366,22 @@ headroom needed, ss_cold (vdsat sum)    230.1 mV       227.1 mV       +1.3 %
 ======================================  =============  =============  ========
 
 The unit current at tt is also held within 5 % of kT/q ln N over Rptat from the same rppd table (5.91 uA by hand), and the bias supply at tt within 10 % of nine unit currents. On commit 1a9b9cb the size command took 13 s to 20 s for both cells on 8 cores, and a bias search that fails took 37 s, because it tries every candidate (``--cells bias`` with a supply limit of 80 uA).
+
+The predict_bias bench (``benches/predict_bias``) holds the unit current and the static ratio error at p = 5 to ngspice on every signoff run, at tt, ss_cold and ff_hot, the corners of the ratio rows. It reads ``build/size/bias_predictions.tcl`` and runs two operating points of the bias cell at the corner's supply, one with sel[0] alone high (p = 1) and one with sel[0] to sel[4] high (p = 5). The other steering inputs sit on 0 V sources, and qe goes to vss through a 0 V source whose current is the Q1 current. No .ic or .nodeset is given, so each op must find the running state through the start-up branch. At all seven corners it did, with the unit currents of the startup bench. An op that fails stops the bench with an error, and it prints no figure.
+
+The bench prints iu_ua and ratio_p5_pct as simulated, and iu_error_pct and ratio_p5_error_pct, the magnitude of predicted over simulated minus one in percent. The stretch rows bias_current_agreement and bias_ratio_agreement hold the last two to 20 %. The ratio error is 0.01 % to 0.06 %, about the size of the reltol of 1e-4 in signoff's header, so the bench solves its op with reltol = 1e-7, abstol = 1e-15 A and vntol = 0.1 nV. With the header's tolerances the ratio moved by under 1e-5 %, so it is resolved either way, and the tight options keep it so. Each run takes about 1.5 s.
+
+The figures below are from ``signoff sim signoff/frontend.toml predict_bias --schematic --corner CORNER`` with the sizes of commit aeabb09.
+
+=========  ===============  ===============  ========  ==========================  ==========================  ========
+corner     I_u, tool (uA)   I_u, ngspice     error     ratio error p = 5, tool     ratio error p = 5, ngspice  error
+=========  ===============  ===============  ========  ==========================  ==========================  ========
+tt         5.9988           6.0075           -0.14 %   -0.017486 %                 -0.017489 %                 -0.01 %
+ss_cold    4.0328           4.0357           -0.07 %   -0.040179 %                 -0.040209 %                 -0.07 %
+ff_hot     9.0299           9.0807           -0.56 %   -0.0423 %                   -0.040002 %                 +5.75 %
+=========  ===============  ===============  ========  ==========================  ==========================  ========
+
+``tests/predict_bias.test`` runs the bench on a stand-in cell whose currents are known by hand, with predictions 19.9 % and 20.1 % above and below them, and on broken predictions, netlists and ngspice output. It also holds the bench's unit current on the sized schematic at tt within 15 % of kT/q ln N over Rptat, taken from the sizes and the kit's typical rppd sheet resistance (6.035 uA by hand against 6.008 uA).
 
 Run time
 --------

@@ -2,9 +2,9 @@
 
 This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell, and our Tcl tool hydragate-sizer sizes them.
 
-Today the sampler is built (sizes, schematic, layout and testbenches) and signed off as far as its own rows go: leakage in hold, over mismatch and in track, and our own injection and pull-up timing rows. Its switch is two thin-oxide NMOS (Mswitch_in and Mswitch_out) in series on a bootstrapped gate, with a thick-oxide pull-up that holds their middle node at vdd in hold. The bias cell is built as a schematic with its startup bench, which signoff runs on the schematic, and its layout is not drawn yet. hydragate-sizer characterises the kit's devices and sizes both cells from those tables, and their sizes files and schematics are its output.
+Today the sampler is built (sizes, schematic, layout and testbenches) and signed off as far as its own rows go: leakage in hold, over mismatch and in track, and our own injection and pull-up timing rows. Its switch is two thin-oxide NMOS (Mswitch_in and Mswitch_out) in series on a bootstrapped gate, with a thick-oxide pull-up that holds their middle node at vdd in hold. The bias cell is built too (sizes, schematic, layout and testbenches), and its startup, unit-matching and prediction benches run on its extracted netlist. The DEM sequencer and the top cell that joins the two cells are not built yet. hydragate-sizer characterises the kit's devices and sizes both cells from those tables, and their sizes files and schematics are its output.
 
-Every device size of the sampler lives in `sizes/sampler.tcl` and every one of the bias cell in `sizes/bias.tcl`, which `hydragate-sizer size` writes from `spec/frontend.spec`. The sizes are written into the xschem schematics `xschem/sampler.sch` and `xschem/bias.sch`, and xschem then netlists them into `build/netlist/`. That netlist is the one that LVS compares with the layout. The Magic script `layout/sampler.tcl` draws the layout from the same sizes file into `build/gds/sampler.gds`, so a change of sizes moves schematic and layout together. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The designs and their results are described in the Sampler and Bias cell documents, and the review findings with their tests in the Design review findings document, all under `doc/`.
+Every device size of the sampler lives in `sizes/sampler.tcl` and every one of the bias cell in `sizes/bias.tcl`, which `hydragate-sizer size` writes from `spec/frontend.spec`. The sizes are written into the xschem schematics `xschem/sampler.sch` and `xschem/bias.sch`, and xschem then netlists them into `build/netlist/`. That netlist is the one that LVS compares with the layout. The Magic scripts `layout/sampler.tcl` and `layout/bias.tcl` draw the layouts from the same sizes files into `build/gds/`, so a change of sizes moves schematic and layout together. The bias cell's GDS then passes through `layout/extblock.py` in KLayout, which adds the EXTBlock that Magic leaves out over rppd. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The designs and their results are described in the Sampler and Bias cell documents, and the review findings with their tests in the Design review findings document, all under `doc/`.
 
 ## Set-up
 
@@ -19,7 +19,7 @@ The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds 
 | KLayout | DRC and viewing the layout |
 | tclsh with tcllib | our scripts, hydragate-sizer and the tests |
 | GNU parallel | the characterisation's ngspice jobs |
-| python3 | the test that holds the specification to the locked limits |
+| python3 | the test that holds the specification to the locked limits, and with KLayout's `klayout.db` module (`PYTHON_EXE` if set) the bias layout's EXTBlock step |
 | signoff | sign-off of the whole front-end |
 | GNU make | the build |
 | patch | the fault runs of signoff and the planted bugs of the tests |
@@ -30,12 +30,12 @@ The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds 
 | Command | What it does |
 | --- | --- |
 | `make char` | characterises the kit's devices into `build/char` (516 ngspice jobs) |
-| `make` | runs `make char`, sizes both cells (`sizes/sampler.tcl`, `sizes/bias.tcl`, their schematics and `build/size/`), prints the sizing summary, builds `build/netlist/sampler.spice` and `build/netlist/bias.spice` and draws `build/gds/sampler.gds` |
+| `make` | runs `make char`, sizes both cells (`sizes/sampler.tcl`, `sizes/bias.tcl`, their schematics and `build/size/`), prints the sizing summary, builds `build/netlist/sampler.spice` and `build/netlist/bias.spice` and draws `build/gds/sampler.gds` and `build/gds/bias.gds` |
 | `make views` | builds the netlists and the GDS from the sizes files as they stand, without sizing (the fault runs of signoff use it) |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
 | `make check` | runs the build, the tests and then `signoff run signoff/frontend.toml`, and prints signoff's spec table after the verdict |
 
-`make` prints one line for the sizing, such as `size: sampler and bias sized in N s (sizes/sampler.tcl unchanged, xschem/sampler.sch unchanged, sizes/bias.tcl unchanged, xschem/bias.sch unchanged)`, followed by the sizing summary (the chosen sizes and the worst value of each check). It prints one line for the layout, such as `sampler: 55.90 x 88.46 um, 4945 um2, 0 Magic DRC errors` for the layout of commit 016163c. Magic's own output goes to `build/layout/magic.log`, and when Magic fails, the error lines of that log are printed. The GDS is written with fixed date stamps, so the same sources give the same bytes.
+`make` prints one line for the sizing, such as `size: sampler and bias sized in N s (sizes/sampler.tcl unchanged, xschem/sampler.sch unchanged, sizes/bias.tcl unchanged, xschem/bias.sch unchanged)`, followed by the sizing summary (the chosen sizes and the worst value of each check). It prints one line for the layout, such as `sampler: 55.90 x 88.46 um, 4945 um2, 0 Magic DRC errors` for the layout of commit 016163c. The bias layout prints a line of the same form. Magic's own output goes to `build/layout/magic.log` and `build/layout/bias.log`, and when Magic fails, the error lines of that log are printed. The GDS is written with fixed date stamps, so the same sources give the same bytes.
 
 The usual run times are below. The machine has 8 cores, and the 2-core figures were taken with `taskset -c 0,1`.
 
@@ -50,7 +50,7 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 
 ## Sign-off results
 
-The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it exits 0. While the bias cell's layout and the top cell are not built, `SIGNOFF OPEN` with the rows of `signoff/pending` is the expected verdict.
+The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it exits 0. While the top cell is not built, `SIGNOFF OPEN` with the rows of `signoff/pending` is the expected verdict.
 
 signoff empties `build/signoff/frontend/` at the start of every run and leaves its results there.
 
@@ -60,8 +60,8 @@ signoff empties `build/signoff/frontend/` at the start of every run and leaves i
 | `spec/values.csv` | every value behind the table, one line a run (row, where, value, unit, and whether it ran on the layout or the schematic) |
 | `report.json` | the verdict, the figures (for example `spec.leakage` and `sampler.area_um2`), and every check (lock, drc, lvs, pex, lef, spec, rebuilt, goals and faults) with its items |
 | `spec/BENCH/RUN/` | each bench run's deck (`run.sp`), cells, command line and ngspice log |
-| `cells/sampler/` | the extraction and LVS scripts, logs and netlists |
-| `netlists/sampler.spice` | the extracted netlist that the benches run on |
+| `cells/CELL/` | the extraction and LVS scripts, logs and netlists of each cell (sampler, bias) |
+| `netlists/CELL.spice` | the extracted netlists that the benches run on |
 | `drc/` | the KLayout DRC logs and their reports (`.lyrdb`) |
 | `faults/NAME/` | each fault run with its patch, build and run logs |
 
@@ -77,6 +77,7 @@ The schematic opens in xschem with our rc file, which sets up the kit's symbols:
 The layout can be viewed in KLayout with the kit's layer properties:
 
     klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/sampler.gds
+    klayout -l $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp build/gds/bias.gds
 
 One bench can be run on the schematic netlist without a whole sign-off. Each run below prints every figure of the bench and each row that it bears on, and leaves its runs in `build/signoff/frontend.sim.BENCH/`. The leakage bench takes a few seconds, and the startup bench (7 corners and 60 mismatch samples of a 10 ms ramp) took 15 s on 8 cores on commit 7820290.
 
