@@ -44,9 +44,9 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 | `make test` | 3 min 6 s | | measured on commit 81f67d2, with bias.test |
 | `hydragate-sizer size` with the tables built | 15 s to 20 s | | both cells, runs on commit 81f67d2 (the sampler alone took 3.4 s on commit 016163c) |
 | `make char` from an empty `build/char` | 2 min 26 s | 7 min 7 s | inside the whole `.ci/run`, commit 81f67d2 |
-| `signoff run` alone | 47 s | 3 min 24 s | 8 cores on commit 016163c with the predict bench, 2 cores on commit 81f67d2 with the startup bench |
+| `signoff run` alone | 1 min 18 s | 4 min 19 s | with the bias layout and its benches, 8 cores on the tree of commit c93048a, 2 cores on commit 5cd83f9 |
 | one startup run (10 ms ramp) | 2.7 s to 3.2 s on one core | | `signoff sim` at ss_cold and ff_hot, commit 81f67d2 |
-| whole `.ci/run` | 7 min 9 s | 13 min 46 s | commit 81f67d2 |
+| whole `.ci/run` | 6 min 39 s | 14 min 47 s | commit 5cd83f9, the 8-core run with `env -i PATH PDK_ROOT HOME` |
 
 ## Sign-off results
 
