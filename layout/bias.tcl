@@ -584,7 +584,7 @@ proc bias::draw {} {
     lassign [draw::pin Mstart_sink_1 D] sx sy
     draw::path metal1 [list $sx $sy [expr {$sx - 0.6}] $sy]
     draw::via 1 [expr {$sx - 0.6}] $sy
-    set x_sink_via [draw::to_track [list [expr {$sx - 0.6}] $sy] $start_y]
+    draw::to_track [list [expr {$sx - 0.6}] $sy] $start_y
     track $start_y $trunk(start) $x_end
 
     # sink chain, gates on vdd
@@ -695,7 +695,7 @@ proc bias::draw {} {
             bar $cx $cy $collector_y left
             set qa [list $cx $cy]
         } else {
-            set x_collector [bar $cx $cy $collector_y right]
+            bar $cx $cy $collector_y right
         }
         if {$index < 3} {
             drop [list $x_base $cy] [dict get $channel_t vb]
