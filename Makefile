@@ -76,29 +76,27 @@ $(BIAS_NETLIST): $(SIZED) $(BIAS_SIZES) $(BIAS_SCHEMATIC) $(wildcard xschem/*.sy
 
 # Magic works in build/layout and writes the GDS there from the same sizes. Its output
 # goes to the log, and we print the size line, or the log's errors when Magic fails.
-$(LAYOUT): $(SIZED) layout/sampler.tcl layout/draw.tcl $(SIZES) $(wildcard lib/sizes/*.tcl)
-	@mkdir -p $(dir $(MAGICLOG))
-	@if magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampler.tcl </dev/null >$(MAGICLOG) 2>&1; then \
-	    grep '^sampler: ' $(MAGICLOG) || { echo "magic printed no size line, see $(MAGICLOG)" >&2; exit 1; }; \
+# $(1) is the cell and $(2) its log.
+define magic_layout
+	@mkdir -p $(dir $(2)) build/gds
+	@if magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl </dev/null >$(2) 2>&1; then \
+	    grep '^$(1): ' $(2) || { echo "magic printed no size line, see $(2)" >&2; exit 1; }; \
 	else \
-	    echo "magic failed on layout/sampler.tcl, see $(MAGICLOG):" >&2; \
-	    grep -i -E 'error|invalid|couldn.t|can.t|^sampler layout:' $(MAGICLOG) >&2 || tail -n 20 $(MAGICLOG) >&2; \
+	    echo "magic failed on layout/$(1).tcl, see $(2):" >&2; \
+	    grep -i -E 'error|invalid|couldn.t|can.t|^$(1) layout:' $(2) >&2 || tail -n 20 $(2) >&2; \
 	    exit 1; \
 	fi
+endef
+
+$(LAYOUT): $(SIZED) layout/sampler.tcl layout/draw.tcl $(SIZES) $(wildcard lib/sizes/*.tcl)
+	$(call magic_layout,sampler,$(MAGICLOG))
 
 # The bias cell goes through KLayout after Magic, which adds the EXTBlock that Magic
 # leaves out over rppd.
 BIAS_MAGICLOG := build/layout/bias.log
 
 $(BIAS_LAYOUT): $(SIZED) layout/bias.tcl layout/draw.tcl layout/extblock.py $(BIAS_SIZES) $(wildcard lib/sizes/*.tcl)
-	@mkdir -p $(dir $(BIAS_MAGICLOG)) $(dir $@)
-	@if magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl </dev/null >$(BIAS_MAGICLOG) 2>&1; then \
-	    grep '^bias: ' $(BIAS_MAGICLOG) || { echo "magic printed no size line, see $(BIAS_MAGICLOG)" >&2; exit 1; }; \
-	else \
-	    echo "magic failed on layout/bias.tcl, see $(BIAS_MAGICLOG):" >&2; \
-	    grep -i -E 'error|invalid|couldn.t|can.t|^bias layout:' $(BIAS_MAGICLOG) >&2 || tail -n 20 $(BIAS_MAGICLOG) >&2; \
-	    exit 1; \
-	fi
+	$(call magic_layout,bias,$(BIAS_MAGICLOG))
 	$(PYTHON) layout/extblock.py build/layout/bias.gds $@
 
 test:
