@@ -12,7 +12,9 @@ Each unit source Munit[k] copies the core current from pg into its drain x[k]. T
 
 vcasc is a fraction of a Vbe: QC is fed by Mcasc, a copy of a unit, and Rcasc_top and Rcasc_bottom divide its Vbe. It therefore falls as the temperature rises, by about 0.6 mV/K. When cold the Q1 node is high and the switch needs a high gate to stay saturated. When hot the Q1 node is low, and the lower gate keeps the unit sources' drains, and so the sources of the open switches, well below vdd, where the open switches leak little into Q1. A cascode level that followed PTAT went the wrong way on both counts.
 
-Each switch gate is driven by an inverter whose low rail is vcasc. Its NMOS is strong and its PMOS weak and long, so a gate falls to vcasc quickly and rises to vdd slowly. The switch that takes the current therefore conducts before the other lets go (make before break), so the unit source's drain is never left open at a DEM step. No DEM step has been simulated yet, and the frontend's settle bench will show it.
+Each switch gate is driven by an inverter whose low rail is vcasc. Its NMOS is strong and its PMOS weak and long, so a gate falls to vcasc quickly and rises to vdd slowly. The switch that takes the current therefore conducts before the other lets go (make before break), so the unit source's drain is never left open at a DEM step.
+
+Every unit that switches pulls one steering gate from vdd down to vcasc, in either direction, and that gate's charge lands on vcasc. The divider behind vcasc is some 90 kOhm, so in the first frontend ratio runs vcasc jumped by 0.3 V at a 5 to 1 step, the unit drains rose towards vdd, pg was kicked by 12 mV and the unit currents took well over 200 ns to come back. The p = 5 ratio error at tt came out at +0.116 % with no mismatch at all. Mbypass, a thin-oxide PMOS with its gate on vcasc and everything else on vdd, now holds vcasc. The tool sizes it so that all six units switching at once move vcasc by no more than 25 mV, which is 8 fingers of 10 um by 10 um (800 um2, about 10 pF). Ideal capacitors of 5 pF and 10 pF in the same runs left 0.08 % and 0.03 % at ss_cold, so the bypass is about the least that leaves a clear margin. The divider still takes about 1 us to drain what the edges pump in, which is the 0.01 % left between a DEM average and its operating points (see the Frontend document).
 
 Every node of the cell stays between vss and vdd, because nothing in it is boosted, so no device sees more than the 1.32 V of the highest supply, inside the rating of the thin-oxide devices and of the npn13G2.
 
@@ -45,6 +47,7 @@ Munit[5:0]             sg13_lv_pmos  unit sources, the least area that meets the
 Msteer_q1, _dump       sg13_lv_pmos  steering switches and cascodes, 0.5 um long, narrow for little leakage into Q1
 Mcasc, QC              lv pmos, npn  cascode branch, one unit into one npn13G2 cell
 Rcasc_top, _bottom     rppd          700 um in all at 0.5 um wide, split at the fraction of Vbe that the tool picks
+Mbypass                sg13_lv_pmos  gate on vcasc, the rest on vdd, 10 / 10 um fingers, enough for a 25 mV step when six units switch
 Q1, QD                 npn13G2       2 or 4 cells each, diode-connected, and more cells lower Q1's Vbe for headroom
 Mstart_*               lv MOS        start-up branch, fixed sizes
 Msel_inv, Mdrive_*     lv MOS        steering drivers, fixed sizes
@@ -55,7 +58,7 @@ Each npn13G2 is drawn as cells of Nx = 1 in parallel, as one vector instance (``
 Layout
 ------
 
-The cell is 150.0 um by 79.2 um (11,884 um2). It is drawn in bands, from the bottom up:
+The cell is 174.8 um by 79.2 um (13,845 um2). A column at the left edge holds the bypass capacitor Mbypass, and the rest is drawn in bands, from the bottom up:
 
 =====================  ==========================================================================================
 band                   contents
@@ -80,7 +83,9 @@ Each npn13G2 is the kit's device cell from ``sg13g2_pr.gds``. The script reads t
 
 The rppd segments come from Magic's generator with bar 0 and no guard ring. Magic writes no EXTBlock over them, so ``layout/extblock.py`` adds it in KLayout as the union of each resistor cell's pSD and SalBlock, which is what the kit's own rppd cell carries. Each resistor row has a dummy at each end with both heads on vss. The divider is drawn as equal segments, the longest ones up to 40 um that give the top part an even count, so that the vcasc tap lands on the bottom heads, here 20 segments of 35 um. Rptat hangs from the vss rail and is entered at its top, so its return to vss is a short strap. Any resistance there adds to Rptat.
 
-Long nets go up and down on Metal4 trunks at the left edge (vss, vdd, vcasc, start, pg, vb, casc_top) and the right edge (vbe, dump, and a second vdd feed). Every port is labelled on metal: sel[k] on Metal2 at the bottom edge, vdd on the unit row's rail, vss on the top rail above Rptat, vbe on its channel T track at the right edge and qe on Q1's emitter ring.
+Mbypass stands in four rows of two 10 um by 10 um fingers, and each pair of rows faces its gate contacts across one Metal1 gate line. The gate lines meet in a Metal1 riser on the column's right side, and the lower one goes on in Metal3 to the vcasc trunk. Metal1 bars below, between and above the pairs take every source and drain to vdd, and the middle bar goes on in Metal3 to the vdd trunk, so only vdd and vcasc run over the capacitor. The column has its own nwell, tied to vdd along its left edge and under every bar. With the tie on the left edge alone, the far fingers sat more than 20 um from it, which the kit's latch-up rule LU.a refuses. The column adds about 25 um to the width, and the rest of the cell, with the vbe side at the right edge, is drawn as before.
+
+Long nets go up and down on Metal4 trunks beside the bypass column (vss, vdd, vcasc, start, pg, vb, casc_top) and at the right edge (vbe, dump, and a second vdd feed). Every port is labelled on metal: sel[k] on Metal2 at the bottom edge, vdd on the unit row's rail, vss on the top rail above Rptat, vbe on its channel T track at the right edge and qe on Q1's emitter ring.
 
 Results after extraction
 ------------------------

@@ -21,6 +21,7 @@ namespace eval bias {
         Mdrive_q1_n   sg13_lv_nmos
         Mdrive_dump_p sg13_lv_pmos
         Mdrive_dump_n sg13_lv_nmos
+        Mbypass       sg13_lv_pmos
         QA            npn13G2
         QB            npn13G2
         QC            npn13G2
@@ -272,6 +273,9 @@ proc bias::draw {} {
             error "$inst: the layout draws its fingers in the unit row, so a finger must be a unit finger"
         }
     }
+    if {[size Mbypass ng] % 4 != 0} {
+        error "Mbypass: the layout draws fingers in fours, two rows of two on each gate line, and the sizes give ng [size Mbypass ng]"
+    }
     lassign [divider_segments [size Rcasc_top l] [size Rcasc_bottom l]] top_count bottom_count segment
 
     # Magic would load a stale bias.mag from its working folder, so it works in build/layout.
@@ -286,9 +290,16 @@ proc bias::draw {} {
     units microns
     box values 0 0 0 0
 
-    # x of the left trunks, the rows and the right trunks
+    # x of the bypass column, the left trunks, the rows and the right trunks
+    # The trunks start on a whole um, so that every later position snaps as it
+    # did without the column.
+    set bypass_l [size Mbypass l]
+    set bypass_pitch [expr {$bypass_l + 1.0}]
+    set x_bypass_tie 1.0
+    set x_bypass [draw::snap [expr {$x_bypass_tie + 0.9 + $bypass_l / 2.0 + 0.34}]]
+    set x_bypass_riser [draw::snap [expr {$x_bypass + $bypass_pitch + $bypass_l / 2.0 + 1.0}]]
     set left_nets {vss vdd vcasc start pg vb casc_top}
-    set x 1.0
+    set x [expr {ceil($x_bypass_riser + 1.5)}]
     foreach net $left_nets {
         set trunk($net) $x
         set x [expr {$x + 1.0}]
@@ -505,6 +516,44 @@ proc bias::draw {} {
     # to vss is short. Any resistance there adds to Rptat.
     set y_rptat [expr {$y_vss_top - 1.5 - $rptat_l / 2.0}]
     set rptat_heads [resistor_row Rptat $rptat_w $rptat_l 4 $x_rptat $y_rptat 1.0 $y_vss_top 1]
+
+    # Bypass column
+
+    # Mbypass in pairs of rows, the gates of each pair facing across one gate line,
+    # with vdd bars below, between and above the pairs
+    set bypass_w [finger_width Mbypass]
+    set y_edge [expr {$y_vss + 0.6}]
+    set bypass_bars [list $y_vss]
+    set bypass_rows {}
+    set index 0
+    for {set pair 0} {$pair < [size Mbypass ng] / 4} {incr pair} {
+        foreach orient {0 v} {
+            set fingers {}
+            foreach cx [list $x_bypass [expr {$x_bypass + $bypass_pitch}]] {
+                incr index
+                mos Mbypass Mbypass_$index $cx bottom $y_edge $orient
+                lappend fingers Mbypass_$index
+            }
+            lappend bypass_rows $fingers
+            set y_top [expr {$y_edge + $bypass_w}]
+            set y_edge [expr {$y_top + 1.2}]
+        }
+        lappend bypass_bars [expr {$y_top + 0.5}]
+        set y_edge [expr {$y_top + 1.0}]
+    }
+    set x_bypass_edge [lindex [draw::pin Mbypass_2 S] 0]
+
+    # well, and its tie along the left edge and under every bar
+    # The far fingers reach more than 20 um from the left edge, beyond the kit's
+    # latch-up limit (LU.a), so the bars carry ties as well.
+    set y_bypass_top [lindex $bypass_bars end]
+    draw::rect nwell [expr {$x_bypass_tie - 0.5}] [expr {$y_vss - 0.5}] \
+        [expr {$x_bypass + $bypass_pitch + $bypass_l / 2.0 + 0.65}] [expr {$y_bypass_top + 0.5}]
+    draw::tap well [expr {$x_bypass_tie - 0.08}] [expr {$y_vss - 0.08}] \
+        [expr {$x_bypass_tie + 0.08}] [expr {$y_bypass_top + 0.08}]
+    foreach y $bypass_bars {
+        draw::tap well [expr {$x_bypass_tie - 0.08}] [expr {$y - 0.08}] $x_bypass_edge [expr {$y + 0.08}]
+    }
 
     # Rails and ties
 
@@ -795,9 +844,43 @@ proc bias::draw {} {
         track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
 
+    # Bypass column wiring
+
+    # vdd: the bars from the tie over every source and drain, and the second bar to the trunk
+    foreach y $bypass_bars {
+        draw::path metal1 [list $x_bypass_tie $y $x_bypass_edge $y] 0.5
+    }
+    foreach {lower upper} $bypass_rows y_below [lrange $bypass_bars 0 end-1] y_above [lrange $bypass_bars 1 end] {
+        foreach name $lower {
+            draw::to_rail $name S $y_below
+            draw::to_rail $name D $y_below
+        }
+        foreach name $upper {
+            draw::to_rail $name S $y_above
+            draw::to_rail $name D $y_above
+        }
+    }
+    set y_bypass_vdd [lindex $bypass_bars 1]
+    draw::stack $x_bypass_edge $y_bypass_vdd 1 3
+    track $y_bypass_vdd $x_bypass_edge $trunk(vdd)
+    draw::via 3 $trunk(vdd) $y_bypass_vdd 0.4
+
+    # vcasc: each gate line out to the riser, and the first one on to the trunk
+    set bypass_gates {}
+    foreach {lower upper} $bypass_rows {
+        lassign [draw::pin [lindex $lower 0] G] gx y_low
+        lassign [draw::pin [lindex $upper 0] G] -> y_high
+        draw::rect metal1 $gx [expr {$y_low - 0.08}] [expr {$x_bypass_riser + 0.15}] [expr {$y_high + 0.08}]
+        lappend bypass_gates [draw::snap [expr {($y_low + $y_high) / 2.0}]]
+    }
+    draw::path metal1 [list $x_bypass_riser [lindex $bypass_gates 0] $x_bypass_riser [lindex $bypass_gates end]] 0.3
+    set y_bypass_gate [lindex $bypass_gates 0]
+    draw::stack $x_bypass_riser $y_bypass_gate 1 3
+    track $y_bypass_gate $x_bypass_riser $trunk(vcasc)
+
     # Trunks
 
-    trunk $trunk(vcasc) [list $y_vcasc [dict get $channel_t vcasc]]
+    trunk $trunk(vcasc) [list $y_vcasc [dict get $channel_t vcasc] $y_bypass_gate]
     trunk $trunk(start) [list $start_y [dict get $channel_a start]]
     trunk $trunk(pg) [list $pg_y [dict get $channel_a pg] [dict get $channel_t pg]]
     trunk $trunk(vb) [list [dict get $channel_a vb] [dict get $channel_t vb]]

@@ -28,4 +28,5 @@ set sizes {
     Rptat4        {w 1.0  l 8.57  m 1}
     Rcasc_top     {w 0.5  l 350.0 m 1}
     Rcasc_bottom  {w 0.5  l 350.0 m 1}
+    Mbypass       {w 80.0 l 10.0  ng 8 m 1}
 }

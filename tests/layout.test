@@ -61,6 +61,10 @@ test layout-bias-no-kick {bias sizes without Mstart_kick fail with the instance 
     draw_bias [bias_sizes_without Mstart_kick]
 } -result {0 0 {bias layout: sizes/bias.tcl has no entry for Mstart_kick}}
 
+test layout-bias-no-bypass {bias sizes without Mbypass fail with the instance named and no GDS} -body {
+    draw_bias [bias_sizes_without Mbypass]
+} -result {0 0 {bias layout: sizes/bias.tcl has no entry for Mbypass}}
+
 test layout-bias-no-qb {bias sizes without QB fail with the instance named and no GDS} -body {
     draw_bias [bias_sizes_without QB]
 } -result {0 0 {bias layout: sizes/bias.tcl has no entry for QB}}

@@ -433,3 +433,15 @@ C {devices/ipin.sym} 2680 -820 0 0 {name=p2 lab=sel[5:0]}
 C {devices/iopin.sym} 2680 -780 0 0 {name=p3 lab=qe}
 C {devices/iopin.sym} 2680 -740 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 2680 -700 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2860 -460 0 0 {name=Mbypass
+l=10u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2840 -460 0 0 {name=l101 sig_type=std_logic lab=vcasc}
+C {devices/lab_pin.sym} 2880 -490 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2880 -460 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2880 -430 0 1 {name=l104 sig_type=std_logic lab=vdd}

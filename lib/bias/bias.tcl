@@ -12,6 +12,7 @@ namespace eval bias {
         vbc             0.4
         headroom        0.02
         sampler_supply  3e-6
+        cascode_kick    0.025
     }
 
     # Search grid. QB's cells surround one QA cell in a square array (3 x 3 or 5 x 5),
@@ -35,6 +36,14 @@ namespace eval bias {
     # Cascode divider: rppd from QC's Vbe, its length split by the fraction
     variable divider_width 0.5
     variable divider_length 700.0
+
+    # Bypass of the cascode level: a PMOS gate from vcasc to vdd, in fingers of this
+    # w and l. Each steering edge pulls one gate from vdd down to vcasc, whose divider
+    # is some 100 kohm, so without it vcasc jumps 0.3 V at a DEM step and the unit
+    # currents take over 200 ns to recover. In one step of the order 1, 2, 3, 5 up to
+    # all six units switch.
+    variable bypass_finger {10.0 10.0}
+    variable switching 6
 
     # drawn area of the kit's npn13G2 cell (6.70 x 7.11 um)
     variable npn_area 48.0
@@ -446,6 +455,10 @@ proc bias::area {point} {
     set area [expr {9 * $w_unit * $l_unit + 12 * $w_steer * $steer_length \
         + (3 + $cells + 2 * $q1) * $npn_area \
         + $rptat_segments * $rptat_width * $l_rptat + $divider_width * $divider_length}]
+    if {[dict exists $point bypass]} {
+        lassign $::bias::bypass_finger width length
+        set area [expr {$area + $bypass * $width * $length}]
+    }
     dict for {name device} $fixed {
         lassign $device kind width length
         set area [expr {$area + $width * $length}]
@@ -493,6 +506,11 @@ proc bias::checks {spec point} {
         }
         lappend rows [list unit_current $name $temp [dict get $values iu_a] {} $limit A min]
 
+        if {[dict exists $point bypass]} {
+            lappend rows [list cascode_kick $name $temp [kick $point $corner $values] \
+                [dict get $budgets cascode_kick] {} V max]
+        }
+
         set supply [expr {[dict get $values supply_a] + [dict get $budgets sampler_supply]}]
         lappend rows [list supply $name $temp $supply {} [dict get $limits supply_current max] A max]
 
@@ -507,6 +525,38 @@ proc bias::checks {spec point} {
         }
     }
     return $rows
+}
+
+# Step of vcasc when every unit switches at once: the steering gate charge from vdd
+# down to vcasc, shared with the bypass gate. Both are thin-oxide gates, so the
+# oxide capacitance cancels and only the areas count.
+proc bias::kick {point corner values} {
+    variable switching
+    variable steer_length
+    variable bypass_finger
+    lassign $bypass_finger width length
+    set swing [expr {[dict get $corner vdd] - [dict get $values vcasc_v]}]
+    set steering [expr {$switching * [dict get $point w_steer] * $steer_length}]
+    return [expr {$swing * $steering / ($steering + [dict get $point bypass] * $width * $length)}]
+}
+
+# least number of bypass fingers that holds the kick to its budget at every corner
+proc bias::bypass_fingers {spec point} {
+    variable budgets
+    variable switching
+    variable steer_length
+    variable bypass_finger
+    lassign $bypass_finger width length
+    set steering [expr {$switching * [dict get $point w_steer] * $steer_length}]
+    set fingers 1
+    dict for {name corner} [dict get $spec corners] {
+        dict set corner name $name
+        set values [operating $spec $corner $point 0]
+        set swing [expr {[dict get $corner vdd] - [dict get $values vcasc_v]}]
+        set area [expr {$steering * ($swing / [dict get $budgets cascode_kick] - 1.0)}]
+        set fingers [expr {max($fingers, int(ceil($area / ($width * $length) - 1e-9)))}]
+    }
+    return $fingers
 }
 
 # Candidates in order of area; the first that meets every check wins
@@ -572,6 +622,7 @@ proc bias::size {spec folder} {
             continue
         }
         dict set point l_rptat $length
+        dict set point bypass [bypass_fingers $spec $point]
         set rows [checks $spec $point]
         if {[lindex [::checks::worst $rows] 0] <= 1} {
             set best [list $point $rows]
@@ -604,7 +655,7 @@ proc bias::describe {point} {
     dict with point {}
     return "QB [set cells] cells, Rptat [set rptat_segments] x [::sizes::um $rptat_width] / [::sizes::um $l_rptat] um,\
         units [::sizes::um $w_unit] / [::sizes::um $l_unit] um, steering [::sizes::um $w_steer] / [::sizes::um $::bias::steer_length] um,\
-        divider at [format %g $fraction] of Vbe, Q1 [set q1] cells"
+        divider at [format %g $fraction] of Vbe, Q1 [set q1] cells[expr {[info exists bypass] ? ", bypass $bypass fingers" : ""}]"
 }
 
 # sizes file entries
@@ -638,6 +689,10 @@ proc bias::sizes {point} {
     set top [snap [expr {$divider_length - $bottom}]]
     dict set result Rcasc_top [list w [::sizes::um $divider_width] l [::sizes::um $top] m 1]
     dict set result Rcasc_bottom [list w [::sizes::um $divider_width] l [::sizes::um $bottom] m 1]
+    if {[info exists bypass]} {
+        lassign $::bias::bypass_finger width length
+        dict set result Mbypass [list w [::sizes::um [expr {$bypass * $width}]] l [::sizes::um $length] ng $bypass m 1]
+    }
     return $result
 }
 
@@ -664,6 +719,10 @@ proc bias::summary {spec point rows} {
     lappend table [list Rptat "$rptat_segments x [::sizes::um $rptat_width] / [::sizes::um $l_rptat] um" "rppd, for the unit current at tt"]
     lappend table [list Q1 "$q1 cells" "and QD the same"]
     lappend table [list Rcasc_bottom "[format %g $fraction] of the divider" "cascode level over QC's Vbe"]
+    if {[info exists bypass]} {
+        set entry [dict get $sizes Mbypass]
+        lappend table [list Mbypass "[dict get $entry w] / [dict get $entry l] um" "gate from vcasc to vdd, against the steering kick"]
+    }
     lappend sections [list "Bias cell: chosen sizes" {instance size note} $table]
 
     set table [lmap row [::checks::worst_rows $rows] {::checks::check_row $spec $::bias::scales $row}]
