@@ -21,6 +21,10 @@ NETLIST   := build/netlist/sampler.spice
 BIAS_SIZES     := sizes/bias.tcl
 BIAS_SCHEMATIC := xschem/bias.sch
 BIAS_NETLIST   := build/netlist/bias.spice
+FRONTEND_SCHEMATIC := xschem/frontend.sch
+FRONTEND_NETLIST   := build/netlist/frontend.spice
+SEQUENCER := build/rtl/dem_sequencer.so
+VLNGGEN   ?= $(firstword $(wildcard $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen) vlnggen)
 LAYOUT    := build/gds/sampler.gds
 BIAS_LAYOUT := build/gds/bias.gds
 MAGICRC   := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -46,14 +50,14 @@ JOBS ?=
 .PHONY: all char size views test check clean
 .DELETE_ON_ERROR:
 
-all: $(CHAR) $(SIZED) $(NETLIST) $(BIAS_NETLIST) $(LAYOUT) $(BIAS_LAYOUT)
+all: $(CHAR) $(SIZED) $(NETLIST) $(BIAS_NETLIST) $(FRONTEND_NETLIST) $(SEQUENCER) $(LAYOUT) $(BIAS_LAYOUT)
 
 char: $(CHAR)
 
 size: $(SIZED)
 
 views:
-	$(MAKE) SIZED= $(NETLIST) $(BIAS_NETLIST) $(LAYOUT) $(BIAS_LAYOUT)
+	$(MAKE) SIZED= $(NETLIST) $(BIAS_NETLIST) $(FRONTEND_NETLIST) $(LAYOUT) $(BIAS_LAYOUT)
 
 # Device tables for the sizing steps, rebuilt when the tool or the specification changes
 $(CHAR): $(SPEC) $(SIZER)
@@ -73,6 +77,20 @@ $(NETLIST): $(SIZED) $(SIZES) $(SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
 $(BIAS_NETLIST): $(SIZED) $(BIAS_SIZES) $(BIAS_SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
 	bin/write-sizes $(BIAS_SIZES) $(BIAS_SCHEMATIC)
 	bin/netlist $(BIAS_SCHEMATIC) $@
+
+# The frontend netlist carries both cells' subcircuits from their schematics, so it
+# comes after the sizes are written into them.
+$(FRONTEND_NETLIST): $(NETLIST) $(BIAS_NETLIST) $(FRONTEND_SCHEMATIC) $(wildcard xschem/*.sym) $(TOOLS)
+	bin/netlist $(FRONTEND_SCHEMATIC) $@
+
+# DEM sequencer for d_cosim, compiled by Verilator through ngspice's vlnggen script.
+# vlnggen works in the current folder and exits 0 even when Verilator fails, so the
+# library is removed first and must be there afterwards.
+$(SEQUENCER): rtl/dem_sequencer.v
+	@mkdir -p $(dir $@)
+	rm -rf $@ build/rtl/dem_sequencer_obj_dir
+	cd $(dir $@) && ngspice -b $(VLNGGEN) ../../rtl/dem_sequencer.v >vlnggen.log 2>&1 || { cat vlnggen.log >&2; exit 1; }
+	@test -f $@ || { echo "vlnggen built no $@, see build/rtl/vlnggen.log:" >&2; grep -i -E 'error|%Error' build/rtl/vlnggen.log >&2; exit 1; }
 
 # Magic works in build/layout and writes the GDS there from the same sizes. Its output
 # goes to the log, and we print the size line, or the log's errors when Magic fails.

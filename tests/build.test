@@ -30,13 +30,14 @@ proc check_copy {} {
     set old [expr {[clock seconds] - 100}]
     foreach file {spec/frontend.spec bin/hydragate-sizer bin/write-sizes bin/netlist xschem/xschemrc
             xschem/sampler.sch sizes/sampler.tcl xschem/bias.sch sizes/bias.tcl
+            xschem/frontend.sch rtl/dem_sequencer.v
             layout/sampler.tcl layout/draw.tcl layout/bias.tcl layout/extblock.py} {
         file mkdir [file dirname [file join $copy $file]]
         close [open [file join $copy $file] w]
         file mtime [file join $copy $file] $old
     }
     foreach file {build/char/.done build/size/.done build/netlist/sampler.spice build/netlist/bias.spice
-            build/gds/sampler.gds build/gds/bias.gds} {
+            build/netlist/frontend.spice build/rtl/dem_sequencer.so build/gds/sampler.gds build/gds/bias.gds} {
         file mkdir [file dirname [file join $copy $file]]
         close [open [file join $copy $file] w]
     }

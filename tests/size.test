@@ -552,13 +552,14 @@ proc make_copy {} {
     set old [expr {[clock seconds] - 100}]
     foreach file {spec/frontend.spec bin/hydragate-sizer bin/write-sizes bin/netlist xschem/xschemrc
             xschem/sampler.sch sizes/sampler.tcl xschem/bias.sch sizes/bias.tcl
+            xschem/frontend.sch rtl/dem_sequencer.v
             layout/sampler.tcl layout/draw.tcl layout/bias.tcl layout/extblock.py lib/sizes/sizes.tcl} {
         file mkdir [file dirname [file join $copy $file]]
         close [open [file join $copy $file] w]
         file mtime [file join $copy $file] $old
     }
-    foreach file {build/char/.done build/netlist/sampler.spice build/netlist/bias.spice build/gds/sampler.gds
-            build/gds/bias.gds} {
+    foreach file {build/char/.done build/netlist/sampler.spice build/netlist/bias.spice build/netlist/frontend.spice
+            build/rtl/dem_sequencer.so build/gds/sampler.gds build/gds/bias.gds} {
         file mkdir [file dirname [file join $copy $file]]
         close [open [file join $copy $file] w]
     }
@@ -583,13 +584,14 @@ proc planned {copy target} {
 
 test size-make-all {make sizes after the tables and before the netlist and the layout} -body {
     planned [make_copy] all
-} -result {0 {bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist magic magic extblock}}
+} -result {0 {bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist bin/netlist magic magic extblock}}
 
 test size-make-sized {make leaves the views alone once the sizing is newer than its inputs} -body {
     set copy [make_copy]
     file mkdir [file join $copy build size]
     close [open [file join $copy build size .done] w]
-    foreach file {build/netlist/sampler.spice build/netlist/bias.spice build/gds/sampler.gds build/gds/bias.gds} {
+    foreach file {build/netlist/sampler.spice build/netlist/bias.spice build/netlist/frontend.spice
+            build/gds/sampler.gds build/gds/bias.gds} {
         file mtime [file join $copy $file] [expr {[clock seconds] + 10}]
     }
     planned $copy all
@@ -610,10 +612,10 @@ test size-make-views {make views builds the netlist and the layout from the size
         file mtime [file join $copy $file] [expr {[clock seconds] + 10}]
     }
     planned $copy views
-} -result {0 {make bin/write-sizes bin/netlist bin/write-sizes bin/netlist magic magic extblock}}
+} -result {0 {make bin/write-sizes bin/netlist bin/write-sizes bin/netlist bin/netlist magic magic extblock}}
 
 test size-make-check {make check builds, sizing included, before it runs the tests} -body {
     lindex [planned [make_copy] check] 1
-} -result {make bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist magic magic extblock make tclsh}
+} -result {make bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist bin/netlist magic magic extblock make tclsh}
 
 finish

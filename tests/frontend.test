@@ -1,0 +1,251 @@
+# Frontend benches against hand calculations: one DEM average, the supply current,
+# the ramp's time points and a dead core
+
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+package require ngspice
+
+set netlist [file join $root build netlist frontend.spice]
+set library [file join $root build rtl dem_sequencer.so]
+foreach needed [list $netlist $library] {
+    if {![file exists $needed]} {
+        puts "frontend.test: no $needed (run make first)"
+    }
+}
+
+# Models of a corner (tt or ss_cold), with mismatch from a fixed seed when seed > 0,
+# ahead of a frontend deck
+set corners {
+    tt      {mos tt passive typ dio tt temp 27 vdd 1.2}
+    ss_cold {mos ss passive wcs dio ss temp -40 vdd 1.08}
+}
+
+proc header {seed {netlist {}} {corner tt}} {
+    if {$netlist eq ""} {
+        set netlist $::netlist
+    }
+    dict with ::corners $corner {}
+    set models [ngspice::models]
+    set mismatch [expr {$seed > 0 ? "_mismatch" : ""}]
+    set lines [list "* $corner, seed $seed"]
+    foreach {file section} [list cornerMOSlv.lib mos_$mos cornerMOShv.lib mos_$mos cornerRES.lib res_$passive \
+            cornerCAP.lib cap_$passive cornerHBT.lib hbt_$passive] {
+        lappend lines ".lib [file join $models $file] $section$mismatch"
+    }
+    lappend lines ".lib [file join $models cornerDIO.lib] dio_$dio" \
+        ".option seed=[expr {max($seed, 1)}] reltol=1e-4 chgtol=1e-17" ".temp $temp" ".param vdd=$vdd" \
+        ".include $netlist"
+    return [join $lines \n]
+}
+
+# A bench as signoff runs it, with the ramp's time points printed after the tran line
+proc bench_deck {name seed {netlist {}} {corner tt}} {
+    set body [lrange [split [slurp [file join $::root benches $name.sp]] \n] 1 end]
+    set deck {}
+    foreach line $body {
+        lappend deck [string map [list {$ROOT} $::root] $line]
+        if {[string match "tran *" $line]} {
+            lappend deck {let ramp_points = mean(time lt 10m) * length(time)} \
+                {echo "ramp_points = $&ramp_points"}
+        }
+    }
+    return "[header $seed $netlist $corner]\n[join $deck \n]\n"
+}
+
+# First number after each name = at a line's start; meas lines carry more after it
+proc figures {text} {
+    set result {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $text] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            return -code error "$name is printed without a number: $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc simulate {deck expect} {
+    set folder [scratch]
+    ngspice::prepare $folder $deck
+    set outcome [run sh -c "cd [list $folder] && ngspice -b deck.sp >ngspice.log 2>&1"]
+    set log [slurp [file join $folder ngspice.log]]
+    if {[dict get $outcome code] != 0} {
+        return -code error "ngspice exited with [dict get $outcome code]: [lrange [split $log \n] end-5 end]"
+    }
+    set complaint [ngspice::complaint $log]
+    if {$complaint ne ""} {
+        return -code error "ngspice says \"$complaint\""
+    }
+    set result [figures $log]
+    foreach name $expect {
+        if {![dict exists $result $name]} {
+            return -code error "ngspice printed no $name"
+        }
+    }
+    return $result
+}
+
+# Operating points of the frontend with the given units selected, one figure each.
+# The hold node floats at DC, so a resistor gives it a level.
+proc selections {seed names patterns {netlist {}}} {
+    set lines [list [header $seed $netlist] \
+        "xdut vout sample sel5 sel4 sel3 sel2 sel1 sel0 qe vdd vss frontend" \
+        "vdd vdd 0 {vdd}" "vss vss 0 0" "vqe qe vss 0" "vsample sample 0 0" "rout vout 0 1g"]
+    for {set unit 0} {$unit < 6} {incr unit} {
+        lappend lines "esel$unit sel$unit 0 vdd 0 0"
+    }
+    lappend lines .control
+    foreach name $names units $patterns {
+        for {set unit 0} {$unit < 6} {incr unit} {
+            lappend lines "alter esel$unit gain=[expr {$unit in $units}]"
+        }
+        lappend lines op "let $name = i(vqe)" "let supply_$name = -i(vdd)" \
+            "echo \"$name = \$&$name\"" "echo \"supply_$name = \$&supply_$name\""
+    }
+    lappend lines .endc .end
+    return [simulate [join $lines \n]\n $names]
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+# p = 5 windows, units k .. k + 4 modulo 6
+set windows {}
+for {set start 0} {$start < 6} {incr start} {
+    set units {}
+    for {set offset 0} {$offset < 5} {incr offset} {
+        lappend units [expr {($start + $offset) % 6}]
+    }
+    lappend windows $units
+}
+
+# One mismatch sample, in the bench and by hand. The hand calculation takes the six
+# units alone and the six p = 5 windows from operating points, so the static ratio
+# error from output conductance is in it. The steering edges pump charge into vcasc,
+# which the operating points never see, so the comparison is made twice: with vcasc
+# held by a source at about its level (0.35 V), which isolates the bench's steps and
+# windows, and on the cell as drawn, where the difference is the pumping.
+set seed 7
+set forced [file join [scratch] frontend.spice]
+spill $forced [regsub -line {^(\.subckt bias .*)$} [slurp $netlist] "\\1\nVforced vcasc vss 0.35"]
+
+proc dem {netlist} {
+    set ratio [simulate [bench_deck ratio $::seed $netlist] {error_p5_pct iu_ua ramp_points}]
+    set alone [selections $::seed {alone0 alone1 alone2 alone3 alone4 alone5} {0 1 2 3 4 5} $netlist]
+    set five [selections $::seed {five0 five1 five2 five3 five4 five5} $::windows $netlist]
+    set units [lmap name {alone0 alone1 alone2 alone3 alone4 alone5} {dict get $alone $name}]
+    set sums [lmap name {five0 five1 five2 five3 five4 five5} {dict get $five $name}]
+    return [list ratio $ratio units $units sums $sums \
+        expected [expr {100.0 * ([mean $sums] / (5.0 * [mean $units]) - 1.0)}]]
+}
+
+proc difference {run} {
+    expr {abs([dict get $run ratio error_p5_pct] - [dict get $run expected])}
+}
+
+set held [dem $forced]
+set drawn [dem $netlist]
+
+test frontend-same-sample {the bench's first step (unit 0 alone) is the operating point's unit 0 within 0.01 %, with vcasc held} -body {
+    set first [expr {[dict get $held ratio iu_ua] * 1e-6}]
+    expr {abs($first / [lindex [dict get $held units] 0] - 1.0) < 1e-4}
+} -result 1
+
+test frontend-dem-hand {with vcasc held, the bench's p = 5 error is the one the operating points give, within 0.005 %} -body {
+    if {[difference $held] > 0.005} {
+        return "bench [dict get $held ratio error_p5_pct] %, by hand [dict get $held expected] %"
+    }
+    return ok
+} -result ok
+
+test frontend-dem-teeth {a hand average that misses one window or one unit lies further than 0.005 % from the bench} -body {
+    set sums [dict get $held sums]
+    set units [dict get $held units]
+    set bench [dict get $held ratio error_p5_pct]
+    set short [expr {100.0 * ([mean [lrange $sums 0 4]] / (5.0 * [mean $units]) - 1.0)}]
+    set unit_short [expr {100.0 * ([mean $sums] / (5.0 * [mean [lrange $units 1 end]]) - 1.0)}]
+    list [expr {abs($bench - $short) > 0.005}] [expr {abs($bench - $unit_short) > 0.005}]
+} -result {1 1}
+
+test frontend-dem-mismatch {the units of the sample differ by more than the tolerance, so the check has something to cancel} -body {
+    set units [dict get $held units]
+    expr {([tcl::mathfunc::max {*}$units] - [tcl::mathfunc::min {*}$units]) / [mean $units] > 0.0005}
+} -result 1
+
+# On the drawn cell the pumping of vcasc moves the bench from the operating points by
+# about 0.01 % at this sample. That case passes only while the ratio_p5 row of
+# signoff/pending names dem_hand; within 0.005 % it fails, to get the name removed.
+proc listed {name} {
+    set pending [slurp [file join $::root signoff pending]]
+    if {![regexp -line {^frontend:spec:ratio_p5\S*\s+(.*)$} $pending -> reason]} {
+        return 0
+    }
+    return [regexp "\\m$name\\M" $reason]
+}
+
+test frontend-dem-drawn {on the drawn cell the bench and the operating points agree within 0.005 %, or the miss is listed} -body {
+    set text "bench [dict get $drawn ratio error_p5_pct] %, by hand [dict get $drawn expected] %"
+    puts "dem_hand on the drawn cell: $text"
+    set within [expr {[difference $drawn] <= 0.005}]
+    if {$within && [listed dem_hand]} {
+        return "met ($text) but still listed in signoff/pending"
+    }
+    if {!$within && ![listed dem_hand]} {
+        return "missed ($text) and not listed in signoff/pending"
+    }
+    return ok
+} -result ok
+
+set ratio [dict get $drawn ratio]
+
+# Ramp points, measured: 1021 for ratio and supply at tt (10 us largest step)
+set ramp_bound 1200
+
+test frontend-ramp-ratio {the ratio bench crosses its 10 ms ramp in at most 1200 time points} -body {
+    expr {[dict get $ratio ramp_points] <= $ramp_bound ? "ok" : "[dict get $ratio ramp_points] points"}
+} -result ok
+
+# Supply: the p = 5 operating point plus the sampler's clocking
+set supply [simulate [bench_deck supply 0] {idd_ua iu_ua ramp_points}]
+set static [selections 0 {static} [list [lindex $windows 0]]]
+
+# The sampler alone, clocked as in the supply bench, from a vin held at Q1's level
+proc clocking {vin} {
+    set lines [list [header 0 [file join $::root build netlist sampler.spice]] \
+        "xdut vin vout sample vdd vss sampler" "vdd vdd 0 {vdd}" "vss vss 0 0" "vin vin 0 $vin" "rout vout 0 1g" \
+        "vsample sample 0 pulse(0 {vdd} 1.5u 1n 1n 499n 2u)" \
+        ".options method=gear" .control "tran 1n 8.5u 0 10n" \
+        "meas tran clocked avg i(vdd) from=2.5u to=8.5u" "meas tran still avg i(vdd) from=2.3u to=2.45u" \
+        {let charge = (still - clocked) * 2u} {echo "charge_c = $&charge"} .endc .end]
+    dict get [simulate [join $lines \n]\n charge_c] charge_c
+}
+
+test frontend-supply-hand {idd is the p = 5 operating point's supply plus the sampler's clock charge over 2 us, within 10 %} -body {
+    set vin 0.719
+    set charge [clocking $vin]
+    set hand [expr {([dict get $static supply_static] + $charge / 2e-6) * 1e6}]
+    set bench [dict get $supply idd_ua]
+    if {abs($bench / $hand - 1.0) > 0.1 || $charge <= 0} {
+        return "bench $bench uA, by hand $hand uA (clock charge $charge C)"
+    }
+    return ok
+} -result ok
+
+test frontend-ramp-supply {the supply bench crosses its 10 ms ramp in at most 1200 time points} -body {
+    expr {[dict get $supply ramp_points] <= $ramp_bound ? "ok" : "[dict get $supply ramp_points] points"}
+} -result ok
+
+# A core without its start-up kick stays dead on the ramp at ss_cold. At tt leakage
+# starts it all the same.
+test frontend-dead-core {on a dead core the ratio bench still prints its figures, and they fail} -body {
+    set dead [file join [scratch] frontend.spice]
+    spill $dead [regsub -all -line {^XMstart_kick .*$} [slurp $netlist] {}]
+    set figures [simulate [bench_deck ratio 0 $dead ss_cold] {error_p5_pct iu_ua}]
+    list [expr {[dict get $figures iu_ua] < 3}] [expr {abs([dict get $figures error_p5_pct]) > 0.1}]
+} -result {1 1}
+
+test frontend-figures-garbled {a figure without a number is refused by name} -body {
+    list [catch {figures "iu_ua = 4.1\nerror_p5_pct = nan"} message] $message
+} -result {1 {error_p5_pct is printed without a number: nan}}
+
+finish
