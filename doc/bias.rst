@@ -90,21 +90,21 @@ Long nets go up and down on Metal4 trunks beside the bypass column (vss, vdd, vc
 Results after extraction
 ------------------------
 
-signoff extracts the layout with capacitance only (its default), and the figures below are from ``signoff run signoff/frontend.toml`` on commit c93048a. DRC, LVS and extraction pass. The startup and startup_mismatch rows are met on the extracted netlist at every corner and sample.
+signoff extracts the layout with capacitance only (its default), and the figures below are from ``signoff run signoff/frontend.toml`` on the tree of commit fc59cbb, with Mbypass in the cell. DRC, LVS and extraction pass. The startup and startup_mismatch rows are met on the extracted netlist at every corner and sample.
 
 =========  =============  ===========  ==================  ===================
 corner     startup iu_ua  op I_u (uA)  op ratio p = 5 (%)  tool error (%)
 =========  =============  ===========  ==================  ===================
-tt         6.007          6.0075       -0.0174             0.14 and 0.24
-ss_cold    4.036          4.0356       -0.0402             0.07 and 0.07
-ss_hot     7.179
-ff_cold    5.227
-ff_hot     9.081          9.0808       -0.0397             0.56 and 6.53
-sf_hot     7.999
+tt         6.007          6.0068       -0.0172             0.13 and 1.54
+ss_cold    4.035          4.0354       -0.0402             0.07 and 0.08
+ss_hot     7.178
+ff_cold    5.226
+ff_hot     9.077          9.0770       -0.0382             0.52 and 10.86
+sf_hot     7.998
 fs_cold    4.659
 =========  =============  ===========  ==================  ===================
 
-The tool error columns are the unit current and then the ratio error, predicted over simulated minus one. Over 30 mismatch samples the startup current ran from 5.24 uA to 6.68 uA at tt and from 3.53 uA to 4.49 uA at ss_cold. The operating points come from the predict_bias bench, which holds the tool's predicted unit current and static ratio error at p = 5 against ngspice at tt, ss_cold and ff_hot, as our own rows bias_current_agreement and bias_ratio_agreement (20 % each, stretch). Both are met, and the largest difference is the ratio at ff_hot, 6.5 %.
+The tool error columns are the unit current and then the ratio error, predicted over simulated minus one. Over 30 mismatch samples the startup current ran from 5.33 uA to 6.91 uA at tt and from 3.57 uA to 4.64 uA at ss_cold. Mbypass adds a device, so the mismatch draws of every sample differ from the runs before it. The operating points come from the predict_bias bench, which holds the tool's predicted unit current and static ratio error at p = 5 against ngspice at tt, ss_cold and ff_hot, as our own rows bias_current_agreement and bias_ratio_agreement (20 % each, stretch). Both are met, and the largest difference is the ratio at ff_hot, 10.9 %, where it was 6.5 % before Mbypass. The tool leaves out the gate leakage of Mbypass, about 800 um2 of thin oxide on vcasc, which is largest at ff and 125 C.
 
 We also ran the same signoff run once with ``parasitics = "rc"`` for the bias cell (not kept). The unit current then came out 0.4 % lower at tt (5.982 uA against 6.008 uA in the startup bench), from about 40 ohm of wiring between the QB emitters and Rptat. Magic leaves the wires to an npn13G2 without resistance, so that netlist also ignores the matching wire to QA's emitter, and the real shift is somewhat smaller. With the rail and gate line resistive, the six units of the nominal cell still agreed to 0.0005 % (unit_spread_pct). The run took 4 min 14 s against 1 min 18 s on 8 cores, and signoff noted that some operating points of the units bench converged only by ngspice's transient fallback, so we keep the default.
 
@@ -127,7 +127,7 @@ fs_cold    4.659      43.24
 
 Over mismatch the unit current ran from 5.61 uA to 6.63 uA at tt (sigma 0.24 uA) and from 3.78 uA to 4.45 uA at ss_cold (sigma 0.17 uA), in 30 samples each.
 
-The tool's predictions of the unit current, the static ratio error, the node voltages and the supply agree with operating points of this schematic (see the hydragate-sizer document). The static ratio error that the tool predicts stays under 0.05 % at tt, ss_cold and ff_hot, the corners of the ratio rows. At p = 5 it is 0.042 % at ff_hot and 0.040 % at ss_cold. At ss_cold the unit sources run closest to their knee, and at 125 C most of the error is the leakage of the six switches into the Q1 node, which adds a fixed current to every ratio. The DEM-averaged ratio rows themselves need the sequencer and are not run yet.
+The tool's predictions of the unit current, the static ratio error, the node voltages and the supply agree with operating points of this schematic (see the hydragate-sizer document). The static ratio error that the tool predicts stays under 0.05 % at tt, ss_cold and ff_hot, the corners of the ratio rows. At p = 5 it is 0.042 % at ff_hot and 0.040 % at ss_cold. At ss_cold the unit sources run closest to their knee, and at 125 C most of the error is the leakage of the six switches into the Q1 node, which adds a fixed current to every ratio. The DEM-averaged ratio rows are run on the frontend (see the Frontend document).
 
 The bias cell alone draws 82.4 uA from vdd at ff_hot, where the unit current is highest, and the tool predicts 82.0 uA. With 3 uA kept for the sampler this leaves 15 % against the 100 uA row. The plan's budget had half a unit for the cascode branch. Here the branch takes a whole unit, because the divider alone draws about 2 uA at -40 C, as much as half a unit there, and QC needs a current of its own.
 
@@ -158,7 +158,7 @@ unit_sigma_pct of one sample                           0.17 % to 0.76 %
 unit_spread_pct of one sample                          0.39 % to 1.86 %
 =====================================================  ======================
 
-On the extracted cell (the signoff run above) the same 30 samples pooled 0.498 %, 1.01 times the estimate, and the unit_sigma row read 0.482 %. The extracted netlist draws each finger's mismatch on its own, so its draw differs from the schematic's, where each unit is one device. On the schematic the pooled sigma is 0.77 times the estimate. The default draw of samples is a low one. The threshold shifts of the six units in those 30 samples have a sigma of 0.276 mV against the kit's 0.348 mV. Three further draws (``--seed 1`` to ``3``) pooled 0.448 %, 0.470 % and 0.530 %, and 200 unit-sized devices at a fixed bias spread by 0.522 %, so the estimate itself holds. The mean of six-unit sample sigmas is about 0.95 times the unit sigma, so a row on the mean of unit_sigma_pct over the samples holds it between 0.95/1.5 and 0.95 x 1.5 times the estimate (0.31 % to 0.71 %).
+On the extracted cell (the signoff run above) the same 30 samples pooled 0.516 %, 1.04 times the estimate, and the unit_sigma row read 0.505 %. Before Mbypass, on commit c93048a, they pooled 0.498 % and read 0.482 %, from other draws. The extracted netlist draws each finger's mismatch on its own, so its draw differs from the schematic's, where each unit is one device. On the schematic the pooled sigma is 0.77 times the estimate. The default draw of samples is a low one. The threshold shifts of the six units in those 30 samples have a sigma of 0.276 mV against the kit's 0.348 mV. Three further draws (``--seed 1`` to ``3``) pooled 0.448 %, 0.470 % and 0.530 %, and 200 unit-sized devices at a fixed bias spread by 0.522 %, so the estimate itself holds. The mean of six-unit sample sigmas is about 0.95 times the unit sigma, so a row on the mean of unit_sigma_pct over the samples holds it between 0.95/1.5 and 0.95 x 1.5 times the estimate (0.31 % to 0.71 %).
 
 Dead start-up
 -------------

@@ -2,9 +2,9 @@
 
 This project builds the Vbe sampling front-end of an algorithmic bandgap and temperature readout on the IHP SG13G2 open PDK. The front-end is made of a bootstrapped sampling switch (the sampler) and an npn13G2 bias cell, and our Tcl tool hydragate-sizer sizes them.
 
-Today the sampler is built (sizes, schematic, layout and testbenches) and signed off as far as its own rows go: leakage in hold, over mismatch and in track, and our own injection and pull-up timing rows. Its switch is two thin-oxide NMOS (Mswitch_in and Mswitch_out) in series on a bootstrapped gate, with a thick-oxide pull-up that holds their middle node at vdd in hold. The bias cell is built too (sizes, schematic, layout and testbenches), and its startup, unit-matching and prediction benches run on its extracted netlist. The DEM sequencer and the top cell that joins the two cells are not built yet. hydragate-sizer characterises the kit's devices and sizes both cells from those tables, and their sizes files and schematics are its output.
+Today the sampler is built (sizes, schematic, layout and testbenches) and signed off as far as its own rows go: leakage in hold, over mismatch and in track, and our own injection and pull-up timing rows. Its switch is two thin-oxide NMOS (Mswitch_in and Mswitch_out) in series on a bootstrapped gate, with a thick-oxide pull-up that holds their middle node at vdd in hold. The bias cell is built too (sizes, schematic, layout and testbenches), and its startup, unit-matching and prediction benches run on its extracted netlist. The top cell that joins the two cells (the frontend) has a schematic and its ratio and supply benches, but no layout yet, and the DEM sequencer that drives the bias cell's selects is written in Verilog (`rtl/dem_sequencer.v`). hydragate-sizer characterises the kit's devices and sizes both cells from those tables, and their sizes files and schematics are its output.
 
-Every device size of the sampler lives in `sizes/sampler.tcl` and every one of the bias cell in `sizes/bias.tcl`, which `hydragate-sizer size` writes from `spec/frontend.spec`. The sizes are written into the xschem schematics `xschem/sampler.sch` and `xschem/bias.sch`, and xschem then netlists them into `build/netlist/`. That netlist is the one that LVS compares with the layout. The Magic scripts `layout/sampler.tcl` and `layout/bias.tcl` draw the layouts from the same sizes files into `build/gds/`, so a change of sizes moves schematic and layout together. The bias cell's GDS then passes through `layout/extblock.py` in KLayout, which adds the EXTBlock that Magic leaves out over rppd. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The designs and their results are described in the Sampler and Bias cell documents, and the review findings with their tests in the Design review findings document, all under `doc/`.
+Every device size of the sampler lives in `sizes/sampler.tcl` and every one of the bias cell in `sizes/bias.tcl`, which `hydragate-sizer size` writes from `spec/frontend.spec`. The sizes are written into the xschem schematics `xschem/sampler.sch` and `xschem/bias.sch`, and xschem then netlists them into `build/netlist/`. That netlist is the one that LVS compares with the layout. The Magic scripts `layout/sampler.tcl` and `layout/bias.tcl` draw the layouts from the same sizes files into `build/gds/`, so a change of sizes moves schematic and layout together. The bias cell's GDS then passes through `layout/extblock.py` in KLayout, which adds the EXTBlock that Magic leaves out over rppd. The testbenches under `benches/` instantiate the cell by name, and signoff runs them on the extracted netlist. The frontend's netlist (`build/netlist/frontend.spice`) comes from `xschem/frontend.sch`, and the benches run the sequencer in ngspice through d_cosim, from the library `build/rtl/dem_sequencer.so` that Verilator compiles. The designs and their results are described in the Sampler, Bias cell and Frontend documents, and the review findings with their tests in the Design review findings document, all under `doc/`.
 
 ## Set-up
 
@@ -12,7 +12,9 @@ The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds 
 
 | Tool | Used for |
 | --- | --- |
-| ngspice | testbenches |
+| ngspice | testbenches, and its vlnggen script for the sequencer's co-simulation library |
+| Verilator and g++ | the DEM sequencer's library for ngspice's d_cosim |
+| Icarus Verilog (iverilog, vvp) | the DEM sequencer's own testbench |
 | xschem | schematics, size writing and netlists |
 | Magic | layout and extraction |
 | netgen | LVS |
@@ -30,8 +32,9 @@ The tools below must be on PATH, and `PDK_ROOT` must name the folder that holds 
 | Command | What it does |
 | --- | --- |
 | `make char` | characterises the kit's devices into `build/char` (516 ngspice jobs) |
-| `make` | runs `make char`, sizes both cells (`sizes/sampler.tcl`, `sizes/bias.tcl`, their schematics and `build/size/`), prints the sizing summary, builds `build/netlist/sampler.spice` and `build/netlist/bias.spice` and draws `build/gds/sampler.gds` and `build/gds/bias.gds` |
+| `make` | runs `make char`, sizes both cells (`sizes/sampler.tcl`, `sizes/bias.tcl`, their schematics and `build/size/`), prints the sizing summary, builds `build/netlist/sampler.spice`, `build/netlist/bias.spice`, `build/netlist/frontend.spice` and `build/rtl/dem_sequencer.so` and draws `build/gds/sampler.gds` and `build/gds/bias.gds` |
 | `make views` | builds the netlists and the GDS from the sizes files as they stand, without sizing (the fault runs of signoff use it) |
+| `make build/rtl/dem_sequencer.so` | compiles the sequencer for d_cosim with ngspice's vlnggen (Verilator); its log is `build/rtl/vlnggen.log` |
 | `make test` | runs the tcltest suite, which closes with the line `N passed, N failed` |
 | `make check` | runs the build, the tests and then `signoff run signoff/frontend.toml`, and prints signoff's spec table after the verdict |
 
@@ -50,7 +53,7 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 
 ## Sign-off results
 
-The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it exits 0. While the top cell is not built, `SIGNOFF OPEN` with the rows of `signoff/pending` is the expected verdict.
+The last line of the signoff run is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, and it exits 0. While the frontend has no layout, `SIGNOFF OPEN` with the rows of `signoff/pending` is the expected verdict.
 
 signoff empties `build/signoff/frontend/` at the start of every run and leaves its results there.
 
@@ -73,6 +76,7 @@ The schematic opens in xschem with our rc file, which sets up the kit's symbols:
 
     xschem --rcfile xschem/xschemrc xschem/sampler.sch
     xschem --rcfile xschem/xschemrc xschem/bias.sch
+    xschem --rcfile xschem/xschemrc xschem/frontend.sch
 
 The layout can be viewed in KLayout with the kit's layer properties:
 
@@ -83,6 +87,8 @@ One bench can be run on the schematic netlist without a whole sign-off. Each run
 
     signoff sim signoff/frontend.toml leakage --schematic
     signoff sim signoff/frontend.toml startup --schematic
+    signoff sim signoff/frontend.toml ratio --corner tt --schematic
+    signoff sim signoff/frontend.toml supply --schematic
 
 The largest voltages across the sampler's devices come from a study deck that is run by hand on the extracted netlist of the last signoff run, and not in CI:
 
@@ -147,4 +153,4 @@ Both scripts create `$HOME/.xschem` first, because xschem in batch can exit 1 wi
 
 ## Tests
 
-`make test` runs `tests/all.tcl`, which runs every `tests/*.test` in its own tclsh. The inputs are under `tests/cases/`, including a toy cell (one sg13_lv_nmos, one cap_cmim, ports a, b, g and vss) that proves the writer and the netlist command. The characterisation tests run a part of the grid into a scratch folder and hold one point of each kind of table against a direct ngspice run or a hand calculation. `tests/sampler.test` sizes the sampler on the full tables and runs the predict bench on the sized schematic, and `tests/bias.test` sizes the bias cell and holds its predictions to operating points of the sized schematic, so both need `make` first, which `make check` runs before the tests. A toy bias cell (two npn13G2 cells and an rppd) proves the writer's npn13G2 cells. The tests work from any folder, use an empty scratch HOME and write only to scratch folders.
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` in its own tclsh. The inputs are under `tests/cases/`, including a toy cell (one sg13_lv_nmos, one cap_cmim, ports a, b, g and vss) that proves the writer and the netlist command. The characterisation tests run a part of the grid into a scratch folder and hold one point of each kind of table against a direct ngspice run or a hand calculation. `tests/sampler.test` sizes the sampler on the full tables and runs the predict bench on the sized schematic, and `tests/bias.test` sizes the bias cell and holds its predictions to operating points of the sized schematic, so both need `make` first, which `make check` runs before the tests. A toy bias cell (two npn13G2 cells and an rppd) proves the writer's npn13G2 cells. `tests/sequencer.test` runs the DEM sequencer's Icarus testbench (`tests/rtl/dem_sequencer_tb.v`) on the RTL and on two planted bugs, and `tests/frontend.test` runs the ratio and supply benches on the frontend netlist against operating points of the same mismatch sample, so it also needs `make` first. The tests work from any folder, use an empty scratch HOME and write only to scratch folders.
