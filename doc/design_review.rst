@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The hazards of this front-end are leakage into the Q1 node, charge moved at the hold edge, settling through r_e of Q1, and benches that can pass on a broken design. Two reviews of the plan found a failing case for each. The tables give the case, the fix in the design and the test or run that covers it. A cover marked *today* runs in CI. One marked *to come* belongs to a cell, bench or tool step that is not built yet, and that step has its row in ``signoff/pending``.
+The hazards of this front-end are leakage into the Q1 node, charge moved at the hold edge, settling through r_e of Q1, and benches that can pass on a broken design. Three reviews of the plan found a failing case for each. The tables give the case, the fix in the design and the test or run that covers it. A cover marked *today* runs in CI. One marked *to come* belongs to a cell, bench or tool step that is not built yet, and that step has its row in ``signoff/pending``.
 
 First review
 ------------
@@ -110,3 +110,48 @@ The first sampler confirmed C1 and C2 in simulation, and the switch was redrawn 
      - medium
      - They are stretch rows. leakage_mismatch stays binding, because it is the leakage row taken over mismatch.
      - the locked limits file (today, ``signoff lock``)
+
+Third review: the frontend phase
+--------------------------------
+
+The third round read the plan for the sequencer, the top cell, its slowly ramped benches, the faults that need them and the CI budget. F1 to F5 are its findings, and the frontend carries them out. Our own runs added the cascode bypass (B1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - One rotation step shared by all p, with p interleaved 1, 2, 3, 5. p = 1 lands only on units 0, 4 and 2, and p = 5 carries part of the odd-even mismatch.
+     - high
+     - One counter for each p, advanced only when that p is used.
+     - the sequencer's testbench, also on a planted shared counter (today, ``tests/sequencer.test``); ratio rows with p interleaved, 30 samples at tt, ss_cold and ff_hot (today, on the schematic)
+   * - F2
+     - A DEM edge at the hold edge moves the held value by tens to hundreds of uV at ss_hot, and default bridges hide it.
+     - medium
+     - clk rises 20 ns after sample falls, through bridges with 1 ns edges.
+     - supply bench (today); hold and settle benches and the one-off run with the edge at the hold edge (to come)
+   * - F3
+     - Faults that can't be caught: a bench that stops on a dead bias, a probe of an unlabelled node, a library compiled before the patch.
+     - medium
+     - The benches print their figures on a dead bias, and iu_ua from qe is held by our own rows. The stuck_sequencer fault compiles the patched Verilog again.
+     - bias_ratio and bias_supply rows (today, on the schematic); a dead core in ``tests/frontend.test`` (today); stuck_sequencer fails ratio_p5 at -1.27 % (today); dead_startup on bias_settle (to come)
+   * - F4
+     - A tran line with no largest step crosses the 10 ms ramp in millions of points.
+     - medium
+     - Every ramped bench gives 10 us.
+     - ramp points counted against 1,200 (today, ``tests/frontend.test``, 1,078 measured)
+   * - F5
+     - The hold and ratio runs alone would fill the two-core CI.
+     - high
+     - 24 interleaved steps after one unmeasured step, and under 12 core-seconds a run.
+     - one ratio run takes 10.5 to 11.3 core-seconds on the schematic (today, Frontend document); the extracted frontend (to come)
+   * - B1
+     - The steering edges dump gate charge into vcasc, whose divider is some 90 kOhm. The ratio bench gave +0.116 % at p = 5 at tt with no mismatch.
+     - high
+     - Mbypass holds vcasc, sized by the tool for a 25 mV step when all six units switch.
+     - ratio rows (today, on the schematic); the tool's cascode_kick check (today); the pumping left on vcasc is the listed miss dem_hand (today)

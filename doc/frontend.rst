@@ -43,7 +43,7 @@ Both benches ramp vdd from 0 V over 10 ms with no initial condition, and the tra
 
 The ratio bench holds the sampler and runs one unmeasured step at p = 5, then 24 DEM steps of 250 ns with p in the order 1, 2, 3, 5, so each p goes once round its own rotation. It averages the qe current from 140 ns to 240 ns into each step, a window bounded by breakpoints so that it always holds time points, and prints each step's average as qe_step1 to qe_step24. error_pN_pct is the mean of the p = N steps over N times the mean of the p = 1 steps, less one. iu_ua is the first measured step, unit 0 alone.
 
-The supply bench runs one unmeasured conversion and then six 2 us conversions at p = 5. The sampler tracks the last 500 ns of each, and clk rises 20 ns after sample falls. idd_ua is the vdd current averaged from the first measured DEM edge to the seventh, and iu_ua is the qe current before the first measured track, over five.
+The supply bench holds sample high through the ramp, so that Chold rises with the Q1 node, and then runs one unmeasured conversion and six 2 us conversions at p = 5. The first track from an empty Chold stalled ngspice at ss_cold. The sampler tracks the last 500 ns of each, and clk rises 20 ns after sample falls. idd_ua is the vdd current averaged from the first measured DEM edge to the seventh, and iu_ua is the qe current before the first measured track, over five.
 
 Neither bench stops on a dead bias. A core without its start-up kick prints iu_ua = 2.5e-5 uA and a p = 5 error of -88 % at ss_cold, which fail the bias_ratio and ratio rows. Our own rows bias_ratio and bias_supply hold iu_ua at 3 uA or more on the same runs as the locked rows.
 

@@ -198,11 +198,28 @@ test frontend-dem-drawn {on the drawn cell the bench and the operating points ag
 
 set ratio [dict get $drawn ratio]
 
-# Ramp points, measured: 1021 for ratio and supply at tt (10 us largest step)
+# Ramp points. Measured 1078 for the ratio bench and 1077 for the supply bench at tt
+# with the 10 us largest step. Without it ngspice would hold the step to the 1 ns print step.
 set ramp_bound 1200
 
+proc ramp {figures} {
+    if {![dict exists $figures ramp_points]} {
+        return "no ramp_points"
+    }
+    set points [dict get $figures ramp_points]
+    if {![string is double -strict $points]} {
+        return "ramp_points is $points"
+    }
+    expr {$points <= $::ramp_bound ? "ok" : "[format %.0f $points] points"}
+}
+
+test frontend-ramp-bound {1200 ramp points pass, 1201 fail, and a missing or garbled count fails} -body {
+    list [ramp {ramp_points 1200}] [ramp {ramp_points 1201}] [ramp {iu_ua 4}] [ramp {ramp_points x}]
+} -result {ok {1201 points} {no ramp_points} {ramp_points is x}}
+
 test frontend-ramp-ratio {the ratio bench crosses its 10 ms ramp in at most 1200 time points} -body {
-    expr {[dict get $ratio ramp_points] <= $ramp_bound ? "ok" : "[dict get $ratio ramp_points] points"}
+    puts "ratio bench: [format %.0f [dict get $ratio ramp_points]] ramp points"
+    ramp $ratio
 } -result ok
 
 # Supply: the p = 5 operating point plus the sampler's clocking
@@ -232,7 +249,8 @@ test frontend-supply-hand {idd is the p = 5 operating point's supply plus the sa
 } -result ok
 
 test frontend-ramp-supply {the supply bench crosses its 10 ms ramp in at most 1200 time points} -body {
-    expr {[dict get $supply ramp_points] <= $ramp_bound ? "ok" : "[dict get $supply ramp_points] points"}
+    puts "supply bench: [format %.0f [dict get $supply ramp_points]] ramp points"
+    ramp $supply
 } -result ok
 
 # A core without its start-up kick stays dead on the ramp at ss_cold. At tt leakage
@@ -243,6 +261,10 @@ test frontend-dead-core {on a dead core the ratio bench still prints its figures
     set figures [simulate [bench_deck ratio 0 $dead ss_cold] {error_p5_pct iu_ua}]
     list [expr {[dict get $figures iu_ua] < 3}] [expr {abs([dict get $figures error_p5_pct]) > 0.1}]
 } -result {1 1}
+
+test frontend-figures-missing {a run that prints no iu_ua fails with the name} -body {
+    list [catch {simulate "* no figures\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"idd_ua = 1\"\n.endc\n.end\n" {idd_ua iu_ua}} message] $message
+} -result {1 {ngspice printed no iu_ua}}
 
 test frontend-figures-garbled {a figure without a number is refused by name} -body {
     list [catch {figures "iu_ua = 4.1\nerror_p5_pct = nan"} message] $message
