@@ -85,7 +85,7 @@ Hand checks
 
 ``tests/frontend.test`` holds the benches against calculations made from operating points of the same mismatch sample (seed 7 at tt) on the same netlist.
 
-DEM average. Operating points give each unit's current alone and the current of each of the six p = 5 windows. The p = 5 error that DEM should give is the mean of the windows over five times the mean of the units, less one, which keeps the static error from output conductance. With vcasc held by an ideal source at 0.35 V, the bench's first step matches unit 0's operating point to 0.01 %, and its p = 5 error matches the hand figure within 0.005 % (-0.0177 % against -0.0171 %). Leaving one window or one unit out of the hand figure moves it further than that. On the cell as drawn the bench gives -0.0071 % and the operating points -0.0170 %. The steering edges pump charge into vcasc, which the divider drains with a time constant near 1 us, and the operating points never see that. This case stays listed as dem_hand in the ratio_p5 row of ``signoff/pending``.
+DEM average. Operating points give each unit's current alone and the current of each of the six p = 5 windows. The p = 5 error that DEM should give is the mean of the windows over five times the mean of the units, less one, which keeps the static error from output conductance. With vcasc held by an ideal source at 0.35 V, the bench's first step matches unit 0's operating point to 0.01 %, and its p = 5 error matches the hand figure within 0.005 % (-0.0177 % against -0.0171 %). Leaving one window or one unit out of the hand figure moves it further than that. On the cell as drawn the bench gives -0.0072 % and the operating points -0.0170 %. The steering edges pump charge into vcasc, which the divider drains with a time constant near 1 us, and the operating points never see that. This case stays listed as dem_hand in the ratio_p5 row of ``signoff/pending``.
 
 Supply. The p = 5 operating point's vdd current plus the charge that the sampler alone draws from vdd in one clocked conversion, over 2 us, comes within 10 % of the bench's idd_ua at tt.
 
@@ -99,7 +99,9 @@ one ratio run                       10.5 to 11.3 core-s    tt and ss_cold sample
 one supply run                      7.3 to 8.5 core-s      tt and ss_cold, schematic, commit fc59cbb
 building the sequencer's library    13 s                   vlnggen with Verilator and g++
 ``signoff run`` on 8 cores          7 min 43 s             tree of commit fc59cbb, 41 core-min
+``signoff run`` on 2 cores          29 min 34 s            commit 857617e, ``taskset -c 0,1``
 whole ``.ci/run`` on 8 cores        15 min 2 s             clean clone of commit fc59cbb, empty HOME
+whole ``.ci/run`` on 2 cores        42 min 21 s            clean clone of commit 857617e, ``taskset -c 2,3``
 ==================================  =====================  ====================================================
 
-A ratio run stays under the 12 core-seconds that the CI budget allows, with little to spare, and most of it goes to the 25 steering edges. The ramp takes about 2.5 s of it. A supply run is longer than the 4 core-seconds planned for the other benches, because its seven track edges cost as much as the ratio bench's steps, but it runs only seven times. Both will be slower on the extracted frontend.
+A ratio run stays under the 12 core-seconds that the CI budget allows, with little to spare, and most of it goes to the 25 steering edges. The ramp takes about 2.5 s of it. A supply run is longer than the 4 core-seconds planned for the other benches, because its seven track edges cost as much as the ratio bench's steps, but it runs only seven times. Both will be slower on the extracted frontend. The 2-core CI ran while the 2-core signoff run had the two other cores, so it may read a little long.

@@ -47,9 +47,10 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 | `make test` | 3 min 6 s | | measured on commit 81f67d2, with bias.test |
 | `hydragate-sizer size` with the tables built | 15 s to 20 s | | both cells, runs on commit 81f67d2 (the sampler alone took 3.4 s on commit 016163c) |
 | `make char` from an empty `build/char` | 2 min 26 s | 7 min 7 s | inside the whole `.ci/run`, commit 81f67d2 |
-| `signoff run` alone | 1 min 18 s | 4 min 19 s | with the bias layout and its benches, 8 cores on the tree of commit c93048a, 2 cores on commit 5cd83f9 |
+| `signoff run` alone | 7 min 43 s | 29 min 34 s | with the frontend's ratio and supply benches and the stuck_sequencer fault, 8 cores on the tree of commit fc59cbb, 2 cores on commit 857617e |
 | one startup run (10 ms ramp) | 2.7 s to 3.2 s on one core | | `signoff sim` at ss_cold and ff_hot, commit 81f67d2 |
-| whole `.ci/run` | 6 min 39 s | 14 min 47 s | commit 5cd83f9, the 8-core run with `env -i PATH PDK_ROOT HOME` |
+| one ratio run, one supply run | 10.5 s to 11.3 s and 7.3 s to 8.5 s on one core | | tt and ss_cold on the schematic, commit fc59cbb |
+| whole `.ci/run` | 15 min 2 s | 42 min 21 s | clean clones of commits fc59cbb (8 cores) and 857617e (2 cores, while the 2-core `signoff run` above ran on two other cores) |
 
 ## Sign-off results
 
