@@ -349,7 +349,10 @@ QB Vbc              every corner                 0.4 V
 unit current        every corner                                     startup, at least 3 uA
 supply              every corner                                     supply_current, 100 uA, with 3 uA kept for the sampler
 ratio error         the ratio rows' corners      0.05 %              ratio_p2, p3, p5, 0.1 %
+cascode kick        every corner                 25 mV
 ==================  ===========================  ==================  ======================================================
+
+The cascode kick is the step of vcasc when all six units switch at once. Each switching unit pulls one steering gate from vdd down to vcasc, and that charge is shared with the bypass gate Mbypass. Both are thin-oxide gates, so the kick is the swing times the steering gate area over the sum of both areas. The tool picks the least number of 10 um by 10 um bypass fingers, in groups of four because the layout draws them so, that holds the kick to 25 mV at every corner. It is 8 fingers for the committed specification.
 
 When no candidate passes, the command names the one that came closest and the check that it misses, as for the sampler. The ratio error rises faster than the headroom falls as the slow supply drops, so in the committed design the ratio check is the one that binds first.
 

@@ -140,6 +140,33 @@ test bias-every-check-met {every check of the sized point is inside what it is h
     lmap row [dict get [sized] checks] {expr {[checks::excess $row] <= 1 ? [continue] : $row}}
 } -result {}
 
+# Cascode bypass
+test bias-kick-hand {the kick of six 6 / 0.5 um gates on eight 10 / 10 um bypass fingers, 1 V swing, is 18/818 V} -body {
+    set corner {vdd 1.2}
+    set point {w_steer 6.0 bypass 8}
+    expr {abs([bias::kick $point $corner {vcasc_v 0.2}] - 18.0 / 818.0) < 1e-12}
+} -result 1
+
+test bias-kick-edges {the sized bypass holds the kick to 25 mV at every corner, and one group of four fewer fingers would not} -body {
+    set point [dict get [sized] point]
+    set worst 0.0
+    set fewer 0.0
+    dict for {name corner} [dict get $specification corners] {
+        dict set corner name $name
+        set values [bias::operating $specification $corner $point 0]
+        set worst [expr {max($worst, [bias::kick $point $corner $values])}]
+        set less [dict replace $point bypass [expr {[dict get $point bypass] - 4}]]
+        set fewer [expr {max($fewer, [bias::kick $less $corner $values])}]
+    }
+    list [expr {$worst <= 0.025}] [expr {$fewer > 0.025}] [expr {[dict get $point bypass] % 4}]
+} -result {1 1 0}
+
+test bias-kick-row {the kick is a max row of the sized point, held to the 25 mV budget} -body {
+    set row [worst_of [dict get [sized] checks] cascode_kick]
+    lassign $row check name temp value budget limit unit sense
+    list $check $budget $unit $sense
+} -result {cascode_kick 0.025 V max}
+
 test bias-grid {lengths sit on the 5 nm grid, MOS widths on 10 nm, and every npn13G2 cell is Nx = 1} -body {
     set wrong {}
     dict for {name entry} [dict get [sized] sizes] {

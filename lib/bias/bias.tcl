@@ -45,6 +45,9 @@ namespace eval bias {
     variable bypass_finger {10.0 10.0}
     variable switching 6
 
+    # The layout draws the bypass fingers in fours, two rows of two on each gate line
+    variable bypass_group 4
+
     # drawn area of the kit's npn13G2 cell (6.70 x 7.11 um)
     variable npn_area 48.0
 
@@ -540,12 +543,14 @@ proc bias::kick {point corner values} {
     return [expr {$swing * $steering / ($steering + [dict get $point bypass] * $width * $length)}]
 }
 
-# least number of bypass fingers that holds the kick to its budget at every corner
+# least number of bypass fingers, in whole groups, that holds the kick to its budget
+# at every corner
 proc bias::bypass_fingers {spec point} {
     variable budgets
     variable switching
     variable steer_length
     variable bypass_finger
+    variable bypass_group
     lassign $bypass_finger width length
     set steering [expr {$switching * [dict get $point w_steer] * $steer_length}]
     set fingers 1
@@ -556,7 +561,7 @@ proc bias::bypass_fingers {spec point} {
         set area [expr {$steering * ($swing / [dict get $budgets cascode_kick] - 1.0)}]
         set fingers [expr {max($fingers, int(ceil($area / ($width * $length) - 1e-9)))}]
     }
-    return $fingers
+    return [expr {$bypass_group * int(ceil($fingers / double($bypass_group)))}]
 }
 
 # Candidates in order of area; the first that meets every check wins
