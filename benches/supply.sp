@@ -17,30 +17,12 @@ vramp_track ramp_track 0 pwl(0 1 {tfirst-tlead} 1 {tfirst-tlead+1n} 0)
 vsample sample_a ramp_track pulse(0 1 {tfirst+tconv-tlead-ttrack} 1n 1n {ttrack-1n} {tconv})
 bsample sample 0 v=v(sample_a)*v(vdd)
 
-* sequencer inputs, 0 V to 1 V, read through the bridge at 0.5 V; p = 5 throughout
-* One edge at 1 us, before vdd has risen, sends five units to Q1 for the ramp, as in
-* the ratio bench.
-vreset reset_n 0 pwl(0 0 0.5u 0 0.501u 1)
-vearly early 0 pwl(0 0 1u 0 1.001u 1 2u 1 2.001u 0)
+* sequencer inputs, 0 V to 1 V, with p = 5 throughout
 vclk clk early pulse(0 1 {tfirst} 1n 1n {tconv/2} {tconv})
 vp0 p0 0 1
 vp1 p1 0 0
 vp2 p2 0 1
-
-abridge_in [clk reset_n p2 p1 p0] [clk_d reset_n_d p2_d p1_d p0_d] bridge_in
-.model bridge_in adc_bridge(in_low=0.5 in_high=0.5)
-asequencer [clk_d reset_n_d p2_d p1_d p0_d] [sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d bad_p_d] null sequencer
-.model sequencer d_cosim simulation="$ROOT/build/rtl/dem_sequencer.so"
-abridge_out [sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] [sel5_a sel4_a sel3_a sel2_a sel1_a sel0_a] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
-
-* sel swings from 0 V to vdd, also on the ramp
-bsel0 sel0 0 v=v(sel0_a)*v(vdd)
-bsel1 sel1 0 v=v(sel1_a)*v(vdd)
-bsel2 sel2 0 v=v(sel2_a)*v(vdd)
-bsel3 sel3 0 v=v(sel3_a)*v(vdd)
-bsel4 sel4 0 v=v(sel4_a)*v(vdd)
-bsel5 sel5 0 v=v(sel5_a)*v(vdd)
+.include "$ROOT/benches/sequencer.inc"
 
 * Breakpoints around the qe window of the first measured conversion, before its track
 vmark mark 0 pulse(0 1 {tfirst+tconv+1.3u} 1n 1n {150n-2n} {1})

@@ -34,7 +34,7 @@ Each p in use has its own rotation counter. An edge takes the counter k of the p
 
 The Icarus testbench ``tests/rtl/dem_sequencer_tb.v`` counts the selections of every unit over six conversions of each p, with p in the order 1, 2, 3, 5 and with p held, and checks the reset, bad_p for 0, 4, 6 and 7 and that sel never moves between edges. ``tests/sequencer.test`` runs it and reads its last line. The same testbench fails on the stuck_sequencer patch and on a copy with one counter shared by all p.
 
-In the benches the sequencer runs in ngspice through d_cosim. ``make`` compiles ``build/rtl/dem_sequencer.so`` with Verilator through ngspice's vlnggen script, and the decks load it from ``$ROOT``. An adc_bridge at 0.5 V reads clk, rst_n and p, and a dac_bridge with 1 ns edges drives sel, scaled to vdd by a behavioural source so that sel follows the supply ramp. Both bridges and the sources are bench elements, never part of the cell.
+In the benches the sequencer runs in ngspice through d_cosim, set up in ``benches/sequencer.inc``, which both decks include. ``make`` compiles ``build/rtl/dem_sequencer.so`` with Verilator through ngspice's vlnggen script, and the decks load it from ``$ROOT``. An adc_bridge at 0.5 V reads clk, rst_n and p, and a dac_bridge with 1 ns edges drives sel, scaled to vdd by a behavioural source so that sel follows the supply ramp. Both bridges and the sources are bench elements, never part of the cell.
 
 Benches
 -------

@@ -199,13 +199,7 @@ test bias-netlist-cells {the netlist holds as many npn13G2 cells of each device 
 
 # ngspice on the sized schematic, units 0 to p-1 steered into Q1 and held there
 proc corner_header {name} {
-    set corner [dict get $::specification corners $name]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    return [join [list "* bias at $name" \
-        ".lib [file join $models cornerMOSlv.lib] mos_[dict get $corner process]" \
-        ".lib [file join $models cornerRES.lib] res_[dict get $corner res]" \
-        ".lib [file join $models cornerHBT.lib] hbt_[dict get $corner hbt]" \
-        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"] \n]
+    kit_header $name [dict get $::specification corners $name]
 }
 
 proc simulated {name} {
@@ -240,11 +234,7 @@ proc simulated {name} {
 # A case beyond 20 % passes only while the plan:tool:prediction_tests row of
 # signoff/pending names it, and a named case within 20 % fails.
 proc listed {name} {
-    set pending [slurp [file join $::root signoff pending]]
-    if {![regexp -line {^plan:tool:prediction_tests\s+(.*)$} $pending -> reason]} {
-        return 0
-    }
-    return [regexp "\\m$name\\M" $reason]
+    listed_in plan:tool:prediction_tests $name
 }
 
 foreach {name corner figure} {

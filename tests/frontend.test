@@ -3,6 +3,7 @@
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 package require ngspice
+package require spec
 
 set netlist [file join $root build netlist frontend.spice]
 set library [file join $root build rtl dem_sequencer.so]
@@ -12,37 +13,29 @@ foreach needed [list $netlist $library] {
     }
 }
 
-# Models of a corner (tt or ss_cold), with mismatch from a fixed seed when seed > 0,
-# ahead of a frontend deck
-set corners {
-    tt      {mos tt passive typ dio tt temp 27 vdd 1.2}
-    ss_cold {mos ss passive wcs dio ss temp -40 vdd 1.08}
-}
+set specification [spec::read [file join $root spec frontend.spec]]
 
+# Kit header of a specification corner with the project's ngspice options, ahead of
+# a frontend deck
 proc header {seed {netlist {}} {corner tt}} {
     if {$netlist eq ""} {
         set netlist $::netlist
     }
-    dict with ::corners $corner {}
-    set models [ngspice::models]
-    set mismatch [expr {$seed > 0 ? "_mismatch" : ""}]
-    set lines [list "* $corner, seed $seed"]
-    foreach {file section} [list cornerMOSlv.lib mos_$mos cornerMOShv.lib mos_$mos cornerRES.lib res_$passive \
-            cornerCAP.lib cap_$passive cornerHBT.lib hbt_$passive] {
-        lappend lines ".lib [file join $models $file] $section$mismatch"
-    }
-    lappend lines ".lib [file join $models cornerDIO.lib] dio_$dio" \
-        ".option seed=[expr {max($seed, 1)}] reltol=1e-4 chgtol=1e-17" ".temp $temp" ".param vdd=$vdd" \
-        ".include $netlist"
-    return [join $lines \n]
+    set models [kit_header $corner [dict get $::specification corners $corner] $seed]
+    return "$models\n.option reltol=1e-4 chgtol=1e-17\n.include $netlist"
 }
 
-# A bench as signoff runs it, with the ramp's time points printed after the tran line
+# A bench as signoff runs it, with its include files in line and the ramp's time
+# points printed after the tran line
 proc bench_deck {name seed {netlist {}} {corner tt}} {
     set body [lrange [split [slurp [file join $::root benches $name.sp]] \n] 1 end]
     set deck {}
     foreach line $body {
-        lappend deck [string map [list {$ROOT} $::root] $line]
+        set line [string map [list {$ROOT} $::root] $line]
+        if {[regexp {^\.include "(.*)"$} $line -> path]} {
+            set line [string map [list {$ROOT} $::root] [slurp $path]]
+        }
+        lappend deck $line
         if {[string match "tran *" $line]} {
             lappend deck {let ramp_points = mean(time lt 10m) * length(time)} \
                 {echo "ramp_points = $&ramp_points"}
@@ -176,11 +169,7 @@ test frontend-dem-mismatch {the units of the sample differ by more than the tole
 # about 0.01 % at this sample. That case passes only while the ratio_p5 row of
 # signoff/pending names dem_hand; within 0.005 % it fails, to get the name removed.
 proc listed {name} {
-    set pending [slurp [file join $::root signoff pending]]
-    if {![regexp -line {^frontend:spec:ratio_p5\S*\s+(.*)$} $pending -> reason]} {
-        return 0
-    }
-    return [regexp "\\m$name\\M" $reason]
+    listed_in frontend:spec:ratio_p5 $name
 }
 
 test frontend-dem-drawn {on the drawn cell the bench and the operating points agree within 0.005 %, or the miss is listed} -body {

@@ -88,6 +88,36 @@ proc write_sizes {sizes schematic} {
         leftovers [llength [glob -nocomplain -directory $folder -types {f hidden} .$cell.*]]]
 }
 
+# Kit models, temperature and supply of a specification corner, ahead of a deck.
+# With seed > 0 the mismatch sections are loaded and the seed is set.
+proc kit_header {name corner {seed 0}} {
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set mos [dict get $corner process]
+    set mismatch [expr {$seed > 0 ? "_mismatch" : ""}]
+    set lines [list "* $name[expr {$seed > 0 ? ", seed $seed" : ""}]"]
+    foreach {file section} [list cornerMOSlv.lib mos_$mos cornerMOShv.lib mos_$mos \
+            cornerRES.lib res_[dict get $corner res] cornerCAP.lib cap_[dict get $corner cap] \
+            cornerHBT.lib hbt_[dict get $corner hbt]] {
+        lappend lines ".lib [file join $models $file] $section$mismatch"
+    }
+    if {$seed > 0} {
+        lappend lines ".option seed=$seed"
+    }
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]
+}
+
+# Whether the reason of a signoff/pending row names a case. The row is given by the
+# start of its key, so that frontend:spec:ratio_p5 finds frontend:spec:ratio_p5*.
+proc listed_in {row name} {
+    set pending [slurp [file join $::root signoff pending]]
+    set pattern "^[regsub -all {[][\\*+?.^$(){}|]} $row {\\&}]\\S*\\s+(.*)\$"
+    if {![regexp -line $pattern $pending -> reason]} {
+        return 0
+    }
+    return [regexp "\\m$name\\M" $reason]
+}
+
 # Environment variable saved for a test, whether set or not
 proc env_save {name} {
     if {[info exists ::env($name)]} {

@@ -265,17 +265,7 @@ test sampler-closest-point {a limit that no size meets stops the command with th
 
 # Settling time constant in ngspice
 proc corner_header {name} {
-    set corner [dict get $::specification corners $name]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set mos [dict get $corner process]
-    set lines [list "* $name" \
-        ".lib [file join $models cornerMOSlv.lib] mos_$mos" \
-        ".lib [file join $models cornerMOShv.lib] mos_$mos" \
-        ".lib [file join $models cornerRES.lib] res_[dict get $corner res]" \
-        ".lib [file join $models cornerCAP.lib] cap_[dict get $corner cap]" \
-        ".lib [file join $models cornerHBT.lib] hbt_[dict get $corner hbt]" \
-        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"]
-    return [join $lines \n]
+    kit_header $name [dict get $::specification corners $name]
 }
 
 test sampler-settling-second-simulation {the time constant at ss_hot is within 15 % of a fit to an ngspice transient} -body {
@@ -338,11 +328,7 @@ proc predict_at {name} {
 }
 
 proc listed {name} {
-    set pending [slurp [file join $::root signoff pending]]
-    if {![regexp -line {^plan:tool:prediction_tests\s+(.*)$} $pending -> reason]} {
-        return 0
-    }
-    return [regexp "\\m$name\\M" $reason]
+    listed_in plan:tool:prediction_tests $name
 }
 
 proc agreement {name corner label} {
