@@ -45,6 +45,13 @@ namespace eval spec {
         ron_agreement       percent
         leakage_agreement   percent
         injection_agreement percent
+        leakage_goal        current
+        held_error_goal     voltage
+        ratio_p2_goal       percent
+        ratio_p3_goal       percent
+        ratio_p5_goal       percent
+        supply_goal         current
+        area_goal           area
     }
 
     variable processes {tt ss ff sf fs}
