@@ -1,65 +1,89 @@
 * ratio: DEM-averaged Q1 current at p = 2, 3 and 5 against p = 1, with p interleaved
 * The sampler holds throughout, so its track charge never enters the averages.
 * timing, for the sources and for the control section
-.param tstep=250n tfirst=10.02m settle=140n window=100n
-.csparam tstep=250n tfirst=10.02m settle=140n window=100n
+.param tramp=10u tfirst=30u tstep=2u window=100n tstop={tfirst+25*tstep+10n}
+.csparam tramp=10u tfirst=30u tstep=2u window=100n tstop={tfirst+25*tstep+10n}
 
 xdut vout sample sel5 sel4 sel3 sel2 sel1 sel0 qe vdd vss frontend
-vdd vdd 0 pwl(0 0 10m {vdd})
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
 vqe qe vss 0
 vsample sample 0 0
 
 * sequencer inputs, 0 V to 1 V. From tfirst p goes 5 (unmeasured), then 1 2 3 5 six
-* times, changing half a step before each edge.
+* times, changing half a step before each edge. Each step is one 2 us conversion.
 vclk clk early pulse(0 1 {tfirst} 1n 1n {tstep/2} {tstep})
 vp0 p0 0 pulse(1 0 {tfirst+1.5*tstep} 1n 1n {tstep-1n} {4*tstep})
 vp1 p1 0 pulse(0 1 {tfirst+1.5*tstep} 1n 1n {2*tstep-1n} {4*tstep})
 vp2 p2 0 pulse(1 0 {tfirst+0.5*tstep} 1n 1n {3*tstep-1n} {4*tstep})
 .include "$ROOT/benches/sequencer.inc"
 
-* Breakpoints at both ends of every averaging window, so each holds time points
-vmark mark 0 pulse(0 1 {tfirst+tstep+settle} 1n 1n {window-2n} {tstep})
+* window marks
+* Breakpoints at both ends of each window, the last 100 ns before the next clk edge,
+* so that the window ends fall on time points.
+vmark mark 0 pulse(0 1 {tfirst+2*tstep-window} 1n 1n {window-2n} {tstep})
 rmark mark 0 1meg
 
-* A breakpoint 10 ns ahead of every clk edge. After the ramp the step has grown to
-* 10 us, and from there ngspice can stall on the first steering edge (timestep too
-* small in QD, seen at ss_cold).
+* A breakpoint 10 ns ahead of every clk edge. After a quiet stretch the step has grown,
+* and from there ngspice can stall on a steering edge (timestep too small in QD, seen
+* at ss_cold).
 vahead ahead 0 pulse(0 1 {tfirst-10n} 1n 1n 5n {tstep})
 rahead ahead 0 1meg
 
-* Gear integration runs through the NaN that the npn13G2's self-heating node gives
-* at sub-femtoampere currents when cold. The figures are averages of microamperes
-* over 100 ns, which reltol 1e-3 moves by under 0.001 % against 1e-4 (ss_cold,
-* nominal) in two thirds of the time. With the default gmin a dead core stalled
-* ngspice on the ramp at ss_cold (timestep too small in QD), and 1e-15 runs through.
+* Gear integration runs through the NaN that the npn13G2's self-heating node gives at
+* sub-femtoampere currents when cold. reltol 1e-3 moves the 100 ns averages by under
+* 0.001 %. gmin 1e-15 lets a dead core run to the end at ss_cold.
 .options method=gear reltol=1e-3 chgtol=1e-15 gmin=1e-15
+
+* no .ic or .nodeset: the core must start on the ramp by itself
+.tran 1n {tstop} 0 1u
 
 .control
 set num_threads=1
-* no .ic or .nodeset: the core must start on the ramp by itself
-tran 1n 10.02626m 0 10u
+run
 let finish = 0
 let finish = time[length(time)-1]
-if finish < 10.0262m
+if finish < tstop - 1n
   echo "ratio: the run stopped at $&finish s"
   quit 1
 end
 
-* step averages, summed by p in the order 1 2 3 5
+* window averages from the running integral of qe
+* Every window comes from the time vector in double precision, because $& would pass
+* it with six digits (100 ns at 10 ms). The windows are printed with twelve.
+set numdgt=12
+let points = length(time)
+let charge = integ(i(vqe))
+let window_from = vector(24) * 0
+let window_until = vector(24) * 0
 let sums = vector(4) * 0
 let step = 1
 while step <= 24
-  let from = tfirst + step * tstep + settle
+  let from = tfirst + (step + 1) * tstep - window
   let until = from + window
-  meas tran qe_step$&step avg i(vqe) from=$&from to=$&until
-  let slot = (step - 1) % 4
-  let sums[slot] = sums[slot] + qe_step$&step
+  let first = floor(mean(time lt from - 1p) * points + 0.5)
+  let last = floor(mean(time le until + 1p) * points + 0.5) - 1
+  if last <= first
+    echo "ratio: no time points in the window of step $&step"
+    quit 1
+  end
+  let index = step - 1
+  let window_from[index] = time[first]
+  let window_until[index] = time[last]
+  let average = (charge[last] - charge[first]) / (time[last] - time[first])
+  let slot = index % 4
+  let sums[slot] = sums[slot] + average
   if step = 1
-    let iu_ua = qe_step1 * 1e6
+    let iu_ua = average * 1e6
   end
   let step = step + 1
 end
+
+* window table, printed against the step number rather than the time vector
+let number = vector(24) + 1
+setscale number
+print window_from window_until
+setscale time
 
 * a dead core must print its figures and fail, so the p = 1 mean never divides by zero
 let unit = max(sums[0], 1e-18)

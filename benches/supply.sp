@@ -2,11 +2,11 @@
 * Each 2 us conversion starts at a DEM edge and ends with a 500 ns track. clk rises
 * 20 ns after sample falls, so the sequencer never moves Q1 under a closing switch.
 * timing, for the sources and for the control section
-.param tconv=2u ttrack=500n tlead=20n tfirst=10.02m
-.csparam tconv=2u ttrack=500n tlead=20n tfirst=10.02m
+.param tramp=10u tfirst=30u tconv=2u ttrack=500n tlead=20n tstop={tfirst+7*tconv+10n}
+.csparam tramp=10u tfirst=30u tconv=2u ttrack=500n tlead=20n tstop={tfirst+7*tconv+10n}
 
 xdut vout sample sel5 sel4 sel3 sel2 sel1 sel0 qe vdd vss frontend
-vdd vdd 0 pwl(0 0 10m {vdd})
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
 vqe qe vss 0
 
@@ -29,35 +29,69 @@ vmark mark 0 pulse(0 1 {tfirst+tconv+1.3u} 1n 1n {150n-2n} {1})
 rmark mark 0 1meg
 
 * A breakpoint 10 ns ahead of every clk edge and every track edge. After the ramp or
-* the hold the step has grown to 10 us or 150 ns, and from there ngspice can stall on
-* the edge (timestep too small, seen at a track edge at tt).
+* the hold the step has grown, and from there ngspice can stall on the edge (timestep
+* too small, seen at a track edge at tt).
 vahead ahead 0 pulse(0 1 {tfirst-10n} 1n 1n {tconv-tlead-ttrack-2n} {tconv})
 rahead ahead 0 1meg
 
 * Gear integration, reltol and gmin as in the ratio bench
 .options method=gear reltol=1e-3 chgtol=1e-15 gmin=1e-15
 
+* no .ic or .nodeset: the core must start on the ramp by itself
+.tran 1n {tstop} 0 1u
+
 .control
 set num_threads=1
-* no .ic or .nodeset: the core must start on the ramp by itself
-tran 1n 10.03401m 0 10u
+run
 let finish = 0
 let finish = time[length(time)-1]
-if finish < 10.034m
+if finish < tstop - 1n
   echo "supply: the run stopped at $&finish s"
   quit 1
 end
 
+* window averages from the running integrals
+* The windows come from the time vector in double precision, because $& would pass
+* them with six digits. They are printed with twelve.
+set numdgt=12
+let points = length(time)
+let supply_charge = integ(i(vdd))
+let unit_charge = integ(i(vqe))
+let window_from = vector(2) * 0
+let window_until = vector(2) * 0
+
 * conversions 1 to 6, from DEM edge to DEM edge
 let from = tfirst + tconv
 let until = tfirst + 7 * tconv
-meas tran supply avg i(vdd) from=$&from to=$&until
+let first = floor(mean(time lt from - 1p) * points + 0.5)
+let last = floor(mean(time le until + 1p) * points + 0.5) - 1
+if last <= first
+  echo "supply: no time points in the supply window"
+  quit 1
+end
+let window_from[0] = time[first]
+let window_until[0] = time[last]
+let idd_ua = -1e6 * (supply_charge[last] - supply_charge[first]) / (time[last] - time[first])
+
+* qe before the first measured track
 let from = tfirst + tconv + 1.3u
 let until = from + 150n
-meas tran unit avg i(vqe) from=$&from to=$&until
+let first = floor(mean(time lt from - 1p) * points + 0.5)
+let last = floor(mean(time le until + 1p) * points + 0.5) - 1
+if last <= first
+  echo "supply: no time points in the unit window"
+  quit 1
+end
+let window_from[1] = time[first]
+let window_until[1] = time[last]
+let iu_ua = 1e6 / 5 * (unit_charge[last] - unit_charge[first]) / (time[last] - time[first])
 
-let idd_ua = -supply * 1e6
-let iu_ua = unit * 1e6 / 5
+* window table, printed against its row number rather than the time vector
+let number = vector(2) + 1
+setscale number
+print window_from window_until
+setscale time
+
 echo "idd_ua = $&idd_ua"
 echo "iu_ua = $&iu_ua"
 .endc

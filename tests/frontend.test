@@ -25,19 +25,13 @@ proc header {seed {netlist {}} {corner tt}} {
     return "$models\n.option reltol=1e-4 chgtol=1e-17\n.include $netlist"
 }
 
-# A bench as signoff runs it, with its include files in line and the ramp's time
-# points printed after the tran line
+# A bench as signoff runs it, with the ramp's time points printed after the run line
 proc bench_deck {name seed {netlist {}} {corner tt}} {
-    set body [lrange [split [slurp [file join $::root benches $name.sp]] \n] 1 end]
     set deck {}
-    foreach line $body {
-        set line [string map [list {$ROOT} $::root] $line]
-        if {[regexp {^\.include "(.*)"$} $line -> path]} {
-            set line [string map [list {$ROOT} $::root] [slurp $path]]
-        }
+    foreach line [bench_lines [file join $::root benches $name.sp]] {
         lappend deck $line
-        if {[string match "tran *" $line]} {
-            lappend deck {let ramp_points = mean(time lt 10m) * length(time)} \
+        if {$line eq "run"} {
+            lappend deck {let ramp_points = mean(time lt tramp) * length(time)} \
                 {echo "ramp_points = $&ramp_points"}
         }
     }
@@ -69,6 +63,7 @@ proc simulate {deck expect} {
         return -code error "ngspice says \"$complaint\""
     }
     set result [figures $log]
+    dict set result log $log
     foreach name $expect {
         if {![dict exists $result $name]} {
             return -code error "ngspice printed no $name"
@@ -117,7 +112,8 @@ for {set start 0} {$start < 6} {incr start} {
 # error from output conductance is in it. The steering edges pump charge into vcasc,
 # which the operating points never see, so the comparison is made twice: with vcasc
 # held by a source at about its level (0.35 V), which isolates the bench's steps and
-# windows, and on the cell as drawn, where the difference is the pumping.
+# windows, and on the cell as drawn, where what is left of the pumping at the end of
+# each conversion shows.
 set seed 7
 set forced [file join [scratch] frontend.spice]
 spill $forced [regsub -line {^(\.subckt bias .*)$} [slurp $netlist] "\\1\nVforced vcasc vss 0.35"]
@@ -145,6 +141,7 @@ test frontend-same-sample {the bench's first step (unit 0 alone) is the operatin
 } -result 1
 
 test frontend-dem-hand {with vcasc held, the bench's p = 5 error is the one the operating points give, within 0.005 %} -body {
+    puts "DEM average with vcasc held: bench [dict get $held ratio error_p5_pct] %, by hand [dict get $held expected] %"
     if {[difference $held] > 0.005} {
         return "bench [dict get $held ratio error_p5_pct] %, by hand [dict get $held expected] %"
     }
@@ -165,9 +162,9 @@ test frontend-dem-mismatch {the units of the sample differ by more than the tole
     expr {([tcl::mathfunc::max {*}$units] - [tcl::mathfunc::min {*}$units]) / [mean $units] > 0.0005}
 } -result 1
 
-# On the drawn cell the pumping of vcasc moves the bench from the operating points by
-# about 0.01 % at this sample. That case passes only while the ratio_p5 row of
-# signoff/pending names dem_hand; within 0.005 % it fails, to get the name removed.
+# With 2 us steps the divider has drained vcasc by each window, and the drawn cell
+# agreed within 0.002 % at this sample. Past 0.005 % the case passes only while the
+# ratio_p5 row of signoff/pending names dem_hand, and within it only while it doesn't.
 proc listed {name} {
     listed_in frontend:spec:ratio_p5 $name
 }
@@ -187,9 +184,10 @@ test frontend-dem-drawn {on the drawn cell the bench and the operating points ag
 
 set ratio [dict get $drawn ratio]
 
-# Ramp points. Measured 1078 for the ratio bench and 1077 for the supply bench at tt
-# with the 10 us largest step. Without it ngspice would hold the step to the 1 ns print step.
-set ramp_bound 1200
+# Ramp points. Measured 317 for the ratio bench and 310 for the supply bench at tt with
+# the 1 us largest step. Without it ngspice holds the step to the 1 ns print step, and
+# the stand-in's ramp took 10,028 points.
+set ramp_bound 400
 
 proc ramp {figures} {
     if {![dict exists $figures ramp_points]} {
@@ -202,11 +200,11 @@ proc ramp {figures} {
     expr {$points <= $::ramp_bound ? "ok" : "[format %.0f $points] points"}
 }
 
-test frontend-ramp-bound {1200 ramp points pass, 1201 fail, and a missing or garbled count fails} -body {
-    list [ramp {ramp_points 1200}] [ramp {ramp_points 1201}] [ramp {iu_ua 4}] [ramp {ramp_points x}]
-} -result {ok {1201 points} {no ramp_points} {ramp_points is x}}
+test frontend-ramp-bound {400 ramp points pass, 401 fail, and a missing or garbled count fails} -body {
+    list [ramp {ramp_points 400}] [ramp {ramp_points 401}] [ramp {iu_ua 4}] [ramp {ramp_points x}]
+} -result {ok {401 points} {no ramp_points} {ramp_points is x}}
 
-test frontend-ramp-ratio {the ratio bench crosses its 10 ms ramp in at most 1200 time points} -body {
+test frontend-ramp-ratio {the ratio bench crosses its 10 us ramp in at most 400 time points} -body {
     puts "ratio bench: [format %.0f [dict get $ratio ramp_points]] ramp points"
     ramp $ratio
 } -result ok
@@ -237,10 +235,18 @@ test frontend-supply-hand {idd is the p = 5 operating point's supply plus the sa
     return ok
 } -result ok
 
-test frontend-ramp-supply {the supply bench crosses its 10 ms ramp in at most 1200 time points} -body {
+test frontend-ramp-supply {the supply bench crosses its 10 us ramp in at most 400 time points} -body {
     puts "supply bench: [format %.0f [dict get $supply ramp_points]] ramp points"
     ramp $supply
 } -result ok
+
+test frontend-windows-ratio {on the drawn cell the ratio bench's windows lie within 1 ns of the last 100 ns of each conversion} -body {
+    window_faults [dict get $ratio log] [ratio_windows [first_edge ratio]]
+} -result {}
+
+test frontend-windows-supply {the supply bench's windows lie within 1 ns of the intended ones} -body {
+    window_faults [dict get $supply log] [supply_windows [first_edge supply]]
+} -result {}
 
 # A core without its start-up kick stays dead on the ramp at ss_cold. At tt leakage
 # starts it all the same.

@@ -118,6 +118,119 @@ proc listed_in {row name} {
     return [regexp "\\m$name\\M" $reason]
 }
 
+# A bench's lines after its title, as signoff runs it: $ROOT named and every include
+# in line
+proc bench_lines {path} {
+    set lines {}
+    foreach line [lrange [split [slurp $path] \n] 1 end] {
+        set line [string map [list {$ROOT} $::root] $line]
+        if {[regexp {^\.include "(.*)"$} $line -> included]} {
+            set line [string map [list {$ROOT} $::root] [slurp $included]]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# Averaging windows that a bench log shows, as {from until} in seconds: the rows of
+# its window_from and window_until table, and the from= and to= of every meas line
+proc printed_windows {log} {
+    set windows {}
+    set table 0
+    foreach line [split $log \n] {
+        if {[regexp {^Index\s+number\s+window_from\s+window_until\s*$} $line]} {
+            set table 1
+            continue
+        }
+        if {$table && [string match ---* $line]} {
+            continue
+        }
+        if {$table && [regexp {^\d+\s} $line]} {
+            lassign [regexp -inline {^\d+\s+\S+\s+(\S+)\s+(\S+)\s*$} $line] - from until
+            if {![string is double -strict $from] || ![string is double -strict $until]} {
+                return -code error "garbled window line: $line"
+            }
+            lappend windows [list $from $until]
+            continue
+        }
+        set table 0
+        if {[regexp {\sfrom=\s*(\S+)\s+to=\s*(\S+)} $line -> from until]} {
+            if {![string is double -strict $from] || ![string is double -strict $until]} {
+                return -code error "garbled meas window: $line"
+            }
+            lappend windows [list $from $until]
+        }
+    }
+    return $windows
+}
+
+# What is wrong with a bench log's windows against the intended ones, or "". Each
+# window shown must lie within 1 ns of an intended one at both ends, and each intended
+# one must be shown.
+proc window_faults {log intended} {
+    foreach word {failed insertnumber} {
+        if {[regexp -nocase -line "^.*$word.*$" $log line]} {
+            return "the log says $word: [string trim $line]"
+        }
+    }
+    if {[catch {printed_windows $log} windows]} {
+        return $windows
+    }
+    if {$windows eq ""} {
+        return "no windows in the log"
+    }
+    set faults {}
+    set found {}
+    foreach window $windows {
+        lassign $window from until
+        set match -1
+        foreach goal $intended {
+            lassign $goal goal_from goal_until
+            if {abs($from - $goal_from) <= 1e-9 && abs($until - $goal_until) <= 1e-9} {
+                set match [lsearch -exact $intended $goal]
+                break
+            }
+        }
+        if {$match < 0} {
+            lappend faults [format "window %.9g to %.9g s is not an intended one" $from $until]
+        } else {
+            lappend found $match
+        }
+    }
+    for {set index 0} {$index < [llength $intended]} {incr index} {
+        if {$index ni $found} {
+            lappend faults [format "no window %.9g to %.9g s" {*}[lindex $intended $index]]
+        }
+    }
+    return [join $faults "; "]
+}
+
+# The readout's timing in the ratio bench: 2 us conversions, each averaged over its
+# last 100 ns, after the unmeasured one that starts at first
+proc ratio_windows {first} {
+    set windows {}
+    for {set step 1} {$step <= 24} {incr step} {
+        set until [expr {$first + ($step + 1) * 2e-6}]
+        lappend windows [list [expr {$until - 100e-9}] $until]
+    }
+    return $windows
+}
+
+# The supply bench's six conversions, and its unit window before the first track
+proc supply_windows {first} {
+    list [list [expr {$first + 2e-6}] [expr {$first + 14e-6}]] \
+        [list [expr {$first + 3.3e-6}] [expr {$first + 3.45e-6}]]
+}
+
+# First DEM edge of a bench, from its .param line, in seconds
+proc first_edge {name} {
+    set text [slurp [file join $::root benches $name.sp]]
+    if {![regexp -line {^\.param .*\mtfirst=([0-9.]+)([mun]?)\M} $text -> number prefix]} {
+        error "benches/$name.sp gives no tfirst"
+    }
+    expr {$number * [dict get {"" 1.0 m 1e-3 u 1e-6 n 1e-9} $prefix]}
+}
+
 # Environment variable saved for a test, whether set or not
 proc env_save {name} {
     if {[info exists ::env($name)]} {
