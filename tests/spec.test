@@ -262,4 +262,108 @@ test spec-unsafe {commands of Tcl are not there} -body {
     variant_refusal {^units\s+6$} {units [exec true]}
 } -result {variant.spec:12: unknown key "exec"}
 
+# Our ratio_p5_cold row against the locked ratio_p5 row, through python3's tomllib.
+# The two must share figure, limits, unit and statistic, and the own row's corners
+# must be the locked row's.
+proc cold_differences {own} {
+    set script {
+import sys, tomllib
+def rows(path):
+    with open(path, "rb") as handle:
+        return {row["name"]: row for row in tomllib.load(handle).get("spec", [])}
+own = rows(sys.argv[1]).get("ratio_p5_cold")
+locked = rows(sys.argv[2]).get("ratio_p5")
+for name, row in (("own", own), ("locked", locked)):
+    if row is None:
+        print(name, "none")
+        continue
+    print(name, row.get("figure", "-"), row.get("min", "-"), row.get("max", "-"), row.get("unit", "-"),
+          row.get("statistic", "-"), "{" + " ".join(row.get("corners", [])) + "}", int(row.get("stretch", False)))
+}
+    set outcome [run python3 -c $script $own [file join $::root signoff frontend.limits.toml]]
+    if {[dict get $outcome code] != 0} {
+        error "python3 can't read the rows: [dict get $outcome stderr]"
+    }
+    set rows {}
+    foreach line [split [string trim [dict get $outcome stdout]] \n] {
+        dict set rows [lindex $line 0] [lrange $line 1 end]
+    }
+    foreach side {own locked} {
+        if {[dict get $rows $side] eq "none"} {
+            return [list "no [expr {$side eq "own" ? "ratio_p5_cold" : "locked ratio_p5"}] row"]
+        }
+    }
+    set differences {}
+    foreach key {figure min max unit statistic} mine [lrange [dict get $rows own] 0 4] \
+            theirs [lrange [dict get $rows locked] 0 4] {
+        if {$mine ne $theirs} {
+            lappend differences "$key $mine against $theirs"
+        }
+    }
+    foreach corner [lindex [dict get $rows own] 5] {
+        if {$corner ni [lindex [dict get $rows locked] 5]} {
+            lappend differences "corner $corner is not one of ratio_p5's"
+        }
+    }
+    if {[lindex [dict get $rows own] 5] eq ""} {
+        lappend differences "no corners"
+    }
+    if {[lindex [dict get $rows own] 6]} {
+        lappend differences "stretch"
+    }
+    return $differences
+}
+
+# A copy of signoff/frontend.toml with one line of the ratio_p5_cold row replaced
+proc cold_variant {pattern replacement} {
+    set text [slurp [file join $::root signoff frontend.toml]]
+    set start [string first {name = "ratio_p5_cold"} $text]
+    set end [string first {[[} $text $start]
+    set row [string range $text $start [expr {$end - 1}]]
+    if {[regsub -line -- $pattern $row $replacement changed] != 1} {
+        error "cold_variant: \"$pattern\" does not match one line of the row"
+    }
+    set path [file join [scratch] frontend.toml]
+    spill $path [string replace $text $start [expr {$end - 1}] $changed]
+    return $path
+}
+
+test spec-cold-row {ratio_p5_cold has the figure, limits, unit and statistic of the locked ratio_p5 row, at one of its corners} -body {
+    cold_differences [file join $root signoff frontend.toml]
+} -result {}
+
+test spec-cold-max {a max just past the locked one is seen} -body {
+    cold_differences [cold_variant {^max = 0.1$} {max = 0.1001}]
+} -result {{max 0.1001 against 0.1}}
+
+test spec-cold-min {a min just inside the locked one is seen} -body {
+    cold_differences [cold_variant {^min = -0.1$} {min = -0.0999}]
+} -result {{min -0.0999 against -0.1}}
+
+test spec-cold-figure {another figure is seen} -body {
+    cold_differences [cold_variant {^figure = .*$} {figure = "ratio.error_p3_pct"}]
+} -result {{figure ratio.error_p3_pct against ratio.error_p5_pct}}
+
+test spec-cold-statistic {another statistic is seen} -body {
+    cold_differences [cold_variant {^statistic = .*$} {statistic = "mean"}]
+} -result {{statistic mean against 3sigma}}
+
+test spec-cold-corner {a corner that the locked row does not name is seen} -body {
+    cold_differences [cold_variant {^corners = .*$} {corners = ["ss_cold", "ss_hot"]}]
+} -result {{corner ss_hot is not one of ratio_p5's}}
+
+test spec-cold-stretch {the row made stretch is seen} -body {
+    cold_differences [cold_variant {^cell = .*$} "cell = \"frontend\"\nstretch = true"]
+} -result {stretch}
+
+test spec-cold-missing {a file without the row fails} -body {
+    cold_differences [cold_variant {^name = .*$} {name = "ratio_p5_colder"}]
+} -result {{no ratio_p5_cold row}}
+
+test spec-cold-garbled {a file that is no TOML fails} -body {
+    set path [file join [scratch] frontend.toml]
+    spill $path "name = \"ratio_p5_cold\n"
+    list [catch {cold_differences $path} message] [string match "python3 can't read the rows: *" $message]
+} -result {1 1}
+
 finish
