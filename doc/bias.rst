@@ -14,7 +14,7 @@ vcasc is a fraction of a Vbe: QC is fed by Mcasc, a copy of a unit, and Rcasc_to
 
 Each switch gate is driven by an inverter whose low rail is vcasc. Its NMOS is strong and its PMOS weak and long, so a gate falls to vcasc quickly and rises to vdd slowly. The switch that takes the current therefore conducts before the other lets go (make before break), so the unit source's drain is never left open at a DEM step.
 
-Every unit that switches pulls one steering gate from vdd down to vcasc, in either direction, and that gate's charge lands on vcasc. The divider behind vcasc is some 90 kOhm, so in the first frontend ratio runs vcasc jumped by 0.3 V at a 5 to 1 step, the unit drains rose towards vdd, pg was kicked by 12 mV and the unit currents took well over 200 ns to come back. The p = 5 ratio error at tt came out at +0.116 % with no mismatch at all. Mbypass, a thin-oxide PMOS with its gate on vcasc and everything else on vdd, now holds vcasc. The tool sizes it so that all six units switching at once move vcasc by no more than 25 mV, which is 8 fingers of 10 um by 10 um (800 um2, about 10 pF). Ideal capacitors of 5 pF and 10 pF in the same runs left 0.08 % and 0.03 % at ss_cold, so the bypass is about the least that leaves a clear margin. The divider still takes about 1 us to drain what the edges pump in, which is the 0.01 % left between a DEM average and its operating points (see the Frontend document).
+Every unit that switches pulls one steering gate from vdd down to vcasc, in either direction, and that gate's charge lands on vcasc. The divider behind vcasc is some 90 kOhm, so in the first frontend ratio runs vcasc jumped by 0.3 V at a 5 to 1 step, the unit drains rose towards vdd, pg was kicked by 12 mV and the unit currents took well over 200 ns to come back. The p = 5 ratio error at tt came out at +0.116 % with no mismatch at all. Mbypass, a thin-oxide PMOS with its gate on vcasc and everything else on vdd, now holds vcasc. The tool sizes it so that all six units switching at once move vcasc by no more than 25 mV, which is 8 fingers of 10 um by 10 um (800 um2, about 10 pF). Ideal capacitors of 5 pF and 10 pF in the same runs left 0.08 % and 0.03 % at ss_cold, so the bypass is about the least that leaves a clear margin. The divider still takes about 1 us to drain what the edges pump in, so the ratio bench averages the end of each 2 us conversion, as the readout samples it (see the Frontend document).
 
 Every node of the cell stays between vss and vdd, because nothing in it is boosted, so no device sees more than the 1.32 V of the highest supply, inside the rating of the thin-oxide devices and of the npn13G2.
 
@@ -172,4 +172,4 @@ tt         6.007 uA           6.007 uA
 ss_cold    0.0001 uA          0.00001 uA
 =========  =================  =================
 
-At tt the core leaves its zero-current state without the start-up branch on either ramp, on the leakage into its nodes, so tt can't show a dead start-up. At ss_cold it stays off on both ramps. In this cell the fast ramp does not hide the dead start-up at ss_cold, unlike the case that the design review describes (C4), but the binding benches still ramp over 10 ms so that no fast edge can start the core for them. With the 10 ms ramp at every corner, the core also started at ss_hot, ff_cold, ff_hot and sf_hot (7.18, 5.23, 9.05 and 8.00 uA). At fs_cold ngspice stopped on a timestep too small at the dump cells after the NaN of the self-heating node, even with gear integration, so that corner gave no value. The patch does not yet take the start-up branch out of the layout, so it no longer builds the views. Its fault entry, against our bias_settle row, comes with the frontend's settle bench, and the patch will then remove the branch from ``layout/bias.tcl`` as well.
+At tt the core leaves its zero-current state without the start-up branch on either ramp, on the leakage into its nodes, so tt can't show a dead start-up. At ss_cold it stays off on both ramps. In this cell the fast ramp does not hide the dead start-up at ss_cold, unlike the case that the design review describes (C4), and the ratio and supply benches now ramp over 10 us. The settle bench, which will carry the fault, keeps the 10 ms ramp. With the 10 ms ramp at every corner, the core also started at ss_hot, ff_cold, ff_hot and sf_hot (7.18, 5.23, 9.05 and 8.00 uA). At fs_cold ngspice stopped on a timestep too small at the dump cells after the NaN of the self-heating node, even with gear integration, so that corner gave no value. The patch does not yet take the start-up branch out of the layout, so it no longer builds the views. Its fault entry, against our bias_settle row, comes with the frontend's settle bench, and the patch will then remove the branch from ``layout/bias.tcl`` as well.

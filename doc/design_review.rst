@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The hazards of this front-end are leakage into the Q1 node, charge moved at the hold edge, settling through r_e of Q1, and benches that can pass on a broken design. Three reviews of the plan found a failing case for each. The tables give the case, the fix in the design and the test or run that covers it. A cover marked *today* runs in CI. One marked *to come* belongs to a cell, bench or tool step that is not built yet, and that step has its row in ``signoff/pending``.
+The hazards of this front-end are leakage into the Q1 node, charge moved at the hold edge, settling through r_e of Q1, and benches that can pass on a broken design. Four reviews of the plan found a failing case for each. The tables give the case, the fix in the design and the test or run that covers it. A cover marked *today* runs in CI. One marked *to come* belongs to a cell, bench or tool step that is not built yet, and that step has its row in ``signoff/pending``.
 
 First review
 ------------
@@ -143,15 +143,50 @@ The third round read the plan for the sequencer, the top cell, its slowly ramped
    * - F4
      - A tran line with no largest step crosses the 10 ms ramp in millions of points.
      - medium
-     - Every ramped bench gives 10 us.
-     - ramp points counted against 1,200 (today, ``tests/frontend.test``, 1,078 measured)
+     - Every ramped bench gives its largest step (1 us on the fast ramps).
+     - ramp points counted against 400 on the 10 us ramps (today, ``tests/frontend.test``, 317 and 310 measured)
    * - F5
      - The hold and ratio runs alone would fill the two-core CI.
      - high
-     - 24 interleaved steps after one unmeasured step, and under 12 core-seconds a run.
-     - one ratio run takes 10.5 to 11.3 core-seconds on the schematic (today, Frontend document); the extracted frontend (to come)
+     - 24 interleaved steps after one unmeasured step. The budget is now kept on the whole CI run (E1).
+     - the run times in the Frontend document (today); the extracted frontend (to come)
    * - B1
      - The steering edges dump gate charge into vcasc, whose divider is some 90 kOhm. The ratio bench gave +0.116 % at p = 5 at tt with no mismatch.
      - high
      - Mbypass holds vcasc, sized by the tool for a 25 mV step when all six units switch.
-     - ratio rows (today, on the schematic); the tool's cascode_kick check (today); the pumping left on vcasc is the listed miss dem_hand (today)
+     - ratio rows (today, on the schematic); the tool's cascode_kick check (today); the DEM hand check on the drawn cell, which agrees with 2 us steps (today, ``tests/frontend.test``)
+
+Fourth review: the bias cell and the frontend schematic
+-------------------------------------------------------
+
+The fourth round read the bias cell, the sequencer and the frontend schematic with their benches and ran ngspice on the schematic netlist at nominal values (D1 to D4). A reading of the changed plan and its CI budget followed (E1 to E4). D3, D4, E2 and E4, on the voltages across devices, belong to the stress bench and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The ratio bench averaged 140 ns to 240 ns into 250 ns steps, inside the 1 us in which the divider drains the charge that each steering edge pumps into vcasc. At ss_cold it read +0.013, +0.050 and +0.001 % for p = 2, 3 and 5, where the readout's timing gives -0.001, -0.010 and -0.033 %.
+     - high
+     - Each ratio step is one 2 us conversion, averaged over its last 100 ns before the next DEM edge.
+     - ratio rows on the changed bench (today, on the schematic); both step lengths at ss_cold in the Frontend document
+   * - D2
+     - ``$&var`` in a control section is written with six significant digits, so at 10 ms every window handed to ``meas`` that way moves to a 100 ns grid.
+     - high
+     - Windows come from the time vector (running integral read at the window's time points), and the benches print them with twelve digits.
+     - ``tests/windows.test``: every window within 1 ns on a stand-in, also at 10.03 ms, where the planted ``$&`` form fails (today); the same check on the benches' runs in ``tests/frontend.test`` (today)
+   * - E1
+     - The whole CI took 56 minutes on two cores before the hold, settle and stress benches and the extracted frontend, and stuck_sequencer alone ran 90 ratio runs.
+     - high
+     - stuck_sequencer names our own row ratio_p5_cold (ratio_p5 at ss_cold, 10 samples), which shares the main run's first ten ss_cold runs. The ratio and supply benches ramp vdd over 10 us.
+     - the fault caught at -1.35 % (today); ratio_p5_cold held to the locked ratio_p5 row (today, ``tests/spec.test``); the two-core CI time in the Frontend document
+   * - E3
+     - A ``.meas`` card with parameter expressions prints its value and then 'failed' when ngspice evaluates the cards again at the end of a batch run, which voids the run.
+     - medium
+     - No bench uses such cards. The windows are taken in the control section.
+     - a log that says failed or insertnumber fails the window check (today, ``tests/windows.test`` and ``tests/frontend.test``)

@@ -39,30 +39,46 @@ In the benches the sequencer runs in ngspice through d_cosim, set up in ``benche
 Benches
 -------
 
-Both benches ramp vdd from 0 V over 10 ms with no initial condition, and the tran line gives its largest step (10 us), so the ramp takes about 1,080 time points. The sequencer takes one edge at 1 us, before vdd has risen, so that p = 5 units carry current into Q1 through the ramp. With Q1 left empty until the first DEM step, ngspice stalled there in 2 of 30 samples at ss_cold (timestep too small in QD). Clocking starts 20 us after the ramp, and a breakpoint 10 ns ahead of each edge keeps ngspice from striding into it from a long step.
+The ratio and supply benches ramp vdd from 0 V over 10 us with no initial condition and start clocking 20 us after the ramp. The settle bench, which will carry the dead_startup fault, keeps a 10 ms ramp. A core without its start-up branch stays off on the fast ramp as well (see the dead core below), and at ss_cold a first DEM edge at 130 us instead of 30 us moved no ratio figure by more than 0.00001 %. The ``.tran`` card of each deck gives a largest step of 1 us, so the ramp takes about 310 time points. The sequencer takes one edge at 1 us, while vdd is still low, so that p = 5 units carry current into Q1 through the ramp. With Q1 left empty until the first DEM step, ngspice stalled there in 2 of 30 samples at ss_cold (timestep too small in QD). A breakpoint 10 ns ahead of each edge keeps ngspice from striding into it from a long step.
 
-The ratio bench holds the sampler and runs one unmeasured step at p = 5, then 24 DEM steps of 250 ns with p in the order 1, 2, 3, 5, so each p goes once round its own rotation. It averages the qe current from 140 ns to 240 ns into each step, a window bounded by breakpoints so that it always holds time points, and prints each step's average as qe_step1 to qe_step24. error_pN_pct is the mean of the p = N steps over N times the mean of the p = 1 steps, less one. iu_ua is the first measured step, unit 0 alone.
+The ratio bench holds the sampler and runs one unmeasured step at p = 5, then 24 DEM steps with p in the order 1, 2, 3, 5, so each p goes once round its own rotation. Each step is one 2 us conversion, and the bench averages the qe current over its last 100 ns, up to the next DEM edge, which is where the readout samples Q1. Each steering edge pumps charge into vcasc, and the divider drains it with a time constant near 1 us, so a shorter step would average inside that transient. error_pN_pct is the mean of the p = N steps over N times the mean of the p = 1 steps, less one. iu_ua is the first measured step, unit 0 alone.
 
-The supply bench holds sample high through the ramp, so that Chold rises with the Q1 node, and then runs one unmeasured conversion and six 2 us conversions at p = 5. The first track from an empty Chold stalled ngspice at ss_cold. The sampler tracks the last 500 ns of each, and clk rises 20 ns after sample falls. idd_ua is the vdd current averaged from the first measured DEM edge to the seventh, and iu_ua is the qe current before the first measured track, over five.
+The supply bench holds sample high through the ramp, so that Chold rises with the Q1 node, and then runs one unmeasured conversion and six 2 us conversions at p = 5. The first track from an empty Chold stalled ngspice at ss_cold. The sampler tracks the last 500 ns of each conversion, and clk rises 20 ns after sample falls. idd_ua is the vdd current averaged from the first measured DEM edge to the seventh, and iu_ua is the qe current before the first measured track, over five.
 
-Neither bench stops on a dead bias. A core without its start-up kick prints iu_ua = 2.5e-5 uA and a p = 5 error of -88 % at ss_cold, which fail the bias_ratio and ratio rows. Our own rows bias_ratio and bias_supply hold iu_ua at 3 uA or more on the same runs as the locked rows.
+Windows. ngspice writes ``$&var`` with six significant digits, so a window handed to ``meas`` that way lands on a 100 ns grid once the run is 10 ms long. Both benches therefore take their windows from the time vector. The running integral of the current (``integ``) is read at the time points that bound the window, which breakpoints put exactly at its ends, and its difference over the window's length is the average. Each bench prints its windows as a table (window_from, window_until) with twelve digits. ``tests/windows.test`` runs both benches on a stand-in frontend whose figures are known by hand (iu_ua 6.00 uA, and -0.1, -0.2 and -0.4 % for p = 2, 3 and 5) and holds every window within 1 ns of the intended one, also with the first DEM edge moved to 10.0301234 ms. There the ``$&`` form (the planted ``tests/cases/ratio_six_digits.patch``) misses each window by 23 ns and fails. A log that says failed or insertnumber fails the same check. ``tests/frontend.test`` applies it to the benches' runs on the frontend netlist.
 
-The settings of the ``.options`` line come from failed and slow runs. Gear integration runs through the npn13G2's self-heating node, which gives NaN at sub-femtoampere currents when cold. reltol 1e-3 and chgtol 1e-15 cut a ratio run to about two thirds of its time (13 s against 20 s, with five runs side by side at tt) and move its figures by under 0.001 %, and gmin 1e-15 let a dead core run to the end at ss_cold where the default stalled on the ramp.
+Neither bench stops on a dead bias. With ``tests/faults/dead_startup.patch`` applied to a copy, the ratio bench at ss_cold (``signoff sim ... ratio --corner ss_cold --schematic --samples 0``, commit 22312c6) printed iu_ua = 3.7e-6 uA and a p = 5 error of -84 %, and the supply bench iu_ua = 1.6e-6 uA, which fail the bias_ratio, bias_supply and ratio rows. Our own rows bias_ratio and bias_supply hold iu_ua at 3 uA or more on the same runs as the locked rows.
+
+The settings of the ``.options`` line come from failed and slow runs. Gear integration runs through the npn13G2's self-heating node, which gives NaN at sub-femtoampere currents when cold. reltol 1e-3 and chgtol 1e-15 move the figures by under 0.001 %, and gmin 1e-15 let a dead core run to the end at ss_cold where the default stalled on the ramp.
+
+Step length
+~~~~~~~~~~~
+
+The first ratio bench ran 24 steps of 250 ns and averaged 140 ns to 240 ns into each, inside the vcasc transient. Both benches were run at ss_cold with no mismatch on the schematic (``signoff sim``, the 2 us bench of commit 22312c6 and the 250 ns one as it stood in commit b401cd0, with its 10 ms ramp).
+
+==============================================  ===============  ===============  ===============
+bench                                           p = 2 (%)        p = 3 (%)        p = 5 (%)
+==============================================  ===============  ===============  ===============
+250 ns steps, 140 ns to 240 ns into each step   +0.0125          +0.0500          +0.0010
+2 us steps, last 100 ns of each step            -0.0010          -0.0097          -0.0333
+==============================================  ===============  ===============  ===============
+
+The short steps read up to 0.06 % off, and at p = 5 they read kinder than the readout would.
 
 Results on the schematic
 ------------------------
 
-The figures below are from ``signoff run signoff/frontend.toml`` on the tree of commit fc59cbb, on the schematic netlist. Each ratio row is the mean less and plus 3 sigma of 30 samples, and every row is met.
+The figures below are from ``signoff run signoff/frontend.toml`` on the tree of commit 22312c6, on the schematic netlist, with 2 us ratio steps. Each ratio row is the mean less and plus 3 sigma of 30 samples, and every row is met.
 
-=========  ==================  ==================  ==================  ===================
-corner     ratio p = 2 (%)     ratio p = 3 (%)     ratio p = 5 (%)     iu_ua over samples
-=========  ==================  ==================  ==================  ===================
-tt         0.0060 to 0.0085    0.0168 to 0.0192    -0.0092 to -0.0049  5.60 to 6.62
-ss_cold    0.0036 to 0.0186    0.0331 to 0.0643    -0.0087 to 0.0117   3.77 to 4.44
-ff_hot     -0.0144 to -0.0116  -0.0165 to -0.0113  -0.0366 to -0.0290  8.46 to 10.00
-=========  ==================  ==================  ==================  ===================
+=========  ====================  ====================  ====================  ===================
+corner     ratio p = 2 (%)       ratio p = 3 (%)       ratio p = 5 (%)       iu_ua over samples
+=========  ====================  ====================  ====================  ===================
+tt         -0.0028 to -0.0020    -0.0072 to -0.0057    -0.0169 to -0.0139    5.61 to 6.63
+ss_cold    -0.0018 to -0.0003    -0.0119 to -0.0078    -0.0396 to -0.0278    3.77 to 4.45
+ff_hot     -0.0208 to -0.0168    -0.0296 to -0.0245    -0.0401 to -0.0340    8.46 to 10.00
+=========  ====================  ====================  ====================  ===================
 
-The worst is p = 3 at ss_cold, 0.064 % against 0.1 %. The spread over mismatch is small, because DEM cancels the units' mismatch. Most of what is left is the static error from the units' output conductance and the steering edges' charge on vcasc, which the bypass holds down. Before Mbypass the same bench gave +0.116 % at p = 5 at tt with no mismatch at all (see the Bias cell document).
+The worst is p = 5 at ff_hot, -0.040 % against 0.1 %. The spread over mismatch is small, because DEM cancels the units' mismatch. What is left is mostly the static error from the units' output conductance, which grows with the change of Vbe between p and 1, so every figure is negative and p = 5 is the largest. ratio_p5_cold, the same figure over the first 10 samples at ss_cold, gives -0.0398 % to -0.0285 %. Before Mbypass the 250 ns bench gave +0.116 % at p = 5 at tt with no mismatch at all (see the Bias cell document).
 
 =========  ==========  ======
 corner     idd_ua      iu_ua
@@ -78,30 +94,30 @@ fs_cold    43.28       4.658
 
 The supply current is worst at ff_hot, 82.6 uA against 100 uA. It follows the unit current, which is PTAT and highest with the bcs rppd.
 
-With the stuck_sequencer patch, whose counters never advance, the ratio_p5 row fails on the schematic at -1.27 % (mean less 3 sigma at ss_cold), because each p then always takes the same units and their mismatch no longer cancels.
+With the stuck_sequencer patch, whose counters never advance, ratio_p5_cold fails at -1.35 % (mean less 3 sigma of 10 samples at ss_cold), because each p then always takes the same units and their mismatch no longer cancels. The fault runs only those 10 runs.
 
 Hand checks
 -----------
 
 ``tests/frontend.test`` holds the benches against calculations made from operating points of the same mismatch sample (seed 7 at tt) on the same netlist.
 
-DEM average. Operating points give each unit's current alone and the current of each of the six p = 5 windows. The p = 5 error that DEM should give is the mean of the windows over five times the mean of the units, less one, which keeps the static error from output conductance. With vcasc held by an ideal source at 0.35 V, the bench's first step matches unit 0's operating point to 0.01 %, and its p = 5 error matches the hand figure within 0.005 % (-0.0177 % against -0.0171 %). Leaving one window or one unit out of the hand figure moves it further than that. On the cell as drawn the bench gives -0.0072 % and the operating points -0.0170 %. The steering edges pump charge into vcasc, which the divider drains with a time constant near 1 us, and the operating points never see that. This case stays listed as dem_hand in the ratio_p5 row of ``signoff/pending``.
+DEM average. Operating points give each unit's current alone and the current of each of the six p = 5 windows. The p = 5 error that DEM should give is the mean of the windows over five times the mean of the units, less one, which keeps the static error from output conductance. With vcasc held by an ideal source at 0.35 V, the bench's first step matches unit 0's operating point to 0.01 %, and its p = 5 error matches the hand figure within 0.005 % (-0.0174 % against -0.0174 %, 0.00004 % apart). Leaving one window or one unit out of the hand figure moves it further than that. On the cell as drawn the bench gives -0.0152 % and the operating points -0.0170 %, also within 0.005 %, because the divider has drained the charge that the steering edges pump into vcasc by the end of each 2 us step. With the 250 ns steps the drawn cell gave -0.0072 % against -0.0170 %, and that case was a listed miss. These figures are from ``make test`` on commit 22312c6.
 
 Supply. The p = 5 operating point's vdd current plus the charge that the sampler alone draws from vdd in one clocked conversion, over 2 us, comes within 10 % of the bench's idd_ua at tt.
 
 Run times
 ---------
 
-==================================  =====================  ====================================================
-run                                 time                   source
-==================================  =====================  ====================================================
-one ratio run                       10.5 to 11.3 core-s    tt and ss_cold sample 1, schematic, commit fc59cbb
-one supply run                      7.3 to 8.5 core-s      tt and ss_cold, schematic, commit fc59cbb
-building the sequencer's library    13 s                   vlnggen with Verilator and g++
-``signoff run`` on 8 cores          7 min 43 s             tree of commit fc59cbb, 41 core-min
-``signoff run`` on 2 cores          29 min 34 s            commit 857617e, ``taskset -c 0,1``
-whole ``.ci/run`` on 8 cores        15 min 2 s             clean clone of commit fc59cbb, empty HOME
-whole ``.ci/run`` on 2 cores        42 min 21 s            clean clone of commit 857617e, ``taskset -c 2,3``
-==================================  =====================  ====================================================
+Each run below was timed alone on one core of an 8-core machine (``taskset``). The times of whole sign-off and CI runs are in the README.
 
-A ratio run stays under the 12 core-seconds that the CI budget allows, with little to spare, and most of it goes to the 25 steering edges. The ramp takes about 2.5 s of it. A supply run is longer than the 4 core-seconds planned for the other benches, because its seven track edges cost as much as the ratio bench's steps, but it runs only seven times. Both will be slower on the extracted frontend. The 2-core CI ran while the 2-core signoff run had the two other cores, so it may read a little long.
+==================================  =====================  ==============================================================
+run                                 time                   source
+==================================  =====================  ==============================================================
+one ratio run                       17.2 to 17.4 core-s    tt and ss_cold sample 1, schematic, commit 22312c6
+one ratio run, 250 ns steps         19.9 core-s            ss_cold, no mismatch, the bench of commit b401cd0 (10 ms ramp)
+one supply run                      13.1 core-s            tt, schematic, commit 22312c6
+one supply run, 10 ms ramp          14.9 core-s            tt, the bench of commit b401cd0
+building the sequencer's library    13 s                   vlnggen with Verilator and g++
+==================================  =====================  ==============================================================
+
+Most of a ratio run goes to its 25 steering edges, so the longer steps cost nothing, and the fast ramp saves about 2 s. The stuck_sequencer fault now runs 10 ratio runs instead of 90. A supply run costs about as much as the ratio bench's steps, because of its seven track edges, but it runs only seven times. Both will be slower on the extracted frontend.

@@ -49,7 +49,6 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 | `make char` from an empty `build/char` | 2 min 26 s | 7 min 7 s | inside the whole `.ci/run`, commit 81f67d2 |
 | `signoff run` alone | 7 min 43 s | 29 min 34 s | with the frontend's ratio and supply benches and the stuck_sequencer fault, 8 cores on the tree of commit fc59cbb, 2 cores on commit 857617e |
 | one startup run (10 ms ramp) | 2.7 s to 3.2 s on one core | | `signoff sim` at ss_cold and ff_hot, commit 81f67d2 |
-| one ratio run, one supply run | 10.5 s to 11.3 s and 7.3 s to 8.5 s on one core | | tt and ss_cold on the schematic, commit fc59cbb |
 | whole `.ci/run` | 15 min 2 s | 42 min 21 s | clean clones of commits fc59cbb (8 cores) and 857617e (2 cores, while the 2-core `signoff run` above ran on two other cores) |
 
 ## Sign-off results
