@@ -1,5 +1,5 @@
 # Frontend benches against hand calculations: one DEM average, the supply current,
-# the ramp's time points and a dead core
+# the ramp's time points, the averaging windows and a dead core
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 package require ngspice

@@ -153,4 +153,4 @@ Both scripts create `$HOME/.xschem` first, because xschem in batch can exit 1 wi
 
 ## Tests
 
-`make test` runs `tests/all.tcl`, which runs every `tests/*.test` in its own tclsh. The inputs are under `tests/cases/`, including a toy cell (one sg13_lv_nmos, one cap_cmim, ports a, b, g and vss) that proves the writer and the netlist command. The characterisation tests run a part of the grid into a scratch folder and hold one point of each kind of table against a direct ngspice run or a hand calculation. `tests/sampler.test` sizes the sampler on the full tables and runs the predict bench on the sized schematic, and `tests/bias.test` sizes the bias cell and holds its predictions to operating points of the sized schematic, so both need `make` first, which `make check` runs before the tests. A toy bias cell (two npn13G2 cells and an rppd) proves the writer's npn13G2 cells. `tests/sequencer.test` runs the DEM sequencer's Icarus testbench (`tests/rtl/dem_sequencer_tb.v`) on the RTL and on two planted bugs, and `tests/frontend.test` runs the ratio and supply benches on the frontend netlist against operating points of the same mismatch sample, so it also needs `make` first. The tests work from any folder, use an empty scratch HOME and write only to scratch folders.
+`make test` runs `tests/all.tcl`, which runs every `tests/*.test` in its own tclsh. The inputs are under `tests/cases/`, including a toy cell (one sg13_lv_nmos, one cap_cmim, ports a, b, g and vss) that proves the writer and the netlist command. The characterisation tests run a part of the grid into a scratch folder and hold one point of each kind of table against a direct ngspice run or a hand calculation. `tests/sampler.test` sizes the sampler on the full tables and runs the predict bench on the sized schematic, and `tests/bias.test` sizes the bias cell and holds its predictions to operating points of the sized schematic, so both need `make` first, which `make check` runs before the tests. A toy bias cell (two npn13G2 cells and an rppd) proves the writer's npn13G2 cells. `tests/sequencer.test` runs the DEM sequencer's Icarus testbench (`tests/rtl/dem_sequencer_tb.v`) on the RTL and on two planted bugs, and `tests/frontend.test` runs the ratio and supply benches on the frontend netlist against operating points of the same mismatch sample, so it also needs `make` first. `tests/windows.test` runs the same two benches on a stand-in frontend and holds their averaging windows (within 1 ns) and figures to hand values. The tests work from any folder, use an empty scratch HOME and write only to scratch folders.
