@@ -44,12 +44,12 @@ The usual run times are below. The machine has 8 cores, and the 2-core figures w
 
 | Run | 8 cores | 2 cores | Source |
 | --- | --- | --- | --- |
-| `make test` | 3 min 6 s | | measured on commit 81f67d2, with bias.test |
+| `make test` | 5 min 23 s | | 450 tests, commit 22312c6 |
 | `hydragate-sizer size` with the tables built | 15 s to 20 s | | both cells, runs on commit 81f67d2 (the sampler alone took 3.4 s on commit 016163c) |
 | `make char` from an empty `build/char` | 2 min 26 s | 7 min 7 s | inside the whole `.ci/run`, commit 81f67d2 |
-| `signoff run` alone | 7 min 43 s | 29 min 34 s | with the frontend's ratio and supply benches and the stuck_sequencer fault, 8 cores on the tree of commit fc59cbb, 2 cores on commit 857617e |
+| `signoff run` alone | 5 min 59 s | 20 min 25 s | with 2 us ratio steps and stuck_sequencer on ratio_p5_cold; 8 cores on the tree of commit 22312c6, 2 cores as the sum of signoff's checks inside the 2-core `.ci/run` below |
 | one startup run (10 ms ramp) | 2.7 s to 3.2 s on one core | | `signoff sim` at ss_cold and ff_hot, commit 81f67d2 |
-| whole `.ci/run` | 15 min 2 s | 42 min 21 s | clean clones of commits fc59cbb (8 cores) and 857617e (2 cores, while the 2-core `signoff run` above ran on two other cores) |
+| whole `.ci/run` | 17 min 42 s on 6 cores | 37 min 58 s | clean clones with an empty HOME, run side by side on cores 2 to 7 (commit 22312c6, under `env -i`) and 0 to 1 (commit 0024fd6), so both read long; characterisation took 649 s of the 2-core run |
 
 ## Sign-off results
 
