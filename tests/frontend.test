@@ -2,7 +2,6 @@
 # the ramp's time points, the averaging windows and a dead core
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
-package require ngspice
 package require spec
 
 set netlist [file join $root build netlist frontend.spice]
@@ -36,40 +35,6 @@ proc bench_deck {name seed {netlist {}} {corner tt}} {
         }
     }
     return "[header $seed $netlist $corner]\n[join $deck \n]\n"
-}
-
-# First number after each name = at a line's start; meas lines carry more after it
-proc figures {text} {
-    set result {}
-    foreach {- name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $text] {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            return -code error "$name is printed without a number: $value"
-        }
-        dict set result $name $value
-    }
-    return $result
-}
-
-proc simulate {deck expect} {
-    set folder [scratch]
-    ngspice::prepare $folder $deck
-    set outcome [run sh -c "cd [list $folder] && ngspice -b deck.sp >ngspice.log 2>&1"]
-    set log [slurp [file join $folder ngspice.log]]
-    if {[dict get $outcome code] != 0} {
-        return -code error "ngspice exited with [dict get $outcome code]: [lrange [split $log \n] end-5 end]"
-    }
-    set complaint [ngspice::complaint $log]
-    if {$complaint ne ""} {
-        return -code error "ngspice says \"$complaint\""
-    }
-    set result [figures $log]
-    dict set result log $log
-    foreach name $expect {
-        if {![dict exists $result $name]} {
-            return -code error "ngspice printed no $name"
-        }
-    }
-    return $result
 }
 
 # Operating points of the frontend with the given units selected, one figure each.

@@ -10,6 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 lappend auto_path [file join $root lib]
 package require sizes
+package require ngspice
 
 proc case {name} {
     return [file join $::cases $name]
@@ -116,6 +117,42 @@ proc listed_in {row name} {
         return 0
     }
     return [regexp "\\m$name\\M" $reason]
+}
+
+# First number after each name = at a line's start; meas lines carry more after it
+proc figures {text} {
+    set result {}
+    foreach {- name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $text] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            return -code error "$name is printed without a number: $value"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# ngspice on a deck in a scratch folder; a failed run, an error line or a missing
+# figure is an error, and the figures come back with the log
+proc simulate {deck expect} {
+    set folder [scratch]
+    ngspice::prepare $folder $deck
+    set outcome [run sh -c "cd [list $folder] && ngspice -b deck.sp >ngspice.log 2>&1"]
+    set log [slurp [file join $folder ngspice.log]]
+    if {[dict get $outcome code] != 0} {
+        return -code error "ngspice exited with [dict get $outcome code]: [lrange [split $log \n] end-5 end]"
+    }
+    set complaint [ngspice::complaint $log]
+    if {$complaint ne ""} {
+        return -code error "ngspice says \"$complaint\""
+    }
+    set result [figures $log]
+    dict set result log $log
+    foreach name $expect {
+        if {![dict exists $result $name]} {
+            return -code error "ngspice printed no $name"
+        }
+    }
+    return $result
 }
 
 # A bench's lines after its title, as signoff runs it: $ROOT named and every include

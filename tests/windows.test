@@ -23,32 +23,16 @@ proc standin {name first {source {}}} {
     if {$moved != 2} {
         error "standin: $moved parameter lines of $name name tfirst"
     }
-    set folder [scratch]
-    spill [file join $folder deck.sp] \
-        "* $name on the stand-in\n.param vdd=1.2\n[slurp [case frontend_standin.cir]]\n[join $lines \n]\n"
-    set here [pwd]
-    cd $folder
-    try {
-        set outcome [run ngspice -b deck.sp]
-    } finally {
-        cd $here
-    }
-    set log [dict get $outcome stdout][dict get $outcome stderr]
-    set figures {}
-    foreach {- figure value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        dict set figures $figure $value
-    }
-    return [list code [dict get $outcome code] log $log figures $figures]
+    simulate "* $name on the stand-in\n.param vdd=1.2\n[slurp [case frontend_standin.cir]]\n[join $lines \n]\n" \
+        [dict get {ratio {iu_ua error_p2_pct error_p3_pct error_p5_pct} supply {idd_ua iu_ua}} $name]
 }
 
 # Figures against their hand values
 proc near {run expected tolerance} {
     set misses {}
     foreach {name value} $expected {
-        if {![dict exists $run figures $name]} {
-            lappend misses "no $name"
-        } elseif {abs([dict get $run figures $name] - $value) > $tolerance} {
-            lappend misses "$name [dict get $run figures $name] against $value"
+        if {abs([dict get $run $name] - $value) > $tolerance} {
+            lappend misses "$name [dict get $run $name] against $value"
         }
     }
     return $misses
@@ -63,14 +47,14 @@ set supply_hand {idd_ua 30.0045 iu_ua 6.003888}
 
 test windows-ratio {the ratio bench averages the last 100 ns of each conversion and gives the hand figures} -body {
     set run [standin ratio 30u]
-    list [dict get $run code] [window_faults [dict get $run log] [ratio_windows 30e-6]] [near $run $ratio_hand 1e-4]
-} -result {0 {} {}}
+    list [window_faults [dict get $run log] [ratio_windows 30e-6]] [near $run $ratio_hand 1e-4]
+} -result {{} {}}
 
 # 10.0301234 ms needs nine digits, so $& would move each window by up to 50 ns
 test windows-ratio-late {late and off the 100 ns grid, the windows still lie within 1 ns} -body {
     set run [standin ratio 10.0301234m]
-    list [dict get $run code] [window_faults [dict get $run log] [ratio_windows 10.0301234e-3]] [near $run $ratio_hand 1e-4]
-} -result {0 {} {}}
+    list [window_faults [dict get $run log] [ratio_windows 10.0301234e-3]] [near $run $ratio_hand 1e-4]
+} -result {{} {}}
 
 test windows-six-digits {windows handed to meas through $& fail the window check} -body {
     set folder [scratch]
@@ -84,8 +68,8 @@ test windows-six-digits {windows handed to meas through $& fail the window check
 
 test windows-supply {the supply bench averages six conversions and the unit before the first track, and gives the hand figures} -body {
     set run [standin supply 30u]
-    list [dict get $run code] [window_faults [dict get $run log] [supply_windows 30e-6]] [near $run $supply_hand 1e-4]
-} -result {0 {} {}}
+    list [window_faults [dict get $run log] [supply_windows 30e-6]] [near $run $supply_hand 1e-4]
+} -result {{} {}}
 
 # The check itself, on written logs
 proc table {rows} {
