@@ -281,4 +281,36 @@ test characterise-no-kit {an unset PDK_ROOT stops the command with one line} -bo
 } -result {1 {hydragate-sizer: PDK_ROOT is not set, and the ihp-sg13g2 models live under it
 }}
 
+# A run into a fresh folder, with what it left there
+proc characterise_into {args} {
+    set folder [scratch]
+    set outcome [run [info nameofexecutable] $::command characterise --runs [file join $folder runs] \
+        --out [file join $folder char] {*}$args $::specification]
+    return [list [dict get $outcome code] [string trim [dict get $outcome stderr]] \
+        [lsort [glob -nocomplain -tails -directory $folder *]]]
+}
+
+test characterise-jobs-refused {a --jobs that is not a positive whole number fails on one line, and nothing is written} -body {
+    lmap jobs {abc 0 -1 1.5} {
+        characterise_into --jobs $jobs
+    }
+} -result {{1 {hydragate-sizer: --jobs takes a positive whole number, not "abc"} {}} {1 {hydragate-sizer: --jobs takes a positive whole number, not "0"} {}} {1 {hydragate-sizer: --jobs takes a positive whole number, not "-1"} {}} {1 {hydragate-sizer: --jobs takes a positive whole number, not "1.5"} {}}}
+
+test characterise-jobs-one {--jobs 1 runs, on a selection of one job} -body {
+    lassign [characterise_into --jobs 1 --devices cap_cmim --corners typ --temps 27] code message written
+    list $code $message $written
+} -result {0 {} {char runs}}
+
+test characterise-out-file {an --out or --runs that is a file fails on one line, and no run folder is written} -body {
+    lmap option {--out --runs} {
+        set folder [scratch]
+        spill [file join $folder taken] ""
+        set other [expr {$option eq "--out" ? "--runs" : "--out"}]
+        set outcome [run [info nameofexecutable] $command characterise $option [file join $folder taken] \
+            $other [file join $folder other] --jobs 1 $specification]
+        list [dict get $outcome code] [string map [list $folder/ {}] [string trim [dict get $outcome stderr]]] \
+            [lsort [glob -nocomplain -tails -directory $folder *]]
+    }
+} -result {{1 {hydragate-sizer: taken: not a folder} taken} {1 {hydragate-sizer: taken: not a folder} taken}}
+
 finish

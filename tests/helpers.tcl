@@ -61,6 +61,18 @@ proc run {args} {
     return [list code $code stdout [slurp $out] stderr [slurp $err]]
 }
 
+# The size command's progress lines, as each cell's sizing starts and ends
+set progress_pattern {^size: (sizing the (sampler|bias cell)|(sampler|bias cell) sized in [0-9]+\.[0-9] s|bias cell: [0-9]+ candidates, smallest first|bias cell: [0-9]+ of [0-9]+ candidates tried)$}
+
+proc progress_lines {text} {
+    return [lsearch -all -inline -regexp [split $text \n] $::progress_pattern]
+}
+
+# stderr of a size run without its progress lines
+proc without_progress {text} {
+    return [join [lsearch -all -inline -not -regexp [split $text \n] $::progress_pattern] \n]
+}
+
 # Copy of a case schematic and its symbol in a fresh folder
 proc schematic_copy {{cell toy}} {
     set folder [scratch]
@@ -119,7 +131,7 @@ proc listed_in {row name} {
     return [regexp "\\m$name\\M" $reason]
 }
 
-# First number after each name = at a line's start; meas lines carry more after it
+# Printed figures by name
 proc figures {text} {
     set result {}
     foreach {- name value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)} $text] {

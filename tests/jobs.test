@@ -89,6 +89,12 @@ test jobs-count {--jobs must be a positive whole number} -body {
     set message
 } -result {test: --jobs takes a positive whole number, not "0"}
 
+test jobs-count-values {a --jobs value from 1 up is a count, leading zeros dropped, and anything else is refused} -body {
+    lmap value {1 2 08 "" 0 00 -1 +2 1.5 abc " 2"} {
+        list [catch {jobs::count $value} result] $result
+    }
+} -result {{0 1} {0 2} {0 8} {0 {}} {1 {--jobs takes a positive whole number, not "0"}} {1 {--jobs takes a positive whole number, not "00"}} {1 {--jobs takes a positive whole number, not "-1"}} {1 {--jobs takes a positive whole number, not "+2"}} {1 {--jobs takes a positive whole number, not "1.5"}} {1 {--jobs takes a positive whole number, not "abc"}} {1 {--jobs takes a positive whole number, not " 2"}}}
+
 test jobs-not-a-run-folder {a folder that holds other files is never emptied} -body {
     set folder [scratch]
     spill [file join $folder notes.txt] keep

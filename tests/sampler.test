@@ -145,17 +145,18 @@ test sampler-small-boot-cap {Cboost at one hundredth gives a residue above 50 uV
 } -result {1 1}
 
 # Summary of the sized point
-test sampler-summary {the summary names the chosen sizes, and budgets beside the limits that they tighten} -body {
+test sampler-summary {the summary names the chosen sizes, the rows that checks stand for, and budgets beside the limits that they tighten} -body {
     lassign [dict get [sized] summary] chosen worst
     set rows [dict create]
     foreach row [lindex $worst 2] {
         dict set rows [lindex $row 0] $row
     }
     list [lmap row [lindex $chosen 2] {lindex $row 0}] [lindex $worst 1] \
-        [lrange [dict get $rows residue] 0 2] [lindex [dict get $rows residue] 4] \
-        [lrange [dict get $rows hold_leakage] 1 2] [lindex [dict get $rows hold_leakage] 4] \
-        [lindex [dict get $rows tau] 4] [lindex [dict get $rows held_error] 4]
-} -result {{Mswitch_in Mswitch_out Mdummy Chold Cboost} {check corner {simulated at} predicted {held to} margin verdict} {residue ss_hot {ss at 125 C, 1.08 V}} {budget 30 uV (limit 50 uV)} {ff_cold {ff at 125 C, 1.32 V}} {budget 0.5 nA (limit 2 nA)} {budget 60 ns} {budget 85 uV (limit 100 uV)}}
+        [lmap row [lindex $worst 2] {lrange $row 0 1}] \
+        [lrange [dict get $rows settling] 2 3] [lindex [dict get $rows settling] 5] \
+        [lrange [dict get $rows leakage] 2 3] [lindex [dict get $rows leakage] 5] \
+        [lindex [dict get $rows tau] 5] [lindex [dict get $rows held_error] 5]
+} -result {{Mswitch_in Mswitch_out Mdummy Chold Cboost} {check kind corner {predicted at} predicted {held to} margin verdict} {{leakage {binding row}} {track_leakage {stretch row}} {settling {binding row}} {tau budget} {injection budget} {droop budget} {spread budget} {held_error {binding row}}} {ss_hot {ss at 125 C, 1.08 V}} {budget 30 uV (limit 50 uV)} {ff_cold {ff at 125 C, 1.32 V (ff_cold is -40 C)}} {budget 0.5 nA (limit 2 nA)} {budget 60 ns} {budget 85 uV (limit 100 uV)}}
 
 test sampler-out {size --out on a copy of the specification writes into its folder and leaves the committed files} -body {
     set variant [scratch]
@@ -175,11 +176,18 @@ test sampler-out {size --out on a copy of the specification writes into its fold
     } finally {
         cd $here
     }
-    list [dict get $outcome code] [dict get $outcome stderr] \
+
+    # the summary on the terminal is the one that the report begins with
+    set shown [lrange [split [dict get $outcome stdout] \n] 1 end-1]
+    set report [lrange [split [slurp [file join $out report.txt]] \n] 4 [expr {3 + [llength $shown]}]]
+    list [dict get $outcome code] [without_progress [dict get $outcome stderr]] \
+        [expr {[llength [progress_lines [dict get $outcome stderr]]] >= 4}] \
         [expr {[lmap path $watched {list [file mtime $path] [slurp $path]}] eq $before}] \
         [lsort [lmap path [glob -directory $out *] {file tail $path}]] \
-        [expr {[sizes::read [file join $out sampler.tcl]] eq [sizes::read [file join $root sizes sampler.tcl]]}]
-} -result {0 {} 1 {bias.sch bias.sym bias.tcl bias_predictions.tcl predictions.tcl report.rst report.txt sampler.sch sampler.sym sampler.tcl} 1}
+        [expr {[sizes::read [file join $out sampler.tcl]] eq [sizes::read [file join $root sizes sampler.tcl]]}] \
+        [regexp {^verdict: every check met, least margin [a-z0-9_]+ at [a-z0-9_]+ \([0-9.]+ %\)$} [lindex $shown end]] \
+        [expr {$shown eq $report}]
+} -result {0 {} 1 1 {bias.sch bias.sym bias.tcl bias_predictions.tcl predictions.tcl report.rst report.txt sampler.sch sampler.sym sampler.tcl} 1 1 1}
 
 # Limits around the best point
 foreach {limit line unit} {
@@ -236,7 +244,7 @@ proc size_command {copy {spec_path {}}} {
     } finally {
         file delete -force $schematic
     }
-    return [list [dict get $result code] [string trim [dict get $result stderr]] $kept \
+    return [list [dict get $result code] [string trim [without_progress [dict get $result stderr]]] $kept \
         [file exists [file join $work report.rst]]]
 }
 
@@ -260,7 +268,7 @@ test sampler-missing-table {a missing table stops the command with its folder an
 test sampler-closest-point {a limit that no size meets stops the command with the closest point and the row} -body {
     set path [spec_with leakage {limit leakage max 0.001 nA temp 125 C}]
     lassign [size_command $char $path] code message kept report
-    list $code [regexp {closest: Mswitch_in .* it misses hold_leakage with [0-9.]+ nA \([a-z]+ at 125 C, [0-9.]+ V\) against limit 0.001 nA$} $message] $kept $report
+    list $code [regexp {closest: Mswitch_in .* it misses leakage with [0-9.]+ nA \([a-z]+ at 125 C, [0-9.]+ V\) against limit 0.001 nA$} $message] $kept $report
 } -result {1 1 1 0}
 
 # Settling time constant in ngspice
@@ -300,8 +308,8 @@ test sampler-settling-second-simulation {the time constant at ss_hot is within 1
 } -result ok
 
 # Agreement with the predict bench
-# A case beyond 20 % passes only while the plan:tool:prediction_tests row of signoff/pending
-# names it. A named case within 20 % fails, to get its name removed from the row.
+# A case beyond 20 % passes only while the prediction row of signoff/pending names it.
+# A named case within 20 % fails, to get its name removed from the row.
 proc predict_at {name} {
     if {[info exists ::predict_runs($name)]} {
         return $::predict_runs($name)

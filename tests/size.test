@@ -34,7 +34,8 @@ proc work_copy {} {
     return $work
 }
 
-# The stub answers for the sampler alone, so each run names its cell unless it says otherwise
+# The stub answers for the sampler alone, so each run names its cell unless it says
+# otherwise. The progress lines are taken out of stderr and kept apart.
 proc size_in {work tool args} {
     if {"--cells" ni $args} {
         set args [linsert $args 0 --cells sampler]
@@ -42,10 +43,14 @@ proc size_in {work tool args} {
     set here [pwd]
     cd $work
     try {
-        return [run [info nameofexecutable] [file join $tool bin hydragate-sizer] size {*}$args]
+        set outcome [run [info nameofexecutable] [file join $tool bin hydragate-sizer] size {*}$args]
     } finally {
         cd $here
     }
+    set text [dict get $outcome stderr]
+    dict set outcome progress [progress_lines $text]
+    dict set outcome stderr [without_progress $text]
+    return $outcome
 }
 
 proc toy_size {work tool args} {
@@ -124,9 +129,11 @@ Chosen sizes
 
 Worst of each check
 
-  check    held to
-  -------  --------------------------
-  residue  budget 30 uV (limit 50 uV)
+  check     held to
+  --------  --------------------------
+  settling  budget 30 uV (limit 50 uV)
+
+verdict: every check met, least margin settling at ss_hot (33 %)
 }
 
 # Sizes file text
@@ -232,8 +239,10 @@ Worst of each check
 
    * - check
      - held to
-   * - residue
+   * - settling
      - budget 30 uV (limit 50 uV)
+
+verdict: every check met, least margin settling at ss_hot (33 %)
 
 Switch
 ------
@@ -473,7 +482,8 @@ test size-write-sizes-fails-after-run {sizes that the schematic refuses leave th
 
 test size-garbled {an answer that is garbled or off the grid is refused, and nothing is written} -body {
     lmap answer {stub_answer_no_report.tcl stub_answer_no_summary.tcl stub_answer_two_line_summary.tcl
-            stub_answer_short_row.tcl stub_answer_word_prediction.tcl stub_answer_off_grid.tcl} {
+            stub_answer_short_row.tcl stub_answer_word_prediction.tcl stub_answer_off_grid.tcl
+            stub_answer_no_checks.tcl stub_answer_word_check.tcl stub_answer_short_check.tcl} {
         refused [work_copy] [tool_copy $answer] --schematic xschem/toy.sch spec/frontend.spec
     }
 } -result [list \
@@ -482,7 +492,54 @@ test size-garbled {an answer that is garbled or off the grid is refused, and not
     {1 1 1 {} {hydragate-sizer: sampler::size returned a cell that spans lines in the summary section "Chosen sizes"}} \
     {1 1 1 {} {hydragate-sizer: sampler::size returned a row of 2 cells in the report section "Switch" of 3 columns}} \
     {1 1 1 {} {hydragate-sizer: sampler::size returned ron_ohm high at tt, which is not a number}} \
-    {1 1 1 {} {hydragate-sizer: the new sizes for sizes/sampler.tcl don't read back: M1: w 0.302 is not on the 5 nm grid}}]
+    {1 1 1 {} {hydragate-sizer: the new sizes for sizes/sampler.tcl don't read back: M1: w 0.302 is not on the 5 nm grid}} \
+    {1 1 1 {} {hydragate-sizer: sampler::size returned no checks}} \
+    {1 1 1 {} {hydragate-sizer: sampler::size returned a garbled check row "settling ss_hot 125 twenty 30e-6 50e-6 V": value "twenty" is not a number}} \
+    {1 1 1 {} {hydragate-sizer: sampler::size returned a garbled check row "settling ss_hot 125 20e-6 30e-6 50e-6" does not have 7 or 8 fields}}]
+
+test size-progress {each cell's sizing prints a line on stderr as it starts and as it ends} -body {
+    set outcome [toy_size [work_copy] [tool_copy]]
+    list [dict get $outcome code] [llength [dict get $outcome progress]] \
+        [regexp {^size: sizing the sampler$} [lindex [dict get $outcome progress] 0]] \
+        [regexp {^size: sampler sized in [0-9]+\.[0-9] s$} [lindex [dict get $outcome progress] 1]]
+} -result {0 2 1 1}
+
+test size-progress-failure {a sizing that fails prints its start line and then the failure} -body {
+    set tool [tool_copy stub_answer_fails.tcl]
+    set outcome [toy_size [work_copy] $tool]
+    list [dict get $outcome code] [dict get $outcome progress]
+} -result {1 {{size: sizing the sampler}}}
+
+# Runs with PDK_ROOT unset ("") or set to kit, whose stderr is kept whole
+proc size_with_kit {work tool kit args} {
+    set prefix [expr {$kit eq "" ? {env -u PDK_ROOT} : [list env PDK_ROOT=$kit]}]
+    set here [pwd]
+    cd $work
+    try {
+        return [run {*}$prefix [info nameofexecutable] [file join $tool bin hydragate-sizer] size --cells sampler {*}$args]
+    } finally {
+        cd $here
+    }
+}
+
+test size-no-kit {without the kit, size fails before any sizing and leaves --out empty} -body {
+    set work [work_copy]
+    set tool [tool_copy]
+    set empty [scratch]
+    set other [scratch]
+    file mkdir [file join $other nokit libs.tech ngspice models]
+    lmap kit [list "" $empty $other] {
+        set out [file join [scratch] out]
+        file mkdir $out
+        set before [snapshot $work]
+        set outcome [size_with_kit $work $tool $kit --out $out --schematic xschem/toy.sch spec/frontend.spec]
+        list [dict get $outcome code] [string map [list $empty EMPTY $other OTHER] [dict get $outcome stderr]] \
+            [files_below $out] [expr {[snapshot $work] eq $before}]
+    }
+} -result [list \
+    [list 1 "hydragate-sizer: PDK_ROOT is not set, and the ihp-sg13g2 models live under it\n" {} 1] \
+    [list 1 "hydragate-sizer: PDK_ROOT (EMPTY) holds no ihp-sg13g2 kit\n" {} 1] \
+    [list 1 "hydragate-sizer: PDK_ROOT (OTHER) holds no ihp-sg13g2 kit\n" {} 1]]
 
 test size-arguments {a missing or extra specification, a bad option and missing inputs are refused on one line} -body {
     set work [work_copy]
@@ -614,8 +671,9 @@ test size-make-views {make views builds the netlist and the layout from the size
     planned $copy views
 } -result {0 {make bin/write-sizes bin/netlist bin/write-sizes bin/netlist bin/netlist magic magic extblock}}
 
+# Under make -n the first sub-make builds nothing, so make test plans the build again
 test size-make-check {make check builds, sizing included, before it runs the tests} -body {
     lindex [planned [make_copy] check] 1
-} -result {make bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist bin/netlist magic magic extblock make tclsh}
+} -result {make bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist bin/netlist magic magic extblock make bin/hydragate-sizer bin/write-sizes bin/netlist bin/write-sizes bin/netlist bin/netlist magic magic extblock tclsh}
 
 finish

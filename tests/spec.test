@@ -172,6 +172,13 @@ test spec-no-unit {a value without its unit is refused} -body {
     refusal [case spec_no_unit.spec]
 } -result {spec_no_unit.spec:16: 500 has no unit (give one of s, ms, us, ns, ps)}
 
+test spec-glued-unit {a unit run into its number is refused with the spelling to use} -body {
+    list [refusal [case spec_glued_unit.spec]] \
+        [variant_refusal {^corner tt .*$} {corner tt      process tt vdd 1.20V temp 27 C}] \
+        [variant_refusal {^limit supply_current .*$} {limit supply_current    max 1e2uA}] \
+        [variant_refusal {^track_time .*$} {track_time     500nx}]
+} -result {{spec_glued_unit.spec:16: 500ns: put a space between the number and its unit (500 ns)} {variant.spec:20: 1.20V: put a space between the number and its unit (1.20 V)} {variant.spec:36: 1e2uA: put a space between the number and its unit (1e2 uA)} {variant.spec:16: 500nx has no unit (give one of s, ms, us, ns, ps)}}
+
 test spec-wrong-unit {a unit of the wrong kind is refused} -body {
     refusal [case spec_wrong_unit.spec]
 } -result {spec_wrong_unit.spec:11: 6 V is not a current (give one of A, mA, uA, nA, pA)}

@@ -552,7 +552,14 @@ proc characterise::passive_table {job out folder figures} {
 proc characterise::run {selection runs out {count {}}} {
     variable mos
 
+    # Every option is checked before the first run folder is written
     set plan [plan $selection]
+    set count [jobs::count $count]
+    foreach folder [list $runs $out] {
+        if {[file exists $folder] && ![file isdirectory $folder]} {
+            return -code error "$folder: not a folder"
+        }
+    }
     jobs::tools characterise
     set out [file normalize $out]
     set folders {}

@@ -3,12 +3,46 @@
 package require Tcl 8.6
 
 namespace eval checks {
-    variable columns {check corner {simulated at} predicted {held to} margin verdict}
+    variable columns {check kind corner {predicted at} predicted {held to} margin verdict}
 }
 
 # A row is {check corner temp value budget limit unit ?sense?} in SI units. A max row,
 # the default, is held at or below the tighter of budget and limit, and a min row at
-# or above the greater. Either bound may be empty.
+# or above the greater. Either bound may be empty, but not both.
+
+proc checks::number {text} {
+    return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
+}
+
+# error unless a row has its fields, with numbers where numbers go
+proc checks::verify {row} {
+    if {![string is list $row] || [llength $row] < 7 || [llength $row] > 8} {
+        return -code error "check row \"$row\" does not have 7 or 8 fields"
+    }
+    lassign $row check name temp value budget limit unit sense
+    foreach {field text} [list check $check corner $name] {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $text]} {
+            return -code error "check row \"$row\": $field \"$text\" is not a plain name"
+        }
+    }
+    if {![number $value]} {
+        return -code error "check row \"$row\": value \"$value\" is not a number"
+    }
+    foreach {field text} [list temp $temp budget $budget limit $limit] {
+        if {$text ne "" && ![number $text]} {
+            return -code error "check row \"$row\": $field \"$text\" is not a number"
+        }
+    }
+    if {$budget eq "" && $limit eq ""} {
+        return -code error "check row \"$row\" has neither budget nor limit"
+    }
+    if {![regexp {^\S+$} $unit]} {
+        return -code error "check row \"$row\" has no unit"
+    }
+    if {$sense ni {"" max min}} {
+        return -code error "check row \"$row\": sense \"$sense\" is neither max nor min"
+    }
+}
 
 proc checks::applied {budget limit {sense max}} {
     set bounds [lmap value [list $budget $limit] {expr {$value eq "" ? [continue] : $value}}]
@@ -95,6 +129,29 @@ proc checks::where {spec name temp} {
     return "[dict get $corner process] at [format %g $temp] C, [format %g [dict get $corner vdd]] V"
 }
 
+# the same, with the corner's own temperature where the check is taken at another
+proc checks::predicted_at {spec name temp} {
+    set text [where $spec $name $temp]
+    if {$name ne "all" && $temp ne ""} {
+        set own [dict get $spec corners $name temp]
+        if {$temp != $own} {
+            append text " ($name is [format %g $own] C)"
+        }
+    }
+    return $text
+}
+
+# binding row, stretch row, or the tool's own budget for a check that stands for no row
+proc checks::kind {spec check} {
+    if {![dict exists $spec limits $check]} {
+        return budget
+    }
+    if {[dict exists $spec limits $check stretch] && [dict get $spec limits $check stretch]} {
+        return "stretch row"
+    }
+    return "binding row"
+}
+
 # Text. scales gives each SI unit its factor and shown unit, such as {A {1e9 nA}}.
 
 proc checks::show {scales unit value} {
@@ -121,19 +178,57 @@ proc checks::held_to {scales unit budget limit {sense max}} {
     return "limit $word[show $scales $unit $limit]"
 }
 
+# what is left to the bound that applies, in percent of it
+proc checks::share {value budget limit {sense max}} {
+    set applied [applied $budget $limit $sense]
+    set left [expr {$sense eq "min" ? $value - $applied : $applied - $value}]
+    return [expr {100.0 * $left / abs($applied)}]
+}
+
+proc checks::percent {share} {
+    return [format [expr {abs($share) < 10 ? "%.1f" : "%.0f"}] $share]
+}
+
 proc checks::margin {scales unit value budget limit {sense max}} {
     set applied [applied $budget $limit $sense]
     set left [expr {$sense eq "min" ? $value - $applied : $applied - $value}]
-    set share [expr {100.0 * $left / abs($applied)}]
-    return "[show $scales $unit $left] ([format [expr {abs($share) < 10 ? "%.1f" : "%.0f"}] $share] %)"
+    return "[show $scales $unit $left] ([percent [share $value $budget $limit $sense]] %)"
 }
 
 proc checks::check_row {spec scales row} {
+    verify $row
     lassign $row check name temp value budget limit unit
     set sense [sense $row]
     set verdict [expr {[excess $row] <= 1 ? "met" : "not met"}]
-    return [list $check $name [where $spec $name $temp] [show $scales $unit $value] \
+    return [list $check [kind $spec $check] $name [predicted_at $spec $name $temp] [show $scales $unit $value] \
         [held_to $scales $unit $budget $limit $sense] [margin $scales $unit $value $budget $limit $sense] $verdict]
+}
+
+# Closing line of a summary, over the rows that its tables show. The least margin is
+# the least share left, so a miss shows a negative one.
+proc checks::verdict {rows} {
+    if {[llength $rows] == 0} {
+        return -code error "no check rows to give a verdict on"
+    }
+    set least {}
+    set missed 0
+    foreach row $rows {
+        verify $row
+        lassign $row check name temp value budget limit
+        if {[excess $row] > 1} {
+            incr missed
+        }
+        set share [share $value $budget $limit [sense $row]]
+        if {$least eq "" || $share < [lindex $least 0]} {
+            set least [list $share [expr {$name eq "all" ? $check : "$check at $name"}]]
+        }
+    }
+    lassign $least share place
+    set text "least margin $place ([percent $share] %)"
+    if {$missed == 0} {
+        return "verdict: every check met, $text"
+    }
+    return "verdict: $missed of [llength $rows] checks not met, $text"
 }
 
 package provide checks 1.0

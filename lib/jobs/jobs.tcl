@@ -62,15 +62,23 @@ proc jobs::tools {label} {
     }
 }
 
+# A --jobs value as a count, "" for one a core
+proc jobs::count {value} {
+    set count [string trimleft $value 0]
+    if {$value ne "" && (![regexp {^[0-9]+$} $value] || $count eq "")} {
+        return -code error "--jobs takes a positive whole number, not \"$value\""
+    }
+    return $count
+}
+
 # Run every folder's job and fail with the first job that failed. Options:
 # -jobs N (default one a core) and -label, which starts the progress lines.
 proc jobs::run {folders args} {
     variable runner
     set options [dict merge {-jobs {} -label jobs} $args]
     set label [dict get $options -label]
-    set count [dict get $options -jobs]
-    if {$count ne "" && (![string is integer -strict $count] || $count < 1)} {
-        return -code error "$label: --jobs takes a positive whole number, not \"$count\""
+    if {[catch {count [dict get $options -jobs]} count]} {
+        return -code error "$label: $count"
     }
     set total [llength $folders]
     if {$total == 0} {

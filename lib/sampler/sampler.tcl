@@ -569,7 +569,7 @@ proc sampler::checks {spec point} {
                 set value [expr {abs([$check $point $corner $temp [dict get $corner vdd] $vin])}]
                 set worst [expr {max($worst, $value)}]
             }
-            lappend rows [list $check $name $temp $worst $budget $limit A]
+            lappend rows [list $row $name $temp $worst $budget $limit A]
         }
     }
 
@@ -586,7 +586,7 @@ proc sampler::checks {spec point} {
             lappend rows [list tau $name $temp [dict get $settled tau_s] [dict get $budgets tau] {} s]
             set residue [dict get $settled residue_v]
         }
-        lappend rows [list residue $name $temp [dict get $settled residue_v] $budget $settling_limit V]
+        lappend rows [list settling $name $temp [dict get $settled residue_v] $budget $settling_limit V]
     }
 
     # injection and droop, fast and hot

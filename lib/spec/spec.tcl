@@ -1,4 +1,4 @@
-# Reader of the front-end specification (spec/frontend.spec)
+# Reader of the frontend specification (spec/frontend.spec)
 
 package require Tcl 8.6
 
@@ -107,6 +107,13 @@ proc spec::quantity {kind value unit} {
     variable units
     set known [dict get $units $kind]
     set names [join [dict keys $known] {, }]
+
+    # number and unit run together (500ns)
+    set every [concat {*}[lmap {other table} $units {dict keys $table}]]
+    if {[regexp {^([+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?)([^0-9.+-].*)$} $value -> number - - glued]
+            && $glued in $every} {
+        return -code error "$value: put a space between the number and its unit ($number $glued)"
+    }
     if {$unit eq ""} {
         return -code error "$value has no unit (give one of $names)"
     }
