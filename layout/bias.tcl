@@ -1,4 +1,4 @@
-# Bias cell layout, drawn from sizes/bias.tcl into build/layout/bias.gds (EXTBlock comes after)
+# Bias cell layout
 
 namespace eval bias {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -27,25 +27,24 @@ namespace eval bias {
         QC            npn13G2
         Q1            npn13G2
         QD            npn13G2
-        Rptat1        rppd
-        Rptat2        rppd
-        Rptat3        rppd
-        Rptat4        rppd
         Rcasc_top     rppd
         Rcasc_bottom  rppd
     }
 
-    # the schematic's counts
+    # Counts from the schematic
     variable units 6
-    variable sinks 4
+    variable sink_devices 4
 
-    # channel track pitch, npn cell pitch, longest divider segment
+    # Mbypass fingers per gate line
+    variable bypass_group 4
+
+    # Pitches and longest divider segment
     variable pitch 0.6
     variable npn_x 7.2
     variable npn_y 7.6
     variable segment_longest 40.0
 
-    # npn13G2 cell: base and collector bars, and how far their Metal1 reaches
+    # npn13G2 bar offsets and reach
     variable base_y -1.14
     variable collector_y 1.13
     variable bar_end 0.9
@@ -58,12 +57,13 @@ proc bias::size {inst parameter} {
 }
 
 # Generator parameters of one finger
-# Every MOS is drawn as single fingers, so that the unit sources can be
-# interdigitated. LVS merges the fingers back into the schematic's w.
 proc bias::finger {inst} {
     if {[size $inst m] != 1} {
         error "$inst: the layout draws m = 1 only, and the sizes give m [size $inst m]"
     }
+
+    # Every MOS is drawn as single fingers, so that the unit sources can be
+    # interdigitated. LVS merges the fingers back into the schematic's w.
     set w [expr {[size $inst w] / double([size $inst ng])}]
     if {abs([draw::snap $w] - $w) > 1e-9} {
         error "$inst: a finger of [size $inst w] um over [size $inst ng] is off the 5 nm grid"
@@ -80,14 +80,14 @@ proc bias::finger_width {inst} {
     return [dict get [finger $inst] w]
 }
 
-# npn13G2 from the kit's device cell, origin on the emitter
+# Kit npn13G2, origin on emitter
 proc bias::npn {name x y} {
     getcell npn13G2 0 child 0 0 parent ${x}um ${y}um
     identify $name
     select clear
 }
 
-# base or collector bar out to one side, onto a Metal2 line
+# npn bar to Metal2
 proc bias::bar {x y bar side} {
     variable bar_end
     variable stub
@@ -99,7 +99,7 @@ proc bias::bar {x y bar side} {
     return $x_end
 }
 
-# npn array, columns by rows, with the cells named in order
+# npn array, row by row
 proc bias::npn_array {names x y columns} {
     variable npn_x
     variable npn_y
@@ -117,23 +117,21 @@ proc bias::npn_array {names x y columns} {
     return $centres
 }
 
-# rppd segment centred on (x, y): the centres of its two heads
+# rppd segment and its heads
 proc bias::resistor {name w l x y} {
     draw::place $name rppd [list w $w l $l bar 0 guard 0] $x $y
     set reach [expr {$l / 2.0 + 0.24}]
     set heads [list [list $x [expr {$y - $reach}]] [list $x [expr {$y + $reach}]]]
 
-    # A narrow head's own Metal2 is under the 0.144 um2 minimum area.
+    # Each head gets a 0.4 um Metal2 square, because a narrow head's own Metal2 is
+    # under the 0.144 um2 minimum area.
     foreach head $heads {
         draw::square metal2 {*}$head 0.4
     }
     return $heads
 }
 
-# row of rppd segments with a dummy at each end, joined head to head in series
-# The first segment is entered at its bottom head (entry 0) or its top head
-# (entry 1). Returns every segment's heads and the dummies' heads, both dummies
-# shorted to vss at the rail.
+# Series rppd row with dummies
 proc bias::resistor_row {prefix w l count x y spacing vss_y entry} {
     set pitch [expr {$w + $spacing}]
     set heads {}
@@ -147,7 +145,8 @@ proc bias::resistor_row {prefix w l count x y spacing vss_y entry} {
         lappend heads [resistor $name $w $l $cx $y]
     }
 
-    # joins
+    # The first segment is entered at its bottom head (entry 0) or its top head
+    # (entry 1), and the joins alternate from there.
     for {set index 1} {$index < $count} {incr index} {
         set end [expr {($index + $entry) % 2}]
         lassign [lindex $heads $index $end] xa ya
@@ -155,7 +154,7 @@ proc bias::resistor_row {prefix w l count x y spacing vss_y entry} {
         draw::path metal1 [list $xa $ya $xb $yb] 0.29
     }
 
-    # dummies, both heads to vss
+    # Dummies, both heads to vss
     set outside [expr {$w / 2.0 + 0.6}]
     foreach index [list 0 [expr {$count + 1}]] sign {-1 1} {
         lassign [lindex $heads $index 0] xa ya
@@ -167,10 +166,11 @@ proc bias::resistor_row {prefix w l count x y spacing vss_y entry} {
     return $heads
 }
 
-# divider segments: the most equal ones no longer than the limit, with the tap
-# on the bottom heads, so that the top part has an even count
+# Divider segment count and length
 proc bias::divider_segments {top bottom} {
     variable segment_longest
+
+    # The top part takes an even count, so that the tap lands on the bottom heads.
     for {set count 2} {$count <= 200} {incr count 2} {
         set length [expr {$top / double($count)}]
         set rest [expr {$bottom / $length}]
@@ -183,12 +183,7 @@ proc bias::divider_segments {top bottom} {
            at most $segment_longest um on the 5 nm grid with an even count on top"
 }
 
-# Metal3 track between two x
-proc bias::track {y x1 x2} {
-    draw::path metal3 [list [expr {min($x1, $x2)}] $y [expr {max($x1, $x2)}] $y]
-}
-
-# Metal4 trunk through a via3 on each track it joins
+# Metal4 trunk over its tracks
 proc bias::trunk {x ys} {
     set ys [lsort -real $ys]
     draw::path metal4 [list $x [lindex $ys 0] $x [lindex $ys end]] 0.3
@@ -197,12 +192,12 @@ proc bias::trunk {x ys} {
     }
 }
 
-# Metal1 rail to a Metal4 trunk
+# Rail to a Metal4 trunk
 proc bias::rail_to_trunk {x y} {
     draw::stack $x $y 1 4
 }
 
-# Metal2 from a point down or up to a track, and a via2 there
+# Metal2 drop to a track
 proc bias::drop {point y} {
     lassign $point x py
     draw::path metal2 [list $x $py $x $y]
@@ -215,7 +210,8 @@ proc bias::draw {} {
     variable sizes
     variable kinds
     variable units
-    variable sinks
+    variable sink_devices
+    variable bypass_group
     variable pitch
     variable npn_x
     variable npn_y
@@ -228,7 +224,7 @@ proc bias::draw {} {
 
     uplevel #0 [list source [file join $root layout draw.tcl]]
 
-    # sizes
+    # Sizes the layout can draw
     set sizes [draw::sizes $root bias $kinds]
     foreach inst {QA QB QC Q1 QD} {
         if {[size $inst nx] != 1} {
@@ -243,12 +239,23 @@ proc bias::draw {} {
     if {[size QB m] != 8} {
         error "QB: the layout draws the eight cells around QA, and the sizes give m [size QB m]"
     }
-    foreach inst {Rptat1 Rptat2 Rptat3 Rptat4 Rcasc_top Rcasc_bottom} {
+    set rptat_segments [llength [lsearch -all -regexp [dict keys $sizes] {^Rptat[0-9]+$}]]
+    set rptat_names {}
+    for {set segment 1} {$segment <= max(1, $rptat_segments)} {incr segment} {
+        if {![dict exists $sizes Rptat$segment]} {
+            error "sizes/bias.tcl has no entry for Rptat$segment"
+        }
+        lappend rptat_names Rptat$segment
+    }
+    if {$rptat_segments % 2 != 0} {
+        error "Rptat: the layout enters and leaves the row at its top, so it needs an even number of segments, and the sizes give $rptat_segments"
+    }
+    foreach inst [concat $rptat_names Rcasc_top Rcasc_bottom] {
         if {[size $inst m] != 1} {
             error "$inst: the layout draws m = 1 only, and the sizes give m [size $inst m]"
         }
     }
-    foreach inst {Rptat2 Rptat3 Rptat4} {
+    foreach inst [lrange $rptat_names 1 end] {
         if {[size $inst w] != [size Rptat1 w] || [size $inst l] != [size Rptat1 l]} {
             error "$inst: the layout draws equal Rptat segments, and [size $inst w] / [size $inst l] um differs from Rptat1"
         }
@@ -273,8 +280,8 @@ proc bias::draw {} {
             error "$inst: the layout draws its fingers in the unit row, so a finger must be a unit finger"
         }
     }
-    if {[size Mbypass ng] % 4 != 0} {
-        error "Mbypass: the layout draws fingers in fours, two rows of two on each gate line, and the sizes give ng [size Mbypass ng]"
+    if {[size Mbypass ng] % $bypass_group != 0} {
+        error "Mbypass: the layout draws $bypass_group fingers on each gate line, and the sizes give ng [size Mbypass ng]"
     }
     lassign [divider_segments [size Rcasc_top l] [size Rcasc_bottom l]] top_count bottom_count segment
 
@@ -290,15 +297,16 @@ proc bias::draw {} {
     units microns
     box values 0 0 0 0
 
-    # x of the bypass column, the left trunks, the rows and the right trunks
-    # The trunks start on a whole um, so that every later position snaps as it
-    # did without the column.
-    set bypass_l [size Mbypass l]
-    set bypass_pitch [expr {$bypass_l + 1.0}]
+    # Bypass column and left trunks
+    set bypass_length [size Mbypass l]
+    set bypass_pitch [expr {$bypass_length + 1.0}]
     set x_bypass_tie 1.0
-    set x_bypass [draw::snap [expr {$x_bypass_tie + 0.9 + $bypass_l / 2.0 + 0.34}]]
-    set x_bypass_riser [draw::snap [expr {$x_bypass + $bypass_pitch + $bypass_l / 2.0 + 1.0}]]
+    set x_bypass [draw::snap [expr {$x_bypass_tie + 0.9 + $bypass_length / 2.0 + 0.34}]]
+    set x_bypass_riser [draw::snap [expr {$x_bypass + $bypass_pitch + $bypass_length / 2.0 + 1.0}]]
     set left_nets {vss vdd vcasc start pg vb casc_top}
+
+    # The trunks start on a whole um, so that every position to their right rounds
+    # to the 5 nm grid the same way whatever the width of the bypass column.
     set x [expr {ceil($x_bypass_riser + 1.5)}]
     foreach net $left_nets {
         set trunk($net) $x
@@ -306,7 +314,7 @@ proc bias::draw {} {
     }
     set x_rows [expr {$x + 2.0}]
 
-    # finger pitch of the unit row, and the order of its fingers
+    # Unit row finger order
     set unit_finger [finger Munit]
     set finger_pitch [draw::snap [expr {[dict get $unit_finger l] + 0.68 + 0.32}]]
     set order {}
@@ -345,10 +353,10 @@ proc bias::draw {} {
         [finger_width Mdrive_dump_p], [finger_width Mstart_inv_p])}]
     set y_vdd_driver [expr {$p_top + 0.8}]
 
-    # start-up block: the sink chain, the inverter and the kick
+    # Start-up sinks, inverter and kick
     set sink_params [finger Mstart_sink]
     set x_sink [expr {$x_rows + [dict get $sink_params l] / 2.0 + 0.8}]
-    for {set index 1} {$index <= $sinks} {incr index} {
+    for {set index 1} {$index <= $sink_devices} {incr index} {
         mos Mstart_sink Mstart_sink_$index $x_sink top $y_n 0
         set x_sink [expr {$x_sink + [dict get $sink_params l] + 1.2}]
     }
@@ -360,8 +368,7 @@ proc bias::draw {} {
     mos Mstart_kick Mstart_kick $x_kick top $y_n 0
     set first_slice [expr {$column + 4}]
 
-    # steering drivers, one slice of three inverters for each unit
-    # A slice's outputs rise to channel C between two steering fingers.
+    # Steering driver slices
     set slice_devices {
         {Msel_inv_p Msel_inv_n}
         {Mdrive_q1_p Mdrive_q1_n}
@@ -369,6 +376,7 @@ proc bias::draw {} {
     }
     for {set k 0} {$k < $units} {incr k} {
         foreach devices $slice_devices position {0 1 2} {
+            # A slice's outputs rise to channel C between two steering fingers.
             set between [expr {$x_first + ($first_slice + 4 * $k + $position) * $finger_pitch + $finger_pitch / 2.0}]
             set centre [expr {$between + 1.0}]
             set column_x($k,$position) $centre
@@ -380,7 +388,7 @@ proc bias::draw {} {
     }
     set x_driver_end [expr {$column_x([expr {$units - 1}],2) + 2.0}]
 
-    # Channel C and the steering row
+    # Channel C, steering row
 
     set y_c0 [expr {$y_vdd_driver + 1.2}]
     set channel_c {}
@@ -391,14 +399,14 @@ proc bias::draw {} {
         dict set channel_c gate_q1$k [expr {$y_c0 + [dict size $channel_c] * $pitch}]
     }
     set y_steer [expr {$y_c0 + ([dict size $channel_c] - 1) * $pitch + 1.2}]
-    set steer_width [finger_width Msteer_q1]
-    if {$steer_width != [finger_width Msteer_dump]} {
+    set steer_finger_width [finger_width Msteer_q1]
+    if {$steer_finger_width != [finger_width Msteer_dump]} {
         error "Msteer_q1 and Msteer_dump: the layout draws one steering finger, and their fingers differ"
     }
 
-    # Channel A and the unit row
+    # Channel A, unit row
 
-    set y_a0 [expr {$y_steer + $steer_width + 1.0}]
+    set y_a0 [expr {$y_steer + $steer_finger_width + 1.0}]
     set channel_a {}
     foreach net {vbe dump x0 x1 x2 x3 x4 x5 vb pg casc_top start} {
         dict set channel_a $net [expr {$y_a0 + [dict size $channel_a] * $pitch}]
@@ -408,12 +416,10 @@ proc bias::draw {} {
     set unit_width [dict get $unit_finger w]
     set y_vdd_mirror [expr {$y_unit + $unit_width + 0.8}]
 
-    # unit row: fingers, and the steering finger under each unit finger
-    # A unit's first and last quarters of fingers steer into Q1 and the middle
-    # half into the dump, so both switches share the unit's centroid.
+    # Unit and steering fingers
     set seen {}
     set index 0
-    set steer_fingers {}
+    set steer_devices {}
     foreach entry $row {
         set cx [draw::snap [expr {$x_first + $index * $finger_pitch}]]
         switch $entry {
@@ -434,20 +440,23 @@ proc bias::draw {} {
                 set occurrence [expr {[dict get $seen unit$k] - 1}]
                 mos Munit Munit_${k}_$occurrence $cx bottom $y_unit v
                 lappend mirror_fingers [list Munit_${k}_$occurrence x$k]
+
+                # A unit's first and last quarters of fingers steer into Q1 and the
+                # middle half into the dump, so both switches share its centroid.
                 if {$occurrence % 4 == 0 || $occurrence % 4 == 3} {
                     set switch q1
                 } else {
                     set switch dump
                 }
                 mos Msteer_$switch Msteer_${switch}_${k}_$occurrence $cx bottom $y_steer v
-                lappend steer_fingers [list Msteer_${switch}_${k}_$occurrence $k $switch]
+                lappend steer_devices [list Msteer_${switch}_${k}_$occurrence $k $switch]
             }
         }
         incr index
     }
     set x_row_end [expr {$x_first + ($index - 1) * $finger_pitch + $finger_pitch / 2.0}]
 
-    # start-up copy beyond the row, its gate contacts in line with the row's
+    # Start-up copy after the row
     set copy_params [finger Mstart_copy]
     set copy_span [expr {[dict get $copy_params l] + 1.0 + 0.68}]
     set x_copy [expr {$x_row_end + 1.0 + $copy_span / 2.0}]
@@ -469,7 +478,7 @@ proc bias::draw {} {
     set vdd_right $x_right
     set x_right [expr {$x_right + 1.0}]
 
-    # Channel T, then the npn and resistor band
+    # Channel T, npn and resistors
 
     set y_t0 [expr {$y_vdd_mirror + 1.3}]
     set channel_t {}
@@ -478,22 +487,22 @@ proc bias::draw {} {
     }
     set y_band [expr {$y_t0 + ([dict size $channel_t] - 1) * $pitch + 1.2}]
 
-    # Divider
-    set divider_w [size Rcasc_top w]
+    # Divider segments
+    set divider_width [size Rcasc_top w]
     set divider_count [expr {$top_count + $bottom_count}]
     set y_divider [expr {$y_band + $segment / 2.0 + 0.7}]
     set divider_top [expr {$y_divider + $segment / 2.0 + 0.7}]
 
-    # npn arrays: QB around QA, then Rptat, QD and Q1
+    # npn and Rptat positions
     set cell_bottom 3.33
     set cell_top 3.78
-    set rptat_w [size Rptat1 w]
-    set rptat_l [size Rptat1 l]
+    set rptat_width [size Rptat1 w]
+    set rptat_length [size Rptat1 l]
     set x_divider [expr {$x_rows + 0.5}]
-    set x_qc [expr {$x_divider + ($divider_count + 1) * ($divider_w + 1.0) + 2.0 + 3.35 + $stub}]
+    set x_qc [expr {$x_divider + ($divider_count + 1) * ($divider_width + 1.0) + 2.0 + 3.35 + $stub}]
     set x_core [expr {$x_qc + $npn_x + 1.0}]
     set x_rptat [expr {$x_core + 2 * $npn_x + 3.35 + 2.5}]
-    set x_qd [expr {$x_rptat + 5 * ($rptat_w + 1.0) + 2.0 + 3.35 + $stub}]
+    set x_qd [expr {$x_rptat + ($rptat_segments + 1) * ($rptat_width + 1.0) + 2.0 + 3.35 + $stub}]
     set columns_q [expr {min(2, [size QD m])}]
     set x_q1 [expr {$x_qd + ($columns_q - 1) * $npn_x + $npn_x + 1.0}]
     set y_cells [expr {$y_band + $cell_bottom}]
@@ -509,24 +518,23 @@ proc bias::draw {} {
     set y_vss_top [expr {max($cells_top, $divider_top) + 1.5}]
 
     # Resistor rows
-    set divider_heads [resistor_row Rcasc $divider_w $segment $divider_count \
+    set divider_heads [resistor_row Rcasc $divider_width $segment $divider_count \
         $x_divider $y_divider 1.0 $y_vss_top 0]
 
     # Rptat hangs from the vss rail and is entered at the top, so that its return
     # to vss is short. Any resistance there adds to Rptat.
-    set y_rptat [expr {$y_vss_top - 1.5 - $rptat_l / 2.0}]
-    set rptat_heads [resistor_row Rptat $rptat_w $rptat_l 4 $x_rptat $y_rptat 1.0 $y_vss_top 1]
+    set y_rptat [expr {$y_vss_top - 1.5 - $rptat_length / 2.0}]
+    set rptat_heads [resistor_row Rptat $rptat_width $rptat_length $rptat_segments $x_rptat $y_rptat 1.0 $y_vss_top 1]
 
     # Bypass column
 
-    # Mbypass in pairs of rows, the gates of each pair facing across one gate line,
-    # with vdd bars below, between and above the pairs
-    set bypass_w [finger_width Mbypass]
+    # Mbypass rows around gate lines
+    set bypass_width [finger_width Mbypass]
     set y_edge [expr {$y_vss + 0.6}]
     set bypass_bars [list $y_vss]
     set bypass_rows {}
     set index 0
-    for {set pair 0} {$pair < [size Mbypass ng] / 4} {incr pair} {
+    for {set pair 0} {$pair < [size Mbypass ng] / $bypass_group} {incr pair} {
         foreach orient {0 v} {
             set fingers {}
             foreach cx [list $x_bypass [expr {$x_bypass + $bypass_pitch}]] {
@@ -535,7 +543,7 @@ proc bias::draw {} {
                 lappend fingers Mbypass_$index
             }
             lappend bypass_rows $fingers
-            set y_top [expr {$y_edge + $bypass_w}]
+            set y_top [expr {$y_edge + $bypass_width}]
             set y_edge [expr {$y_top + 1.2}]
         }
         lappend bypass_bars [expr {$y_top + 0.5}]
@@ -543,14 +551,15 @@ proc bias::draw {} {
     }
     set x_bypass_edge [lindex [draw::pin Mbypass_2 S] 0]
 
-    # well, and its tie along the left edge and under every bar
-    # The far fingers reach more than 20 um from the left edge, beyond the kit's
-    # latch-up limit (LU.a), so the bars carry ties as well.
+    # Bypass well and ties
     set y_bypass_top [lindex $bypass_bars end]
     draw::rect nwell [expr {$x_bypass_tie - 0.5}] [expr {$y_vss - 0.5}] \
-        [expr {$x_bypass + $bypass_pitch + $bypass_l / 2.0 + 0.65}] [expr {$y_bypass_top + 0.5}]
+        [expr {$x_bypass + $bypass_pitch + $bypass_length / 2.0 + 0.65}] [expr {$y_bypass_top + 0.5}]
     draw::tap well [expr {$x_bypass_tie - 0.08}] [expr {$y_vss - 0.08}] \
         [expr {$x_bypass_tie + 0.08}] [expr {$y_bypass_top + 0.08}]
+
+    # The far fingers reach more than 20 um from the left edge, beyond the kit's
+    # latch-up limit (LU.a), so every bar carries a tie as well.
     foreach y $bypass_bars {
         draw::tap well [expr {$x_bypass_tie - 0.08}] [expr {$y - 0.08}] $x_bypass_edge [expr {$y + 0.08}]
     }
@@ -577,33 +586,33 @@ proc bias::draw {} {
     draw::tap well [expr {$x_rows}] [expr {$y_vdd_driver - 0.08}] [expr {$x_driver_end}] [expr {$y_vdd_driver + 0.08}]
     draw::tap well [expr {$x_rows}] [expr {$y_vdd_mirror - 0.08}] [expr {$x_mirror_end}] [expr {$y_vdd_mirror + 0.08}]
 
-    # wells: the driver p row, and one well for the unit and steering rows
+    # Driver and unit row wells
     draw::rect nwell [expr {$x_rows - 0.5}] [expr {$y_p - 0.8}] [expr {$x_driver_end + 0.5}] [expr {$y_vdd_driver + 0.6}]
     draw::rect nwell [expr {$x_rows - 0.5}] [expr {$y_steer - 0.8}] [expr {$x_mirror_end + 0.5}] [expr {$y_vdd_mirror + 0.6}]
 
     # Driver band wiring
 
-    # sel, sel_n and the outputs of each slice
+    # Slice inputs and outputs
     for {set k 0} {$k < $units} {incr k} {
-        set sel_y [dict get $driver_tracks sel]
-        set seln_y [dict get $driver_tracks sel_n]
+        set y_sel [dict get $driver_tracks sel]
+        set y_sel_n [dict get $driver_tracks sel_n]
         lassign [list Msel_inv_p_$k Msel_inv_n_$k Mdrive_q1_p_$k Mdrive_q1_n_$k Mdrive_dump_p_$k Mdrive_dump_n_$k] \
             inv_p inv_n q1_p q1_n dump_p dump_n
 
-        # sel
+        # sel port to the gates
         set x_port [expr {$drain_x($k,0) - 0.5}]
-        set x_end [draw::gate_column $q1_p $q1_n $sel_y]
-        draw::gate_column $inv_p $inv_n $sel_y
-        track $sel_y $x_port $x_end
-        draw::via 2 $x_port $sel_y
-        draw::path metal2 [list $x_port $sel_y $x_port 0.0]
+        set x_end [draw::gate_column $q1_p $q1_n $y_sel]
+        draw::gate_column $inv_p $inv_n $y_sel
+        draw::track $y_sel $x_port $x_end
+        draw::via 2 $x_port $y_sel
+        draw::path metal2 [list $x_port $y_sel $x_port 0.0]
         draw::label sel\[$k\] metal2 [expr {$x_port - 0.1}] 0.0 [expr {$x_port + 0.1}] 0.4
 
-        # sel_n
-        set x_drain [draw::drain_column $inv_p $inv_n $drain_x($k,0) $seln_y]
-        track $seln_y $x_drain [draw::gate_column $dump_p $dump_n $seln_y]
+        # sel_n to the dump driver
+        set x_drain [draw::drain_column $inv_p $inv_n $drain_x($k,0) $y_sel_n]
+        draw::track $y_sel_n $x_drain [draw::gate_column $dump_p $dump_n $y_sel_n]
 
-        # gate_q1 and gate_dump up to channel C
+        # Driver outputs to channel C
         foreach {p n net} [list $q1_p $q1_n gate_q1$k $dump_p $dump_n gate_dump$k] position {1 2} {
             lassign [draw::side_via $p D $drain_x($k,$position)] -> y1
             lassign [draw::side_via $n D $drain_x($k,$position)] -> y2
@@ -612,7 +621,7 @@ proc bias::draw {} {
             set reach($net) $drain_x($k,$position)
         }
 
-        # rails: inverter to vss, drivers to vcasc
+        # Rails, driver n on vcasc
         foreach p [list $inv_p $q1_p $dump_p] {
             draw::to_rail $p S $y_vdd_driver
         }
@@ -623,25 +632,25 @@ proc bias::draw {} {
             draw::stack $sx $y_vcasc 1 3
         }
     }
-    track $y_vcasc $trunk(vcasc) [lindex [draw::pin Mdrive_dump_n_[expr {$units - 1}] S] 0]
+    draw::track $y_vcasc $trunk(vcasc) [lindex [draw::pin Mdrive_dump_n_[expr {$units - 1}] S] 0]
 
-    # start: the copy's drain, the first sink and the inverter's gates
-    set start_y [dict get $driver_tracks start]
-    set startn_y [dict get $driver_tracks start_n]
-    set pg_y [dict get $driver_tracks pg]
-    set x_end [draw::gate_column Mstart_inv_p Mstart_inv_n $start_y]
+    # start: copy, sink and inverter
+    set y_start [dict get $driver_tracks start]
+    set y_start_n [dict get $driver_tracks start_n]
+    set y_pg [dict get $driver_tracks pg]
+    set x_end [draw::gate_column Mstart_inv_p Mstart_inv_n $y_start]
     lassign [draw::pin Mstart_sink_1 D] sx sy
     draw::path metal1 [list $sx $sy [expr {$sx - 0.6}] $sy]
     draw::via 1 [expr {$sx - 0.6}] $sy
-    draw::to_track [list [expr {$sx - 0.6}] $sy] $start_y
-    track $start_y $trunk(start) $x_end
+    draw::to_track [list [expr {$sx - 0.6}] $sy] $y_start
+    draw::track $y_start $trunk(start) $x_end
 
-    # sink chain, gates on vdd
-    for {set index 1} {$index <= $sinks} {incr index} {
+    # Sink chain, gates on vdd
+    for {set index 1} {$index <= $sink_devices} {incr index} {
         set name Mstart_sink_$index
         lassign [draw::pin $name G] gx gy
         draw::path metal1 [list $gx [draw::gate_end $gy $y_vdd_driver] $gx $y_vdd_driver]
-        if {$index < $sinks} {
+        if {$index < $sink_devices} {
             lassign [draw::pin $name S] xa ya
             lassign [draw::pin Mstart_sink_[expr {$index + 1}] D] xb yb
             draw::path metal1 [list $xa $ya $xb $yb]
@@ -651,23 +660,23 @@ proc bias::draw {} {
     }
 
     # start_n and the kick
-    set x_drain [draw::drain_column Mstart_inv_p Mstart_inv_n [expr {$x_start_inv - 1.0}] $startn_y]
-    track $startn_y $x_drain [draw::gate_to_track Mstart_kick $startn_y]
+    set x_drain [draw::drain_column Mstart_inv_p Mstart_inv_n [expr {$x_start_inv - 1.0}] $y_start_n]
+    draw::track $y_start_n $x_drain [draw::gate_to_track Mstart_kick $y_start_n]
     draw::to_rail Mstart_inv_p S $y_vdd_driver
     draw::to_rail Mstart_inv_n S $y_vss
     draw::to_rail Mstart_kick S $y_vss
-    set x_kick_drain [draw::to_track [draw::side_via Mstart_kick D [expr {$x_kick - 1.2}]] $pg_y]
-    track $pg_y $trunk(pg) $x_kick_drain
+    set x_kick_drain [draw::to_track [draw::side_via Mstart_kick D [expr {$x_kick - 1.2}]] $y_pg]
+    draw::track $y_pg $trunk(pg) $x_kick_drain
 
     # Steering row wiring
 
-    foreach entry $steer_fingers {
+    foreach entry $steer_devices {
         lassign $entry name k switch
         set gate_net gate_$switch$k
-        set gate_y [dict get $channel_c $gate_net]
+        set y_gate [dict get $channel_c $gate_net]
         lassign [draw::pin $name G] gx gy
-        draw::path metal1 [list $gx [draw::gate_end $gy $gate_y] $gx $gate_y]
-        draw::stack $gx $gate_y 1 3
+        draw::path metal1 [list $gx [draw::gate_end $gy $y_gate] $gx $y_gate]
+        draw::stack $gx $y_gate 1 3
         lappend gate_reach($gate_net) $gx
         lassign [draw::pin $name S] sx sy
         draw::via 1 $sx $sy
@@ -680,31 +689,32 @@ proc bias::draw {} {
         lappend track_reach($drain_net) $dx
     }
     foreach net [dict keys $channel_c] {
-        track [dict get $channel_c $net] [tcl::mathfunc::min $reach($net) {*}$gate_reach($net)] \
+        draw::track [dict get $channel_c $net] [tcl::mathfunc::min $reach($net) {*}$gate_reach($net)] \
             [tcl::mathfunc::max $reach($net) {*}$gate_reach($net)]
     }
 
     # Unit row wiring
 
-    # gate lines of the row and of the copy, each down to the pg track
-    # The dummies sit outside the line with their gates on vdd, so that LVS drops them.
+    # Gate lines down to pg
     set last_finger [expr {[llength $mirror_fingers] - 2}]
     foreach first [list [lindex $mirror_fingers 1 0] [lindex $copy_fingers 0]] \
             last [list [lindex $mirror_fingers $last_finger 0] [lindex $copy_fingers end]] {
-        lassign [draw::pin $first G] x_gate0 gate_y
+        lassign [draw::pin $first G] x_gate0 y_gate
         lassign [draw::pin $last G] x_gate1
-        draw::path metal1 [list $x_gate0 $gate_y $x_gate1 $gate_y]
-        draw::path metal1 [list $x_gate0 $gate_y $x_gate0 [dict get $channel_a pg]]
+        draw::path metal1 [list $x_gate0 $y_gate $x_gate1 $y_gate]
+        draw::path metal1 [list $x_gate0 $y_gate $x_gate0 [dict get $channel_a pg]]
         draw::stack $x_gate0 [dict get $channel_a pg] 1 3
         lappend track_reach(pg) $x_gate0
     }
+
+    # The dummies sit outside the line with their gates on vdd, so that LVS drops them.
     foreach entry [list [lindex $mirror_fingers 0] [lindex $mirror_fingers end]] sign {-1 1} {
         lassign [draw::pin [lindex $entry 0] G] gx gy
         set x_out [expr {$gx + $sign * ($finger_pitch / 2.0 + 0.25)}]
         draw::path metal1 [list $gx $gy $x_out $gy $x_out $y_vdd_mirror]
     }
 
-    # sources to the rail, drains down to channel A
+    # Unit row sources and drains
     foreach entry $mirror_fingers {
         lassign $entry name net
         draw::to_rail $name S $y_vdd_mirror
@@ -725,18 +735,18 @@ proc bias::draw {} {
         lappend track_reach(start) $dx
     }
 
-    # channel A tracks, out to their trunks
+    # Channel A tracks to trunks
     dict for {net y} $channel_a {
         set xs $track_reach($net)
         if {[info exists trunk($net)]} {
             lappend xs $trunk($net)
         }
-        track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        draw::track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
 
     # Npn and resistor band wiring
 
-    # QA and QB: bases and QA's collector left to vb, QB's collectors right to pg
+    # QA and QB bars
     set index 0
     foreach name $core_names {cx cy} $core {
         set x_base [bar $cx $cy $base_y left]
@@ -757,7 +767,7 @@ proc bias::draw {} {
         incr index
     }
 
-    # ve: a Metal3 ring through the QB emitters, QA's emitter up to vss in Metal4
+    # ve ring and QA's emitter
     lassign [lrange $core 0 1] x_left y_first
     lassign [lrange $core end-1 end] x_last y_last
     set x_ring_left [expr {$x_left - $npn_x / 2.0 + 0.3}]
@@ -782,12 +792,12 @@ proc bias::draw {} {
     draw::path metal3 [list $x_ring_right $y_first $x_ring_right $y_ve $x_ve $y_ve] 0.6
     draw::via 2 $x_ve $y_ve
 
-    # Rptat's far end straight up to the rail
-    lassign [lindex $rptat_heads 4 1] xa ya
-    draw::path metal1 [list $xa $ya $xa $y_vss_top] [expr {$rptat_w - 0.04}]
+    # Rptat's far end to vss
+    lassign [lindex $rptat_heads $rptat_segments 1] xa ya
+    draw::path metal1 [list $xa $ya $xa $y_vss_top] [expr {$rptat_width - 0.04}]
     set x_vss_port $xa
 
-    # QC: casc_top on base and collector, emitter to vss
+    # QC diode on casc_top
     bar $x_qc $y_cells $base_y left
     set x_qc_line [bar $x_qc $y_cells $collector_y left]
     drop [list $x_qc_line [expr {$y_cells + $collector_y}]] [dict get $channel_t casc_top]
@@ -796,7 +806,7 @@ proc bias::draw {} {
     draw::path metal3 [list $x_qc $y_cells $x_qc $y_vss_top]
     draw::stack $x_qc $y_vss_top 1 3
 
-    # divider: casc_top in at the first segment, vcasc at the tap, vss at the far dummy
+    # Divider ends and tap
     lassign [lindex $divider_heads 1 0] xa ya
     drop [list $xa $ya] [dict get $channel_t casc_top]
     lappend band_reach(casc_top) $xa
@@ -808,7 +818,7 @@ proc bias::draw {} {
     lassign [lindex $divider_heads [expr {$divider_count + 1}] $end] xb yb
     draw::path metal1 [list $xa $ya $xb $yb] 0.29
 
-    # QD and Q1: diodes on their Metal2 lines, emitters joined in Metal3
+    # QD and Q1 diodes
     foreach names [list $qd_names $q1_names] centres [list $qd $q1] net {dump vbe} emitter {vss qe} {
         set rows {}
         foreach name $names {cx cy} $centres {
@@ -838,15 +848,15 @@ proc bias::draw {} {
         }
     }
 
-    # channel T lines, out to their trunks
+    # Channel T tracks to trunks
     dict for {net y} $channel_t {
         set xs [concat $band_reach($net) $trunk($net)]
-        track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        draw::track $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
 
     # Bypass column wiring
 
-    # vdd: the bars from the tie over every source and drain, and the second bar to the trunk
+    # Bypass vdd bars
     foreach y $bypass_bars {
         draw::path metal1 [list $x_bypass_tie $y $x_bypass_edge $y] 0.5
     }
@@ -862,10 +872,10 @@ proc bias::draw {} {
     }
     set y_bypass_vdd [lindex $bypass_bars 1]
     draw::stack $x_bypass_edge $y_bypass_vdd 1 3
-    track $y_bypass_vdd $x_bypass_edge $trunk(vdd)
+    draw::track $y_bypass_vdd $x_bypass_edge $trunk(vdd)
     draw::via 3 $trunk(vdd) $y_bypass_vdd 0.4
 
-    # vcasc: each gate line out to the riser, and the first one on to the trunk
+    # Bypass gates to vcasc
     set bypass_gates {}
     foreach {lower upper} $bypass_rows {
         lassign [draw::pin [lindex $lower 0] G] gx y_low
@@ -876,13 +886,13 @@ proc bias::draw {} {
     draw::path metal1 [list $x_bypass_riser [lindex $bypass_gates 0] $x_bypass_riser [lindex $bypass_gates end]] 0.3
     set y_bypass_gate [lindex $bypass_gates 0]
     draw::stack $x_bypass_riser $y_bypass_gate 1 3
-    track $y_bypass_gate $x_bypass_riser $trunk(vcasc)
+    draw::track $y_bypass_gate $x_bypass_riser $trunk(vcasc)
 
-    # Trunks
+    # Metal4 trunks
 
     trunk $trunk(vcasc) [list $y_vcasc [dict get $channel_t vcasc] $y_bypass_gate]
-    trunk $trunk(start) [list $start_y [dict get $channel_a start]]
-    trunk $trunk(pg) [list $pg_y [dict get $channel_a pg] [dict get $channel_t pg]]
+    trunk $trunk(start) [list $y_start [dict get $channel_a start]]
+    trunk $trunk(pg) [list $y_pg [dict get $channel_a pg] [dict get $channel_t pg]]
     trunk $trunk(vb) [list [dict get $channel_a vb] [dict get $channel_t vb]]
     trunk $trunk(casc_top) [list [dict get $channel_a casc_top] [dict get $channel_t casc_top]]
     trunk $trunk(vbe) [list [dict get $channel_a vbe] [dict get $channel_t vbe]]
@@ -895,7 +905,7 @@ proc bias::draw {} {
         }
     }
 
-    # ports
+    # Port labels
     draw::label vss metal1 [expr {$x_vss_port - 0.25}] [expr {$y_vss_top - 0.25}] [expr {$x_vss_port + 0.25}] [expr {$y_vss_top + 0.25}]
     draw::label vdd metal1 $x_rail0 [expr {$y_vdd_mirror - 0.25}] [expr {$x_rail0 + 0.5}] [expr {$y_vdd_mirror + 0.25}]
     set y_vbe [dict get $channel_t vbe]

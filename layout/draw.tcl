@@ -1,10 +1,10 @@
-# Drawing helpers over the sg13g2 Magic generators (coordinates in um)
+# Magic drawing helpers, in um
 
 namespace eval draw {
     variable cells [dict create]
 }
 
-# a cell's sizes file, with an entry for every instance that the layout draws
+# Sizes for every drawn instance
 proc draw::sizes {root cell kinds} {
     lappend ::auto_path [file join $root lib]
     package require sizes
@@ -17,14 +17,14 @@ proc draw::sizes {root cell kinds} {
     return $sizes
 }
 
-# generated cells, one per parameter set
-# gencell_makecell skips the generator's check, so we run it here. The check
-# clamps a size into the generator's range, and we stop on that rather than
-# find it later as an LVS mismatch.
+# Generated cell per parameter set
 proc draw::cell {type params} {
     variable cells
     set key [list $type $params]
     if {![dict exists $cells $key]} {
+        # gencell_makecell skips the generator's check, so we run it here. The check
+        # clamps a size into the generator's range, and we stop on that rather than
+        # find it later as an LVS mismatch.
         set full [dict merge [sg13g2::${type}_defaults] $params]
         set full [sg13g2::${type}_check $full]
         foreach name {w l nf nx ny} {
@@ -39,7 +39,7 @@ proc draw::cell {type params} {
     return [dict get $cells $key]
 }
 
-# instance with its origin at (x, y), orient as in getcell (0, 90, h, v, 180)
+# Instance at (x, y)
 proc draw::place {inst type params x y {orient 0}} {
     if {[catch {draw::cell $type $params} name]} {
         error "$inst: $name"
@@ -56,7 +56,7 @@ proc draw::shift {inst dx dy} {
     select clear
 }
 
-# point label of an instance (D, S, G) in top-cell um
+# Pin position in top-cell um
 proc draw::pin {inst pin} {
     findlabel $inst/$pin
     return [lrange [box values] 0 1]
@@ -81,13 +81,13 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# square centred on (x, y)
+# Square centred on (x, y)
 proc draw::square {layer x y side} {
     set h [expr {$side / 2.0}]
     draw::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Manhattan path through {x1 y1 x2 y2 ...}, ends extended by half the width
+# Manhattan path, square ends
 proc draw::path {layer points {width 0.2}} {
     set h [expr {$width / 2.0}]
     foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
@@ -100,7 +100,7 @@ proc draw::path {layer points {width 0.2}} {
     }
 }
 
-# via from metal$level to the metal above
+# Via up from metal$level
 proc draw::via {level x y {pad 0.3}} {
     set upper [expr {$level + 1}]
     draw::square metal$level $x $y $pad
@@ -108,18 +108,19 @@ proc draw::via {level x y {pad 0.3}} {
     draw::square via$level $x $y 0.2
 }
 
-# via stack from metal$bottom to metal$top
-# Inner pads are 0.4 um square, which meets the 0.144 um2 minimum area of
-# Metal2 to Metal5 with nothing else drawn on them. A TopVia1 takes 0.62 um
-# of Metal5 and 1.64 um of TopMetal1.
+# Via stack, metal$bottom to metal$top
 proc draw::stack {x y bottom top} {
     for {set level $bottom} {$level < $top} {incr level} {
+        # A TopVia1 takes 0.62 um of Metal5 and 1.64 um of TopMetal1.
         if {$level == 5} {
             draw::square metal5 $x $y 0.62
             draw::square metal6 $x $y 1.64
             draw::square via5 $x $y 0.62
             continue
         }
+
+        # Inner pads are 0.4 um square, which meets the 0.144 um2 minimum area of
+        # Metal2 to Metal5 with nothing else drawn on them.
         set lower [expr {$level == $bottom ? 0.3 : 0.4}]
         set upper [expr {$level + 1 == $top ? 0.3 : 0.4}]
         draw::square metal$level $x $y $lower
@@ -128,10 +129,10 @@ proc draw::stack {x y bottom top} {
     }
 }
 
-# substrate or well tie over the box of its contacts
-# We paint psd/nsd and never Magic's ptap/ntap types, because those write
-# SubCut or nBuLay (32/0) under the tie.
+# Substrate or well tie
 proc draw::tap {kind x1 y1 x2 y2} {
+    # We paint psd/nsd and never Magic's ptap/ntap types, because those write
+    # SubCut or nBuLay (32/0) under the tie.
     switch $kind {
         sub    {set contact psc;   set diff psd}
         well   {set contact nsc;   set diff nsd}
@@ -144,24 +145,26 @@ proc draw::tap {kind x1 y1 x2 y2} {
     draw::rect $contact $x1 $y1 $x2 $y2
 }
 
-# port label on top-cell metal
-# Magic looks commands up by the word typed, so inside a namespace they must be
-# called as magic::label and magic::port (::label fails without a message).
+# Port label on top-cell metal
 proc draw::label {name layer x1 y1 x2 y2} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+
+    # Magic looks commands up by the word typed, so inside a namespace they must be
+    # called as magic::label and magic::port (::label fails without a message).
     magic::label $name c $layer
     select area label
     magic::port make
     select clear
 }
 
-# Transistor on its row, with its diffusion's top or bottom edge at y
-# Rows are aligned on the edge that faces the channel, so the gate contacts
-# line up and a wider device grows towards its rail.
+# Transistor, diffusion edge at y
 proc draw::transistor {inst type params x edge y orient} {
     draw::place $inst $type $params $x 0 $orient
     set half [expr {[dict get $params w] / 2.0}]
     lassign [draw::pin $inst D] -> pin_y
+
+    # Rows are aligned on the edge that faces the channel, so the gate contacts
+    # line up and a wider device grows towards its rail.
     if {$edge eq "top"} {
         set target [expr {$y - $half}]
     } else {
@@ -170,7 +173,7 @@ proc draw::transistor {inst type params x edge y orient} {
     draw::shift $inst 0 [draw::snap [expr {$target - $pin_y}]]
 }
 
-# contact to a Via1 beside it
+# Contact to a side Via1
 proc draw::side_via {inst pin x} {
     lassign [draw::pin $inst $pin] px py
     draw::path metal1 [list $px $py $x $py]
@@ -178,24 +181,24 @@ proc draw::side_via {inst pin x} {
     return [list $x $py]
 }
 
-# contact to a rail
+# Contact to a rail
 proc draw::to_rail {inst pin y} {
     lassign [draw::pin $inst $pin] px py
     draw::path metal1 [list $px $py $px $y]
 }
 
-# end of a wire on a gate contact
-# A 0.2 um wire ends 0.02 um short of the contact's centre, because the
-# contact's Metal1 is only 0.16 um tall and the diffusion contacts sit
-# 0.18 um beyond it.
+# Wire end at a gate
 proc draw::gate_end {y towards} {
+    # A 0.2 um wire ends 0.02 um short of the contact's centre, because the
+    # contact's Metal1 is only 0.16 um tall and the diffusion contacts sit
+    # 0.18 um beyond it.
     if {$towards > $y} {
         return [expr {$y + 0.02}]
     }
     return [expr {$y - 0.02}]
 }
 
-# gate to a track
+# Gate to a track
 proc draw::gate_to_track {inst track} {
     lassign [draw::pin $inst G] x y
     draw::path metal1 [list $x [gate_end $y $track] $x $track]
@@ -203,7 +206,7 @@ proc draw::gate_to_track {inst track} {
     return $x
 }
 
-# p and n gates to a track
+# Gate pair to a track
 proc draw::gate_column {p n track} {
     lassign [draw::pin $p G] x1 y1
     lassign [draw::pin $n G] x2 y2
@@ -220,7 +223,7 @@ proc draw::to_track {point track} {
     return $x
 }
 
-# p and n drains to a track
+# Drain pair to a track
 proc draw::drain_column {p n x track} {
     lassign [side_via $p D $x] -> y1
     lassign [side_via $n D $x] -> y2
@@ -229,11 +232,12 @@ proc draw::drain_column {p n x track} {
     return $x
 }
 
+# Metal3 track
 proc draw::track {y x1 x2} {
     draw::path metal3 [list $x1 $y $x2 $y]
 }
 
-# size of the top cell and Magic's own DRC count, for information
+# Size and Magic DRC count
 proc draw::size_line {} {
     select top cell
     lassign [box values] x1 y1 x2 y2
@@ -246,10 +250,10 @@ proc draw::size_line {} {
 }
 
 # GDS with fixed dates
-# Magic takes the library's creation date from gds datestamp, but stamps every
-# record's modification date from the clock in local time. We pin TZ and copy
-# the creation date over all the others, so the same sources give the same bytes.
 proc draw::write_gds {path} {
+    # Magic takes the library's creation date from gds datestamp, but stamps every
+    # record's modification date from the clock in local time. We pin TZ and copy
+    # the creation date over all the others, so the same sources give the same bytes.
     set ::env(TZ) UTC
     gds datestamp 0
     gds write $path
@@ -259,7 +263,7 @@ proc draw::write_gds {path} {
     fix_dates $path
 }
 
-# Every date of a GDS file (two in BGNLIB and in each BGNSTR) set to the library's creation date
+# Library date over every record
 proc draw::fix_dates {path} {
     set channel [open $path rb]
     try {

@@ -16,6 +16,10 @@ if {![file exists [file join $char .done]]} {
 }
 set specification [spec::read $spec_path]
 
+# progress lines of the search
+set told {}
+set bias::progress {lappend ::told}
+
 proc sized {} {
     if {![info exists ::sized]} {
         set ::sized [bias::size $::specification $::char]
@@ -48,7 +52,7 @@ proc size_alone {spec_path {budgets {}}} {
             dict with point {}
             set bias::arrays $cells
             set bias::unit_shapes [list [list $w_unit $l_unit]]
-            set bias::steer_widths $w_steer
+            set bias::steer_total_widths $w_steer
             set bias::fractions $fraction
             set bias::q1_cells $q1
         }
@@ -82,21 +86,21 @@ test bias-excess-edges {a max row just over its tighter bound and a min row just
         [expr {[checks::excess {vbc ss_cold -40 0.4001 0.4 {} V max}] > 1}] \
         [expr {[checks::excess {vbc ss_cold -40 0.3999 0.4 {} V max}] > 1}] \
         [expr {[checks::excess {ratio_p5 tt 27 0.0501 0.05 0.1 % max}] > 1}] \
-        [expr {[checks::excess {unit_current tt 27 2.999e-6 {} 3e-6 A min}] > 1}] \
-        [expr {[checks::excess {unit_current tt 27 3.001e-6 {} 3e-6 A min}] > 1}] \
+        [expr {[checks::excess {startup tt 27 2.999e-6 {} 3e-6 A min}] > 1}] \
+        [expr {[checks::excess {startup tt 27 3.001e-6 {} 3e-6 A min}] > 1}] \
         [expr {[checks::excess {headroom tt 27 0.2599 0.26 0.24 V min}] > 1}] \
         [expr {[checks::excess {headroom tt 27 0.2601 0.26 0.24 V min}] > 1}]
 } -result {1 0 1 1 0 1 0}
 
 test bias-worst-both-orders {the worst row of a check is the one furthest past its bound, in either order} -body {
-    set low {unit_current ss_cold -40 4.0e-6 {} 3e-6 A min}
-    set high {unit_current ff_hot 125 9.0e-6 {} 3e-6 A min}
+    set low {startup ss_cold -40 4.0e-6 {} 3e-6 A min}
+    set high {startup ff_hot 125 9.0e-6 {} 3e-6 A min}
     set small {ratio_p5 tt 27 0.01 0.05 0.1 % max}
     set large {ratio_p5 ss_cold -40 0.04 0.05 0.1 % max}
     list [lmap row [checks::worst_rows [list $low $high $small $large]] {lindex $row 1}] \
         [lmap row [checks::worst_rows [list $high $low $large $small]] {lindex $row 1}] \
         [lindex [checks::worst [list $small $low]] 1 0] [lindex [checks::worst [list $low $small]] 1 0]
-} -result {{ss_cold ss_cold} {ss_cold ss_cold} unit_current unit_current}
+} -result {{ss_cold ss_cold} {ss_cold ss_cold} startup startup}
 
 test bias-held-to {a min row is shown as at least its bound, and its margin is what it has over it} -body {
     set scales $bias::scales
@@ -140,11 +144,21 @@ test bias-every-check-met {every check of the sized point is inside what it is h
     lmap row [dict get [sized] checks] {expr {[checks::excess $row] <= 1 ? [continue] : $row}}
 } -result {}
 
+test bias-progress {the search names its candidates and then every twentieth one it tries} -body {
+    sized
+    set total [llength [bias::candidates $specification]]
+    set lines [lrange $told 1 end]
+    set expected [lmap tried [lrange {20 40 60 80 100 120 140 160} 0 [expr {[llength $lines] - 1}]] {
+        expr {$tried > $total ? [continue] : "bias cell: $tried of $total candidates tried"}
+    }]
+    list [lindex $told 0] [expr {$lines eq $expected}]
+} -result {{bias cell: 120 candidates, smallest first} 1}
+
 # Cascode bypass
 test bias-kick-hand {the kick of six 6 / 0.5 um gates on eight 10 / 10 um bypass fingers, 1 V swing, is 18/818 V} -body {
     set corner {vdd 1.2}
     set point {w_steer 6.0 bypass 8}
-    expr {abs([bias::kick $point $corner {vcasc_v 0.2}] - 18.0 / 818.0) < 1e-12}
+    expr {abs([bias::kick $point $corner {vcasc_v 0.2} 6] - 18.0 / 818.0) < 1e-12}
 } -result 1
 
 test bias-kick-edges {the sized bypass holds the kick to 25 mV at every corner, and one group of four fewer fingers would not} -body {
@@ -154,9 +168,10 @@ test bias-kick-edges {the sized bypass holds the kick to 25 mV at every corner, 
     dict for {name corner} [dict get $specification corners] {
         dict set corner name $name
         set values [bias::operating $specification $corner $point 0]
-        set worst [expr {max($worst, [bias::kick $point $corner $values])}]
+        set units [dict get $specification inputs units]
+        set worst [expr {max($worst, [bias::kick $point $corner $values $units])}]
         set less [dict replace $point bypass [expr {[dict get $point bypass] - 4}]]
-        set fewer [expr {max($fewer, [bias::kick $less $corner $values])}]
+        set fewer [expr {max($fewer, [bias::kick $less $corner $values $units])}]
     }
     list [expr {$worst <= 0.025}] [expr {$fewer > 0.025}] [expr {[dict get $point bypass] % 4}]
 } -result {1 1 0}
@@ -231,8 +246,8 @@ proc simulated {name} {
         headroom_v [expr {$vdd - [dict get $figures vq1]}]]
 }
 
-# A case beyond 20 % passes only while the plan:tool:prediction_tests row of
-# signoff/pending names it, and a named case within 20 % fails.
+# A case beyond 20 % passes only while the prediction row of signoff/pending names
+# it, and a named case within 20 % fails.
 proc listed {name} {
     listed_in plan:tool:prediction_tests $name
 }
@@ -328,11 +343,11 @@ test bias-hand-supply {the bias supply at tt is within 10 % of nine unit current
 
 # Limits around the sized point
 test bias-past-supply {a supply limit just under the sized point fails with the closest point, just over it passes} -body {
-    set supply [lindex [worst_of [dict get [sized] checks] supply] 3]
+    set supply [lindex [worst_of [dict get [sized] checks] supply_current] 3]
     set under [spec_edited [list {^limit supply_current\s} [format "limit supply_current    max %.4f uA" [expr {$supply * 0.999e6}]]]]
     set over [spec_edited [list {^limit supply_current\s} [format "limit supply_current    max %.4f uA" [expr {$supply * 1.001e6}]]]]
     lassign [size_alone $under] verdict code message
-    list $verdict $code [regexp {closest: QB .*; it misses supply with [0-9.]+ uA \(ff at 125 C, 1.32 V\) against limit [0-9.]+ uA$} $message] \
+    list $verdict $code [regexp {closest: QB .*; it misses supply_current with [0-9.]+ uA \(ff at 125 C, 1.32 V\) against limit [0-9.]+ uA$} $message] \
         [lindex [size_alone $over] 0]
 } -result {fail BIAS 1 ok}
 
@@ -389,7 +404,7 @@ proc size_command {copy {spec_path {}}} {
     } finally {
         cd $here
     }
-    return [list [dict get $result code] [string trim [dict get $result stderr]] [glob -nocomplain -tails -directory $out *] $out]
+    return [list [dict get $result code] [string trim [without_progress [dict get $result stderr]]] [glob -nocomplain -tails -directory $out *] $out]
 }
 
 proc predictions_of {path} {
@@ -443,7 +458,7 @@ test bias-garbled-rppd-table {a garbled rppd table stops the command with its fi
 test bias-closest-command {a supply limit that no size meets stops the command with the closest point, and writes nothing} -body {
     set path [spec_edited {{^limit supply_current\s} {limit supply_current    max 50 uA}}]
     lassign [size_command $char $path] code message written
-    list $code [regexp {^hydragate-sizer: no bias size meets every limit; closest: QB [0-9]+ cells, .*; it misses supply with [0-9.]+ uA \([a-z]+ at [-0-9]+ C, [0-9.]+ V\) against limit 50 uA$} $message] $written
+    list $code [regexp {^hydragate-sizer: no bias size meets every limit; closest: QB [0-9]+ cells, .*; it misses supply_current with [0-9.]+ uA \([a-z]+ at [-0-9]+ C, [0-9.]+ V\) against limit 50 uA$} $message] $written
 } -result {1 1 {}}
 
 finish

@@ -31,9 +31,11 @@ test layout-missing {a missing sizes file fails with a message and no GDS} -body
 } -result {0 0 1}
 
 # Run layout/bias.tcl in a scratch copy with the given sizes file and return
-# Magic's success, whether the Magic GDS exists and the script's complaint
+# Magic's success, whether the Magic GDS exists and the script's complaint. The
+# copy's folder is left in bias_copy.
 proc draw_bias {sizes} {
     set copy [scratch]
+    set ::bias_copy $copy
     file copy [file join $::root layout] [file join $::root lib] $copy
     file mkdir [file join $copy sizes]
     file copy $sizes [file join $copy sizes bias.tcl]
@@ -78,5 +80,29 @@ test layout-bias-qb-count {a QB of other than eight cells fails, because the arr
 test layout-bias-garbled {a garbled bias sizes file fails with a message and no GDS} -body {
     lrange [draw_bias [case sampler_garbled.tcl]] 0 1
 } -result {0 0}
+
+# the committed bias sizes with Rptat in the given number of equal segments
+proc bias_sizes_rptat {count} {
+    set lines [split [slurp [file join $::root sizes bias.tcl]] \n]
+    set first [lsearch -inline -regexp $lines {^\s+Rptat1\s}]
+    set lines [lsearch -all -inline -not -regexp $lines {^\s+Rptat[0-9]+\s}]
+    set at [lsearch -regexp $lines {^\s+Rcasc_top\s}]
+    for {set segment $count} {$segment >= 1} {incr segment -1} {
+        set lines [linsert $lines $at [string map [list Rptat1 Rptat$segment] $first]]
+    }
+    set path [file join [scratch] bias_rptat$count.tcl]
+    spill $path [join $lines \n]
+    return $path
+}
+
+test layout-bias-rptat-six {six Rptat segments in the sizes draw six in the GDS, because the layout counts them} -body {
+    set outcome [draw_bias [bias_sizes_rptat 6]]
+    set gds [slurp [file join $::bias_copy build layout bias.gds]]
+    list {*}$outcome [expr {[string first Rptat_6 $gds] >= 0}] [expr {[string first Rptat_7 $gds] >= 0}]
+} -result {1 1 {} 1 0}
+
+test layout-bias-rptat-odd {an odd number of Rptat segments fails, because the row is entered and left at its top} -body {
+    draw_bias [bias_sizes_rptat 3]
+} -result {0 0 {bias layout: Rptat: the layout enters and leaves the row at its top, so it needs an even number of segments, and the sizes give 3}}
 
 finish

@@ -1,4 +1,4 @@
-# Bias cell sizing from the device tables
+# Bias cell sizing
 
 package require Tcl 8.6
 package require table
@@ -6,7 +6,10 @@ package require checks
 package require sizes
 
 namespace eval bias {
-    # budgets; the ratio error in percent, the rest in SI units
+    # command prefix that takes a progress line, or empty
+    variable progress {}
+
+    # Budgets (ratio error in percent)
     variable budgets {
         ratio_error     0.05
         vbc             0.4
@@ -15,44 +18,39 @@ namespace eval bias {
         cascode_kick    0.025
     }
 
-    # Search grid. QB's cells surround one QA cell in a square array (3 x 3 or 5 x 5),
-    # and the unit sources, the core mirror and the cascode branch share one shape.
+    # Search grid
     variable arrays {8 24}
     variable unit_shapes {{20.0 2.0} {40.0 4.0}}
-    variable steer_widths {2.0 3.0 4.0 6.0 8.0}
+    variable steer_total_widths {2.0 3.0 4.0 6.0 8.0}
     variable steer_length 0.5
     variable steer_fingers 2
     variable fractions {0.45 0.5 0.55}
     variable q1_cells {2 4}
 
-    # widest MOS finger in the tables, um
+    # Widest table finger (um)
     variable finger 5.0
 
-    # PTAT resistor: equal rppd segments in series
+    # PTAT resistor segments
     variable rptat_segments 4
     variable rptat_width 1.0
     variable rptat_lengths {2.0 200.0}
 
-    # Cascode divider: rppd from QC's Vbe, its length split by the fraction
+    # Cascode divider
     variable divider_width 0.5
     variable divider_length 700.0
 
-    # Bypass of the cascode level: a PMOS gate from vcasc to vdd, in fingers of this
-    # w and l. Each steering edge pulls one gate from vdd down to vcasc, whose divider
-    # is some 100 kohm, so without it vcasc jumps 0.3 V at a DEM step and the unit
-    # currents take over 200 ns to recover. In one step of the order 1, 2, 3, 5 up to
-    # all six units switch.
+    # Mbypass holds vcasc, because each steering edge pulls one gate from vdd down to
+    # vcasc, whose divider is some 100 kohm. Without it vcasc jumps 0.3 V at a DEM step
+    # and the unit currents take over 200 ns to recover. A step of the order 1, 2, 3, 5
+    # switches up to all the units. The layout draws the fingers in fours, two rows of
+    # two on each gate line.
     variable bypass_finger {10.0 10.0}
-    variable switching 6
-
-    # The layout draws the bypass fingers in fours, two rows of two on each gate line
     variable bypass_group 4
 
-    # drawn area of the kit's npn13G2 cell (6.70 x 7.11 um)
+    # Drawn npn13G2 cell area (um2)
     variable npn_area 48.0
 
-    # Start-up and steering drivers, fixed: kind, w, l, ng. The start-up sink is four
-    # 10 um devices in series, because the kit's symbol check allows 10 um at most.
+    # Fixed start-up and driver devices
     variable fixed {
         Mstart_copy   {sg13_lv_pmos 8.0  4.0  2}
         Mstart_sink   {sg13_lv_nmos 0.15 10.0 1}
@@ -66,9 +64,12 @@ namespace eval bias {
         Mdrive_dump_p {sg13_lv_pmos 0.15 0.5  1}
         Mdrive_dump_n {sg13_lv_nmos 0.5  0.13 1}
     }
+
+    # The start-up sink is four 10 um devices in series, because the kit's symbol
+    # check allows 10 um at most.
     variable sink_devices 4
 
-    # Solver steps, by count
+    # Solver steps
     variable core_steps 30
     variable gate_steps 30
     variable stack_steps 30
@@ -84,6 +85,13 @@ proc bias::fail {message} {
     return -code error -errorcode {BIAS NO_FIT} $message
 }
 
+proc bias::tell {message} {
+    variable progress
+    if {$progress ne ""} {
+        {*}$progress $message
+    }
+}
+
 # Table lookups
 
 proc bias::lookup {device kind column point} {
@@ -91,7 +99,7 @@ proc bias::lookup {device kind column point} {
     return [table::cached $char/$device/$kind $column $point]
 }
 
-# Grid of an inner axis of a MOS table
+# MOS table axis grid
 proc bias::grid {device axis} {
     variable char
     variable memo
@@ -106,7 +114,7 @@ proc bias::grid {device axis} {
     return $values
 }
 
-# Index of the grid step that holds x
+# Grid step holding x
 proc bias::step {values x what} {
     set last [expr {[llength $values] - 2}]
     if {$x < [lindex $values 0] - 1e-9 || $x > [lindex $values end] + 1e-9} {
@@ -120,7 +128,7 @@ proc bias::step {values x what} {
     return $index
 }
 
-# Cubic Hermite between y0 and y1 with slopes m0 and m1 (per unit of x), t from 0 to 1
+# Cubic Hermite interpolation
 proc bias::hermite {t span y0 y1 m0 m1} {
     set t2 [expr {$t * $t}]
     set t3 [expr {$t2 * $t}]
@@ -128,9 +136,9 @@ proc bias::hermite {t span y0 y1 m0 m1} {
         + (-2 * $t3 + 3 * $t2) * $y1 + ($t3 - $t2) * $span * $m1}]
 }
 
-# Drain current of one finger, cubic in vds and vgs from the tables' gds and gm. Between
-# grid points ln(id) is concave in moderate inversion and near the knee, where the
-# tables' straight-line blend reads the current low and the output conductance wrong.
+# Drain current of one finger, interpolated cubically in vds and vgs from the tables'
+# gds and gm. Between grid points ln(id) is concave in moderate inversion and near the
+# knee, where a straight-line blend reads the current low and the conductance wrong.
 proc bias::finger_current {device corner temp w l vgs vds vsb} {
     set gates [grid $device vgs_v]
     set drains [grid $device vds_v]
@@ -178,7 +186,7 @@ proc bias::finger_current {device corner temp w l vgs vds vsb} {
     return [hermite $gate_t $gate_span $y0 $y1 $m0 $m1]
 }
 
-# PMOS of total width w, in fingers no wider than the tables' widest
+# PMOS, split into table fingers
 proc bias::pmos {corner temp w l vgs vds vsb {column id_a}} {
     variable finger
     set fingers [expr {max(1, int(ceil($w / $finger - 1e-9)))}]
@@ -199,7 +207,7 @@ proc bias::nmos {corner temp w l vgs vds} {
     return [lookup sg13_lv_nmos iv id_a $point]
 }
 
-# one npn13G2 cell, diode-connected
+# Diode-connected npn13G2 cell
 proc bias::vbe {corner temp current} {
     lookup npn13G2 vbe vbe_v [list corner [dict get $corner hbt] temp_c $temp nx 1 ic_a $current]
 }
@@ -212,8 +220,7 @@ proc bias::rppd {corner temp w l} {
     lookup rppd r r_ohm [list corner [dict get $corner res] temp_c $temp w_um $w l_um $l]
 }
 
-# Root of a falling function of x between low and high, by regula falsi with the
-# Illinois step, in at most steps evaluations and on log x where asked
+# Root of a falling function
 proc bias::root {function low high steps {logarithmic 0} {tolerance 1e-7}} {
     if {$logarithmic} {
         set function [list apply {{function u} {{*}$function [expr {exp($u)}]}} $function]
@@ -254,7 +261,7 @@ proc bias::root {function low high steps {logarithmic 0} {tolerance 1e-7}} {
 
 # PTAT core
 
-# Vsg of the diode-connected core PMOS at a current
+# Core diode Vsg
 proc bias::diode_gate {corner temp w l current} {
     variable gate_steps
     set function [list apply {{corner temp w l current vgs} {
@@ -263,8 +270,7 @@ proc bias::diode_gate {corner temp w l current} {
     return [root $function 0.0 [expr {min(1.6, [dict get $corner vdd])}] $gate_steps]
 }
 
-# Balance of the loop at QB's collector current I: positive while I is below the
-# operating point
+# Loop balance against QB's current
 proc bias::core_balance {corner temp point current} {
     dict with point {}
     set vdd [dict get $corner vdd]
@@ -274,8 +280,8 @@ proc bias::core_balance {corner temp point current} {
     set vb [vbe $corner $temp $current]
     foreach pass {1 2} {
         set feed [pmos $corner $temp $w_unit $l_unit $vgs [expr {$vdd - $vb}] 0]
-        set collector_a [expr {$feed - $base_b - [base_current $corner $temp $current]}]
-        set vb [vbe $corner $temp [expr {max($collector_a, 1e-9)}]]
+        set collector_qa [expr {$feed - $base_b - [base_current $corner $temp $current]}]
+        set vb [vbe $corner $temp [expr {max($collector_qa, 1e-9)}]]
     }
     set resistance [expr {$rptat_segments * [rppd $corner $temp $rptat_width $l_rptat]}]
     set ve [expr {($current + $base_b) * $resistance}]
@@ -293,7 +299,7 @@ proc bias::core {corner temp point} {
     set function [list apply {{corner temp point current} {
         lindex [bias::core_balance $corner $temp $point $current] 0
     }} $corner $temp $point]
-    # QB's cells stay inside the npn13G2 table, from 0.1 uA a cell
+    # The search starts at 0.105 uA a QB cell, because the npn13G2 table starts at 0.1 uA.
     set current [root $function [expr {[dict get $point cells] * 0.105e-6}] 60e-6 $core_steps 1 1e-6]
     lassign [core_balance $corner $temp $point $current] balance vgs vb ve feed
     set result [dict create current_a $current feed_a $feed vgs_v $vgs \
@@ -303,7 +309,7 @@ proc bias::core {corner temp point} {
     return $result
 }
 
-# Cascode level: half a Vbe or so, from QC fed by one unit-sized copy through the divider
+# Cascode level from QC
 proc bias::cascode {corner temp point core} {
     variable divider_width
     variable divider_length
@@ -323,8 +329,7 @@ proc bias::cascode {corner temp point core} {
         feed_a $feed divider_a [expr {$level / ($top + $bottom)}]]
 }
 
-# Unit source and its steering switch into a node at v: the node between them (x)
-# and the current
+# Unit source and steering switch
 proc bias::stack {corner temp point core vcasc v} {
     variable stack_steps
     variable steer_length
@@ -351,8 +356,7 @@ proc bias::stack {corner temp point core vcasc v} {
     return $result
 }
 
-# Current into Q1 with p units selected; the others leak into it through their
-# switches, whose gates are at vdd
+# Q1 current, p units on
 proc bias::q1_current {corner temp point core vcasc p units} {
     variable steer_length
     dict with point {}
@@ -389,7 +393,7 @@ proc bias::operating {spec corner point {every 1}} {
     set result [dict create core_a [dict get $core current_a] vb_v [dict get $core vb_v] \
         pg_v [dict get $core pg_v] vbc_v [dict get $core vbc_v] vcasc_v $vcasc]
 
-    # Every ratio where a ratio row is held, elsewhere the least and the greatest
+    # Ratios to evaluate
     set used [list [lindex $ratios 0] [lindex $ratios end]]
     if {$every} {
         set used $ratios
@@ -411,8 +415,7 @@ proc bias::operating {spec corner point {every 1}} {
     dict set result headroom_need_v [expr {[dict get $last vdsat_unit_v] + [dict get $last vdsat_steer_v]}]
     dict set result off_a [dict get $first off_a]
 
-    # Supply: two core branches, the units, the cascode branch and the start-up sink.
-    # The sink is four 10 um devices in series, taken as one 40 um device from the
+    # The start-up sink's series devices count as one 40 um device, scaled from the
     # 5 um table by the inverse of the length.
     lassign [dict get $fixed Mstart_sink] kind width length
     set sink [expr {[nmos $corner $temp $width 5.0 $vdd $vdd] * 5.0 / ($length * $sink_devices)}]
@@ -423,9 +426,9 @@ proc bias::operating {spec corner point {every 1}} {
     return $result
 }
 
-# Sizes
+# Choosing the sizes
 
-# PTAT segment length that gives the unit current at the typical corner
+# PTAT length trim
 proc bias::trim {spec point} {
     variable trim_steps
     variable rptat_lengths
@@ -507,15 +510,15 @@ proc bias::checks {spec point} {
         if {[dict exists $limits startup min]} {
             set limit [dict get $limits startup min]
         }
-        lappend rows [list unit_current $name $temp [dict get $values iu_a] {} $limit A min]
+        lappend rows [list startup $name $temp [dict get $values iu_a] {} $limit A min]
 
         if {[dict exists $point bypass]} {
-            lappend rows [list cascode_kick $name $temp [kick $point $corner $values] \
+            lappend rows [list cascode_kick $name $temp [kick $point $corner $values [dict get $inputs units]] \
                 [dict get $budgets cascode_kick] {} V max]
         }
 
         set supply [expr {[dict get $values supply_a] + [dict get $budgets sampler_supply]}]
-        lappend rows [list supply $name $temp $supply {} [dict get $limits supply_current max] A max]
+        lappend rows [list supply_current $name $temp $supply {} [dict get $limits supply_current max] A max]
 
         foreach p $ratio_rows {
             set corners [dict get $limits ratio_p$p corners]
@@ -530,29 +533,28 @@ proc bias::checks {spec point} {
     return $rows
 }
 
-# Step of vcasc when every unit switches at once: the steering gate charge from vdd
-# down to vcasc, shared with the bypass gate. Both are thin-oxide gates, so the
-# oxide capacitance cancels and only the areas count.
-proc bias::kick {point corner values} {
-    variable switching
+# Cascode kick, every unit switching
+proc bias::kick {point corner values units} {
     variable steer_length
     variable bypass_finger
     lassign $bypass_finger width length
     set swing [expr {[dict get $corner vdd] - [dict get $values vcasc_v]}]
-    set steering [expr {$switching * [dict get $point w_steer] * $steer_length}]
+
+    # The steering gates share their charge with Mbypass. Both are thin oxide, so the
+    # oxide capacitance cancels and only the areas count.
+    set steering [expr {$units * [dict get $point w_steer] * $steer_length}]
     return [expr {$swing * $steering / ($steering + [dict get $point bypass] * $width * $length)}]
 }
 
-# least number of bypass fingers, in whole groups, that holds the kick to its budget
-# at every corner
+# Bypass fingers for the kick
 proc bias::bypass_fingers {spec point} {
     variable budgets
-    variable switching
     variable steer_length
     variable bypass_finger
     variable bypass_group
     lassign $bypass_finger width length
-    set steering [expr {$switching * [dict get $point w_steer] * $steer_length}]
+    set units [dict get $spec inputs units]
+    set steering [expr {$units * [dict get $point w_steer] * $steer_length}]
     set fingers 1
     dict for {name corner} [dict get $spec corners] {
         dict set corner name $name
@@ -564,11 +566,11 @@ proc bias::bypass_fingers {spec point} {
     return [expr {$bypass_group * int(ceil($fingers / double($bypass_group)))}]
 }
 
-# Candidates in order of area; the first that meets every check wins
+# Candidates, smallest area first
 proc bias::candidates {spec} {
     variable arrays
     variable unit_shapes
-    variable steer_widths
+    variable steer_total_widths
     variable fractions
     variable q1_cells
     variable rptat_segments
@@ -579,13 +581,13 @@ proc bias::candidates {spec} {
             lassign $shape w_unit l_unit
             set point [dict create cells $cells w_unit $w_unit l_unit $l_unit \
                 rptat_segments $rptat_segments rptat_width $rptat_width l_rptat 20.0 \
-                w_steer [lindex $steer_widths 0] fraction 0.5 q1 [lindex $q1_cells 0]]
+                w_steer [lindex $steer_total_widths 0] fraction 0.5 q1 [lindex $q1_cells 0]]
             set length [trim $spec $point]
             if {$length eq ""} {
                 continue
             }
             dict set point l_rptat $length
-            foreach w_steer $steer_widths {
+            foreach w_steer $steer_total_widths {
                 foreach fraction $fractions {
                     foreach q1 $q1_cells {
                         dict set point w_steer $w_steer
@@ -610,10 +612,18 @@ proc bias::size {spec folder} {
     }
 
     # Each array and unit shape is trimmed with the first steering point, and the winner
-    # again with its own, because the steering moves the unit current a little
+    # again with its own, because the steering moves the unit current a little.
     set best {}
     set closest {}
-    foreach point [candidates $spec] {
+    set points [candidates $spec]
+    set total [llength $points]
+    tell "bias cell: $total candidates, smallest first"
+    set tried 0
+    foreach point $points {
+        incr tried
+        if {$tried % 20 == 0} {
+            tell "bias cell: $tried of $total candidates tried"
+        }
         set rows [checks $spec $point]
         set worst [::checks::worst $rows]
         if {$closest eq "" || [lindex $worst 0] < [lindex $closest 1 0]} {
@@ -649,7 +659,7 @@ proc bias::size {spec folder} {
         report [report $spec $point $rows]]
 }
 
-# Text
+# Report text
 
 proc bias::show {unit value} {
     variable scales
@@ -663,7 +673,7 @@ proc bias::describe {point} {
         divider at [format %g $fraction] of Vbe, Q1 [set q1] cells[expr {[info exists bypass] ? ", bypass $bypass fingers" : ""}]"
 }
 
-# sizes file entries
+# Sizes file entries
 proc bias::sizes {point} {
     variable fixed
     variable finger
@@ -701,7 +711,7 @@ proc bias::sizes {point} {
     return $result
 }
 
-# predictions at every corner, for the report and the tests
+# Predictions at every corner
 proc bias::predictions {spec point} {
     set result {}
     dict for {name corner} [dict get $spec corners] {
