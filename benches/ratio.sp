@@ -1,41 +1,39 @@
 * ratio: DEM-averaged Q1 current at p = 2, 3 and 5 against p = 1, with p interleaved
-* The sampler holds throughout, so its track charge never enters the averages.
-* timing, for the sources and for the control section
+* timing for sources and control
 .param tramp=10u tfirst=30u tstep=2u window=100n tstop={tfirst+25*tstep+10n}
 .csparam tramp=10u tfirst=30u tstep=2u window=100n tstop={tfirst+25*tstep+10n}
 
+* frontend, sampler held throughout
 xdut vout sample sel5 sel4 sel3 sel2 sel1 sel0 qe vdd vss frontend
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
 vqe qe vss 0
 vsample sample 0 0
 
-* sequencer inputs, 0 V to 1 V. From tfirst p goes 5 (unmeasured), then 1 2 3 5 six
-* times, changing half a step before each edge. Each step is one 2 us conversion.
+* sequencer inputs, 1 V logic
+* p is 5 for the unmeasured step, then 1 2 3 5 six times, and each change comes half
+* a step ahead of its clk edge.
 vclk clk early pulse(0 1 {tfirst} 1n 1n {tstep/2} {tstep})
 vp0 p0 0 pulse(1 0 {tfirst+1.5*tstep} 1n 1n {tstep-1n} {4*tstep})
 vp1 p1 0 pulse(0 1 {tfirst+1.5*tstep} 1n 1n {2*tstep-1n} {4*tstep})
 vp2 p2 0 pulse(1 0 {tfirst+0.5*tstep} 1n 1n {3*tstep-1n} {4*tstep})
 .include "$ROOT/benches/sequencer.inc"
 
-* window marks
-* Breakpoints at both ends of each window, the last 100 ns before the next clk edge,
-* so that the window ends fall on time points.
+* breakpoints at window ends
 vmark mark 0 pulse(0 1 {tfirst+2*tstep-window} 1n 1n {window-2n} {tstep})
 rmark mark 0 1meg
 
-* A breakpoint 10 ns ahead of every clk edge. After a quiet stretch the step has grown,
-* and from there ngspice can stall on a steering edge (timestep too small in QD, seen
-* at ss_cold).
+* Break the step 10 ns ahead of every clk edge, because from a long step ngspice can
+* stall on the steering edge (timestep too small in QD at ss_cold).
 vahead ahead 0 pulse(0 1 {tfirst-10n} 1n 1n 5n {tstep})
 rahead ahead 0 1meg
 
-* Gear integration runs through the NaN that the npn13G2's self-heating node gives at
-* sub-femtoampere currents when cold. reltol 1e-3 moves the 100 ns averages by under
-* 0.001 %. gmin 1e-15 lets a dead core run to the end at ss_cold.
+* Gear runs through the npn13G2's self-heating NaN at sub-fA currents when cold.
+* reltol 1e-3 saves run time and moves the 100 ns averages by under 0.001 %.
+* gmin 1e-15 lets a dead core run to the end at ss_cold.
 .options method=gear reltol=1e-3 chgtol=1e-15 gmin=1e-15
 
-* no .ic or .nodeset: the core must start on the ramp by itself
+* No .ic or .nodeset, because the core must start on the ramp by itself.
 .tran 1n {tstop} 0 1u
 
 .control
@@ -48,9 +46,9 @@ if finish < tstop - 1n
   quit 1
 end
 
-* window averages from the running integral of qe
-* Every window comes from the time vector in double precision, because $& would pass
-* it with six digits (100 ns at 10 ms). The windows are printed with twelve.
+* window averages of qe
+* Take every window from the time vector, because $& passes only six digits (a 100 ns
+* grid at 10 ms).
 set numdgt=12
 let points = length(time)
 let charge = integ(i(vqe))
@@ -79,13 +77,14 @@ while step <= 24
   let step = step + 1
 end
 
-* window table, printed against the step number rather than the time vector
+* window table by step
 let number = vector(24) + 1
 setscale number
 print window_from window_until
 setscale time
 
-* a dead core must print its figures and fail, so the p = 1 mean never divides by zero
+* Floor the p = 1 mean, so that a dead core prints its figures and fails instead of
+* dividing by zero.
 let unit = max(sums[0], 1e-18)
 let error_p2_pct = 100 * (sums[1] / (2 * unit) - 1)
 let error_p3_pct = 100 * (sums[2] / (3 * unit) - 1)

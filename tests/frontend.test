@@ -1,5 +1,4 @@
-# Frontend benches against hand calculations: one DEM average, the supply current,
-# the ramp's time points, the averaging windows and a dead core
+# Frontend benches against operating points
 
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 package require spec
@@ -14,8 +13,7 @@ foreach needed [list $netlist $library] {
 
 set specification [spec::read [file join $root spec frontend.spec]]
 
-# Kit header of a specification corner with the project's ngspice options, ahead of
-# a frontend deck
+# Kit header and netlist
 proc header {seed {netlist {}} {corner tt}} {
     if {$netlist eq ""} {
         set netlist $::netlist
@@ -24,7 +22,7 @@ proc header {seed {netlist {}} {corner tt}} {
     return "$models\n.option reltol=1e-4 chgtol=1e-17\n.include $netlist"
 }
 
-# A bench as signoff runs it, with the ramp's time points printed after the run line
+# Bench deck with ramp points
 proc bench_deck {name seed {netlist {}} {corner tt}} {
     set deck {}
     foreach line [bench_lines [file join $::root benches $name.sp]] {
@@ -37,8 +35,8 @@ proc bench_deck {name seed {netlist {}} {corner tt}} {
     return "[header $seed $netlist $corner]\n[join $deck \n]\n"
 }
 
-# Operating points of the frontend with the given units selected, one figure each.
-# The hold node floats at DC, so a resistor gives it a level.
+# Operating points by selection
+# vout goes to ground through 1 GOhm, because the hold node floats at DC.
 proc selections {seed names patterns {netlist {}}} {
     set lines [list [header $seed $netlist] \
         "xdut vout sample sel5 sel4 sel3 sel2 sel1 sel0 qe vdd vss frontend" \
@@ -62,7 +60,7 @@ proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
 
-# p = 5 windows, units k .. k + 4 modulo 6
+# p = 5 unit windows
 set windows {}
 for {set start 0} {$start < 6} {incr start} {
     set units {}
@@ -72,13 +70,10 @@ for {set start 0} {$start < 6} {incr start} {
     lappend windows $units
 }
 
-# One mismatch sample, in the bench and by hand. The hand calculation takes the six
-# units alone and the six p = 5 windows from operating points, so the static ratio
-# error from output conductance is in it. The steering edges pump charge into vcasc,
-# which the operating points never see, so the comparison is made twice: with vcasc
-# held by a source at about its level (0.35 V), which isolates the bench's steps and
-# windows, and on the cell as drawn, where what is left of the pumping at the end of
-# each conversion shows.
+# DEM average of one mismatch sample
+# The operating points keep the static error from output conductance but never see
+# the charge that the steering edges pump into vcasc. We therefore compare twice, with
+# vcasc held at 0.35 V by a source and on the cell as drawn.
 set seed 7
 set forced [file join [scratch] frontend.spice]
 spill $forced [regsub -line {^(\.subckt bias .*)$} [slurp $netlist] "\\1\nVforced vcasc vss 0.35"]
@@ -106,14 +101,14 @@ test frontend-same-sample {the bench's first step (unit 0 alone) is the operatin
 } -result 1
 
 test frontend-dem-hand {with vcasc held, the bench's p = 5 error is the one the operating points give, within 0.005 %} -body {
-    puts "DEM average with vcasc held: bench [dict get $held ratio error_p5_pct] %, by hand [dict get $held expected] %"
+    puts "DEM average with vcasc held: bench [dict get $held ratio error_p5_pct] %, from operating points [dict get $held expected] %"
     if {[difference $held] > 0.005} {
-        return "bench [dict get $held ratio error_p5_pct] %, by hand [dict get $held expected] %"
+        return "bench [dict get $held ratio error_p5_pct] %, from operating points [dict get $held expected] %"
     }
     return ok
 } -result ok
 
-test frontend-dem-teeth {a hand average that misses one window or one unit lies further than 0.005 % from the bench} -body {
+test frontend-dem-teeth {an average that misses one window or one unit lies further than 0.005 % from the bench} -body {
     set sums [dict get $held sums]
     set units [dict get $held units]
     set bench [dict get $held ratio error_p5_pct]
@@ -127,15 +122,14 @@ test frontend-dem-mismatch {the units of the sample differ by more than the tole
     expr {([tcl::mathfunc::max {*}$units] - [tcl::mathfunc::min {*}$units]) / [mean $units] > 0.0005}
 } -result 1
 
-# With 2 us steps the divider has drained vcasc by each window, and the drawn cell
-# agreed within 0.002 % at this sample. Past 0.005 % the case passes only while the
-# ratio_p5 row of signoff/pending names dem_hand, and within it only while it doesn't.
+# Past 0.005 % the case passes only while the ratio_p5 row of signoff/pending names
+# dem_hand, and within 0.005 % only while the row does not.
 proc listed {name} {
     listed_in frontend:spec:ratio_p5 $name
 }
 
 test frontend-dem-drawn {on the drawn cell the bench and the operating points agree within 0.005 %, or the miss is listed} -body {
-    set text "bench [dict get $drawn ratio error_p5_pct] %, by hand [dict get $drawn expected] %"
+    set text "bench [dict get $drawn ratio error_p5_pct] %, from operating points [dict get $drawn expected] %"
     puts "dem_hand on the drawn cell: $text"
     set within [expr {[difference $drawn] <= 0.005}]
     if {$within && [listed dem_hand]} {
@@ -149,9 +143,10 @@ test frontend-dem-drawn {on the drawn cell the bench and the operating points ag
 
 set ratio [dict get $drawn ratio]
 
-# Ramp points. Measured 317 for the ratio bench and 310 for the supply bench at tt with
-# the 1 us largest step. Without it ngspice holds the step to the 1 ns print step, and
-# the stand-in's ramp took 10,028 points.
+# Ramp points
+# The ratio bench took 317 and the supply bench 310 at tt. Without the tran card's 1 us
+# largest step, ngspice holds the step to the 1 ns print step and a ramp takes some
+# 10,000 points.
 set ramp_bound 400
 
 proc ramp {figures} {
@@ -174,11 +169,11 @@ test frontend-ramp-ratio {the ratio bench crosses its 10 us ramp in at most 400 
     ramp $ratio
 } -result ok
 
-# Supply: the p = 5 operating point plus the sampler's clocking
+# Supply current
 set supply [simulate [bench_deck supply 0] {idd_ua iu_ua ramp_points}]
 set static [selections 0 {static} [list [lindex $windows 0]]]
 
-# The sampler alone, clocked as in the supply bench, from a vin held at Q1's level
+# Clock charge of the sampler
 proc clocking {vin} {
     set lines [list [header 0 [file join $::root build netlist sampler.spice]] \
         "xdut vin vout sample vdd vss sampler" "vdd vdd 0 {vdd}" "vss vss 0 0" "vin vin 0 $vin" "rout vout 0 1g" \
@@ -195,7 +190,7 @@ test frontend-supply-hand {idd is the p = 5 operating point's supply plus the sa
     set hand [expr {([dict get $static supply_static] + $charge / 2e-6) * 1e6}]
     set bench [dict get $supply idd_ua]
     if {abs($bench / $hand - 1.0) > 0.1 || $charge <= 0} {
-        return "bench $bench uA, by hand $hand uA (clock charge $charge C)"
+        return "bench $bench uA, from operating points $hand uA (clock charge $charge C)"
     }
     return ok
 } -result ok
@@ -213,8 +208,7 @@ test frontend-windows-supply {the supply bench's windows lie within 1 ns of the 
     window_faults [dict get $supply log] [supply_windows [first_edge supply]]
 } -result {}
 
-# A core without its start-up kick stays dead on the ramp at ss_cold. At tt leakage
-# starts it all the same.
+# Run the dead core at ss_cold, because at tt leakage starts it without the kick.
 test frontend-dead-core {on a dead core the ratio bench still prints its figures, and they fail} -body {
     set dead [file join [scratch] frontend.spice]
     spill $dead [regsub -all -line {^XMstart_kick .*$} [slurp $netlist] {}]
