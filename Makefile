@@ -1,11 +1,32 @@
-# Front-end build and sign-off
+# Frontend build and sign-off
 
 TCLSH   ?= tclsh
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
+APT_GET ?= apt-get
 
-# Every target stops here without the kit, because Magic and xschem would only fail
-# later with messages that don't name it.
+# Debian packages as command:package. They are installed when missing and we run as
+# root, otherwise make stops with the apt-get line, because every later failure
+# would only name a command.
+DEBIAN := tclsh:tcl parallel:parallel patch:patch g++:g++ git:git python3:python3
+command_missing = $(if $(shell command -v $(1) 2>/dev/null),,$(2))
+MISSING := $(strip $(foreach need,$(DEBIAN),$(call command_missing,$(word 1,$(subst :, ,$(need))),$(word 2,$(subst :, ,$(need))))) \
+          $(if $(shell echo 'puts [package require struct::list]' | tclsh 2>/dev/null),,tcllib))
+AS_ROOT := $(filter 0,$(shell id -u))
+ifneq ($(MISSING),)
+ifneq ($(AS_ROOT),)
+$(info installing Debian packages: $(MISSING))
+INSTALLED := $(shell export DEBIAN_FRONTEND=noninteractive; { $(APT_GET) update && $(APT_GET) install -y $(MISSING); } >&2 && echo yes)
+ifneq ($(INSTALLED),yes)
+$(error $(APT_GET) install -y $(MISSING) failed)
+endif
+else
+$(error Debian packages missing, run as root: apt-get install -y $(MISSING))
+endif
+endif
+
+# Every target stops here without the kit or a tool, because Magic and xschem would
+# only fail later with messages that don't name it.
 KIT       := $(PDK_ROOT)/ihp-sg13g2
 KIT_FILES := $(addprefix $(KIT)/libs.tech/,magic/ihp-sg13g2.magicrc xschem/xschemrc ngspice/models/cornerMOSlv.lib)
 ifeq ($(strip $(PDK_ROOT)),)
@@ -13,6 +34,14 @@ $(error PDK_ROOT is not set, and every target needs the ihp-sg13g2 kit under it)
 endif
 ifneq ($(wildcard $(KIT_FILES)),$(KIT_FILES))
 $(error PDK_ROOT ($(PDK_ROOT)) holds no ihp-sg13g2 kit)
+endif
+EDA := ngspice xschem magic netgen klayout verilator iverilog vvp $(firstword $(SIGNOFF))
+ABSENT := $(strip $(foreach tool,$(EDA),$(call command_missing,$(tool),$(tool))))
+ifneq ($(ABSENT),)
+$(error not on PATH: $(ABSENT), which come with the machine and not from Debian)
+endif
+ifneq ($(shell $(PYTHON) -c 'import klayout.db' 2>/dev/null && echo yes),yes)
+$(error $(PYTHON) can't import klayout.db, and the bias layout needs it)
 endif
 
 SIZES     := sizes/sampler.tcl
@@ -117,20 +146,25 @@ $(BIAS_LAYOUT): $(SIZED) layout/bias.tcl layout/draw.tcl layout/extblock.py $(BI
 	$(call magic_layout,bias,$(BIAS_MAGICLOG))
 	$(PYTHON) layout/extblock.py build/layout/bias.gds $@
 
-test:
-	$(TCLSH) tests/all.tcl
+# The tests read the tables, the netlists and the sequencer's library, so they are
+# built first.
+test: all
+	@$(TCLSH) tests/all.tcl
 
 # Kept in order with sub-makes, so that make -j can't start the sign-off early. The
-# build comes first, because the tests of the sizer read its tables. The spec table
-# is printed whatever the verdict, and signoff's exit status is kept.
+# spec table is printed whatever the verdict, and the tests run after a failing
+# signoff too, so that their count closes the output. signoff's status waits in a
+# file, because a recipe line that calls $(MAKE) runs even under make -n.
+CHECK_STATUS := build/signoff.status
+
 check:
 	$(MAKE) all
-	$(MAKE) test
 	@echo "$(SIGNOFF) run signoff/frontend.toml"
-	@status=0; $(SIGNOFF) run signoff/frontend.toml || status=$$?; \
+	@mkdir -p build; status=0; $(SIGNOFF) run signoff/frontend.toml || status=$$?; echo $$status >$(CHECK_STATUS); \
 	if [ -f $(TABLE) ]; then echo; echo "== $(TABLE)"; cat $(TABLE); \
-	else echo "signoff left no $(TABLE)" >&2; fi; \
-	exit $$status
+	else echo "signoff left no $(TABLE)" >&2; fi
+	@$(MAKE) --no-print-directory test
+	@status=$$(cat $(CHECK_STATUS)) && exit $$status
 
 clean:
 	rm -rf build

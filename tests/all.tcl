@@ -4,6 +4,21 @@ set folder [file dirname [file normalize [info script]]]
 source [file join $folder kit.tcl]
 needs_kit
 
+# Build outputs that the tests read
+set root [file dirname $folder]
+foreach {needed what} {
+    build/char/.done {tables in build/char}
+    build/netlist/sampler.spice build/netlist/sampler.spice
+    build/netlist/bias.spice build/netlist/bias.spice
+    build/netlist/frontend.spice build/netlist/frontend.spice
+    build/rtl/dem_sequencer.so build/rtl/dem_sequencer.so
+} {
+    if {![file exists [file join $root $needed]]} {
+        puts "all.tcl: no $what (make test builds it first)"
+        exit 1
+    }
+}
+
 set passed 0
 set failed 0
 
