@@ -14,7 +14,7 @@ vcasc is a fraction of a Vbe: QC is fed by Mcasc, a copy of a unit, and Rcasc_to
 
 Each switch gate is driven by an inverter whose low rail is vcasc. Its NMOS is strong and its PMOS weak and long, so a gate falls to vcasc quickly and rises to vdd slowly. The switch that takes the current therefore conducts before the other lets go (make before break), so the unit source's drain is never left open at a DEM step.
 
-Every unit that switches pulls one steering gate from vdd down to vcasc, in either direction, and that gate's charge lands on vcasc. The divider behind vcasc is some 90 kOhm, so in the first frontend ratio runs vcasc jumped by 0.3 V at a 5 to 1 step, the unit drains rose towards vdd, pg was kicked by 12 mV and the unit currents took well over 200 ns to come back. The p = 5 ratio error at tt came out at +0.116 % with no mismatch at all. Mbypass, a thin-oxide PMOS with its gate on vcasc and everything else on vdd, now holds vcasc. The tool sizes it so that all six units switching at once move vcasc by no more than 25 mV, which is 8 fingers of 10 um by 10 um (800 um2, about 10 pF). Ideal capacitors of 5 pF and 10 pF in the same runs left 0.08 % and 0.03 % at ss_cold, so the bypass is about the least that leaves a clear margin. The divider still takes about 1 us to drain what the edges pump in, so the ratio bench averages the end of each 2 us conversion, as the readout samples it (see the Frontend document).
+Every unit that switches pulls one steering gate from vdd down to vcasc, in either direction, and that gate's charge lands on vcasc. The divider behind vcasc is some 90 kOhm, so in the ratio bench on the tree of commit 02ef499, the last one without Mbypass, vcasc jumped by 0.3 V at a 5 to 1 step, the unit drains rose towards vdd, pg was kicked by 12 mV and the unit currents took well over 200 ns to come back. The p = 5 ratio error at tt came out at +0.116 % with no mismatch at all. Mbypass, a thin-oxide PMOS with its gate on vcasc and everything else on vdd, now holds vcasc. The tool sizes it so that all six units switching at once move vcasc by no more than 25 mV, which is 8 fingers of 10 um by 10 um (800 um2, about 10 pF). Ideal capacitors of 5 pF and 10 pF in the same runs left 0.08 % and 0.03 % at ss_cold, so the bypass is about the least that leaves a clear margin. The divider still takes about 1 us to drain what the edges pump in, so the ratio bench averages the end of each 2 us conversion, as the readout samples it (see the Frontend document).
 
 Every node of the cell stays between vss and vdd, because nothing in it is boosted, so no device sees more than the 1.32 V of the highest supply, inside the rating of the thin-oxide devices and of the npn13G2.
 
@@ -58,7 +58,7 @@ Each npn13G2 is drawn as cells of Nx = 1 in parallel, as one vector instance (``
 Layout
 ------
 
-The cell is 174.8 um by 79.2 um (13,845 um2). A column at the left edge holds the bypass capacitor Mbypass, and the rest is drawn in bands, from the bottom up:
+The cell is 174.8 um by 79.2 um (13,845 um2), as ``make`` prints it into ``build/layout/bias.log`` for the layout of commit 5e1a33e, the last change to the layout. A column at the left edge holds the bypass capacitor Mbypass, and the rest is drawn in bands, from the bottom up:
 
 =====================  ==========================================================================================
 band                   contents
@@ -73,7 +73,7 @@ channel T              vbe, dump, vcasc, casc_top, pg and vb
 npn and resistors      Rcasc (20 segments), QC, QB around QA, Rptat (4 segments), QD and Q1, under the vss rail at the top edge
 =====================  ==========================================================================================
 
-Every MOS is drawn as single fingers from the kit's Magic generator, and LVS merges the fingers of an instance back into its w. The unit row holds the 24 unit fingers in the order 0 1 2 3 4 5 5 4 3 2 1 0 0 1 2 3 4 5 5 4 3 2 1 0, so each unit has a finger at k, 11 - k, 12 + k and 23 - k. All six units then have their centroid at the middle of the row, and a linear gradient of threshold or oxide moves them all alike. The core mirror (Mcore_a, Mcore_b) and Mcasc take three fingers at each end, in the order a b c c b a, which keeps the row symmetric. The dummies at the ends are unit fingers with every terminal on vdd. They sit outside the gate line, which runs unbroken over every other finger, and every source reaches the rail by the same strap. The rail carries about 50 uA, and we stacked it up to Metal3 to keep its drop small. A drop of 1 mV across the row would already move the end fingers' currents by more than 1 % against each other, because gm/Id of a unit is about 14 /V. The interleaving cancels a linear drop, and in the RC extraction below the six units of the nominal cell agreed to 0.0005 %.
+Every MOS is drawn as single fingers from the kit's Magic generator, and LVS merges the fingers of an instance back into its w. The unit row holds the 24 unit fingers in the order 0 1 2 3 4 5 5 4 3 2 1 0 0 1 2 3 4 5 5 4 3 2 1 0, so each unit has a finger at k, 11 - k, 12 + k and 23 - k. All six units then have their centroid at the middle of the row, and a linear gradient of threshold or oxide moves them all alike. The core mirror (Mcore_a, Mcore_b) and Mcasc take three fingers at each end, in the order a b c c b a, which keeps the row symmetric. The dummies at the ends are unit fingers with every terminal on vdd. They sit outside the gate line, which runs unbroken over every other finger, and every source reaches the rail by the same strap. The rail carries about 50 uA, and we stacked it up to Metal3 to keep its drop small. A drop of 1 mV across the row would already move the end fingers' currents by more than 1 % against each other, because gm/Id of a unit is about 14 /V. The interleaving cancels a linear drop, and in the RC extraction below, made before Mbypass, the six units of the nominal cell agreed to 0.0005 %.
 
 Each steering finger sits under a unit finger of its own unit. The Q1 switch takes the unit's first and last finger and the dump switch the middle two, so both switches also share the row's centroid.
 
@@ -106,30 +106,30 @@ fs_cold    4.659
 
 The tool error columns are the unit current and then the ratio error, predicted over simulated minus one. Over 30 mismatch samples the startup current ran from 5.33 uA to 6.91 uA at tt and from 3.57 uA to 4.64 uA at ss_cold. Mbypass adds a device, so the mismatch draws of every sample differ from the runs before it. The operating points come from the predict_bias bench, which holds the tool's predicted unit current and static ratio error at p = 5 against ngspice at tt, ss_cold and ff_hot, as our own rows bias_current_agreement and bias_ratio_agreement (20 % each, stretch). Both are met, and the largest difference is the ratio at ff_hot, 10.9 %, where it was 6.5 % before Mbypass. The tool leaves out the gate leakage of Mbypass, about 800 um2 of thin oxide on vcasc, which is largest at ff and 125 C.
 
-We also ran the same signoff run once with ``parasitics = "rc"`` for the bias cell (not kept). The unit current then came out 0.4 % lower at tt (5.982 uA against 6.008 uA in the startup bench), from about 40 ohm of wiring between the QB emitters and Rptat. Magic leaves the wires to an npn13G2 without resistance, so that netlist also ignores the matching wire to QA's emitter, and the real shift is somewhat smaller. With the rail and gate line resistive, the six units of the nominal cell still agreed to 0.0005 % (unit_spread_pct). The run took 4 min 14 s against 1 min 18 s on 8 cores, and signoff noted that some operating points of the units bench converged only by ngspice's transient fallback, so we keep the default.
+Before Mbypass, we also ran ``signoff run signoff/frontend.toml`` on the tree of commit c93048a once with ``parasitics = "rc"`` for the bias cell (not kept). The unit current then came out 0.4 % lower at tt (5.982 uA against 6.008 uA in the startup bench), from about 40 ohm of wiring between the QB emitters and Rptat. Magic leaves the wires to an npn13G2 without resistance, so that netlist also ignores the matching wire to QA's emitter, and the real shift is somewhat smaller. With the rail and gate line resistive, the six units of the nominal cell still agreed to 0.0005 % (unit_spread_pct). The run took 4 min 14 s against 1 min 18 s on 8 cores, and signoff noted that some operating points of the units bench converged only by ngspice's transient fallback, so we keep the default.
 
 Results on the schematic
 ------------------------
 
-The startup bench ramps vdd from 0 V to the corner's supply over 10 ms with no initial conditions, with sel[0] on vdd and the other units in the dump. It prints the current into qe (iu_ua) and the vdd current (idd_ua) 100 us after the ramp. The figures below are from ``signoff sim signoff/frontend.toml startup --schematic`` on commit 7820290. The startup row asks for at least 3 uA at every corner and the startup_mismatch row for at least 3 uA in each of 30 samples at tt and at ss_cold. Both are met.
+The startup bench ramps vdd from 0 V to the corner's supply over 10 ms with no initial conditions, with sel[0] on vdd and the other units in the dump. It prints the current into qe (iu_ua) and the vdd current (idd_ua) 100 us after the ramp. The figures below are from ``signoff sim signoff/frontend.toml startup --schematic`` on commit 5447451, with Mbypass in the cell. The startup row asks for at least 3 uA at every corner and the startup_mismatch row for at least 3 uA in each of 30 samples at tt and at ss_cold. Both are met.
 
 =========  =========  ==========
 corner     iu_ua      idd_ua
 =========  =========  ==========
-tt         6.008      54.87
+tt         6.007      54.88
 ss_cold    4.036      37.25
-ss_hot     7.179      65.23
-ff_cold    5.227      48.27
-ff_hot     9.081      82.36
-sf_hot     7.999      72.50
+ss_hot     7.178      65.23
+ff_cold    5.226      48.31
+ff_hot     9.077      82.48
+sf_hot     7.998      72.52
 fs_cold    4.659      43.24
 =========  =========  ==========
 
-Over mismatch the unit current ran from 5.61 uA to 6.63 uA at tt (sigma 0.24 uA) and from 3.78 uA to 4.45 uA at ss_cold (sigma 0.17 uA), in 30 samples each.
+Over mismatch the unit current ran from 5.61 uA to 6.63 uA at tt (sigma 0.243 uA) and from 3.77 uA to 4.45 uA at ss_cold (sigma 0.165 uA), in 30 samples each.
 
-The tool's predictions of the unit current, the static ratio error, the node voltages and the supply agree with operating points of this schematic (see the hydragate-sizer document). The static ratio error that the tool predicts stays under 0.05 % at tt, ss_cold and ff_hot, the corners of the ratio rows. At p = 5 it is 0.042 % at ff_hot and 0.040 % at ss_cold. At ss_cold the unit sources run closest to their knee, and at 125 C most of the error is the leakage of the six switches into the Q1 node, which adds a fixed current to every ratio. The DEM-averaged ratio rows are run on the frontend (see the Frontend document).
+The tool's predictions of the unit current, the static ratio error, the node voltages and the supply agree with operating points of this schematic (see the hydragate-sizer document). The static ratio error that the tool predicts in the size report stays under 0.05 % at tt, ss_cold and ff_hot, the corners of the ratio rows. At p = 5 it is 0.042 % at ff_hot and 0.040 % at ss_cold. At ss_cold the unit sources run closest to their knee, and at 125 C most of the error is the leakage of the six switches into the Q1 node, which adds a fixed current to every ratio. The DEM-averaged ratio rows are run on the frontend (see the Frontend document).
 
-The bias cell alone draws 82.4 uA from vdd at ff_hot, where the unit current is highest, and the tool predicts 82.0 uA. With 3 uA kept for the sampler this leaves 15 % against the 100 uA row. The plan's budget had half a unit for the cascode branch. Here the branch takes a whole unit, because the divider alone draws about 2 uA at -40 C, as much as half a unit there, and QC needs a current of its own.
+The bias cell alone draws 82.5 uA from vdd at ff_hot, where the unit current is highest, and the tool predicts 82.0 uA. With 3 uA kept for the sampler this leaves 14.5 % against the 100 uA row. The plan's budget had half a unit for the cascode branch. Here the branch takes a whole unit, because the divider alone draws about 2 uA at -40 C, as much as half a unit there, and QC needs a current of its own.
 
 The npn13G2's self-heating node can give NaN at sub-femtoampere currents when cold, which stops the trapezoidal rule part way up the ramp. The startup bench therefore runs with gear integration.
 
@@ -145,7 +145,7 @@ We hold the simulated spread against a Pelgrom estimate, which ``benches/units_p
     sigma(I)/I = sqrt((gm/Id * A_VT / sqrt(2 W L m))^2 + (A_beta / sqrt(2 W L m))^2
                       + (sigma_W / W)^2 + (sigma_L / L)^2)
 
-The kit draws a threshold shift and a mobility factor for every device, with sigmas of 2.2 mV and 0.33 % at 1 um2 for sg13_lv_pmos (sg13g2_lv_pmos_delvto_mm and sg13g2_lv_pmos_factuo_mm), scaled by 1/sqrt(W L m). A_VT and A_beta describe the difference of a pair, so they are sqrt(2) times these. The kit also draws W and L with absolute sigmas of 4 nm and 2 nm, and on the 2 um unit length that is the second largest part. Given signoff's spec/values.csv, the script also pools the per-sample sigmas of the unit_sigma_samples row as the root of their mean square and fails when the pooled sigma and the estimate differ by more than a factor of 1.5, which is enough to show a factor of 2 in A_VT or W and L swapped.
+The kit draws a threshold shift and a mobility factor for every device, with sigmas of 2.2 mV and 0.33 % at 1 um2 for sg13_lv_pmos (sg13g2_lv_pmos_delvto_mm and sg13g2_lv_pmos_factuo_mm), scaled by 1/sqrt(W L m). A_VT and A_beta describe the difference of a pair, so they are sqrt(2) times these. The kit also draws W and L with absolute sigmas of 4 nm and 2 nm, and on the 2 um unit length that is the second largest part. Given signoff's spec/values.csv, the script also pools the per-sample sigmas of the unit_sigma_samples row as the root of their mean square and fails when the pooled sigma and the estimate differ by more than a factor of 1.5, which is enough to show a factor of 2 in A_VT or W and L swapped. The figures below are from ``signoff sim signoff/frontend.toml units --schematic`` on commit 5447451 and from ``benches/units_pelgrom`` on that run's ``spec/values.csv``.
 
 =====================================================  ======================
 figure                                                 value
@@ -158,12 +158,12 @@ unit_sigma_pct of one sample                           0.17 % to 0.76 %
 unit_spread_pct of one sample                          0.39 % to 1.86 %
 =====================================================  ======================
 
-On the extracted cell (the signoff run above) the same 30 samples pooled 0.516 %, 1.04 times the estimate, and the unit_sigma row read 0.505 %. Before Mbypass, on commit c93048a, they pooled 0.498 % and read 0.482 %, from other draws. The extracted netlist draws each finger's mismatch on its own, so its draw differs from the schematic's, where each unit is one device. On the schematic the pooled sigma is 0.77 times the estimate. The default draw of samples is a low one. The threshold shifts of the six units in those 30 samples have a sigma of 0.276 mV against the kit's 0.348 mV. Three further draws (``--seed 1`` to ``3``) pooled 0.448 %, 0.470 % and 0.530 %, and 200 unit-sized devices at a fixed bias spread by 0.522 %, so the estimate itself holds. The mean of six-unit sample sigmas is about 0.95 times the unit sigma, so a row on the mean of unit_sigma_pct over the samples holds it between 0.95/1.5 and 0.95 x 1.5 times the estimate (0.31 % to 0.71 %).
+On the extracted cell (the signoff run above) the same 30 samples pooled 0.516 %, 1.04 times the estimate, and the unit_sigma row read 0.505 %. Before Mbypass, on commit c93048a, they pooled 0.498 % and read 0.482 %, from other draws. The extracted netlist draws each finger's mismatch on its own, so its draw differs from the schematic's, where each unit is one device. On the schematic the pooled sigma is 0.77 times the estimate. The default draw of samples is a low one. In runs made before Mbypass, the threshold shifts of the six units in those 30 samples had a sigma of 0.276 mV against the kit's 0.348 mV, and three further draws (``--seed 1`` to ``3``) pooled 0.448 %, 0.470 % and 0.530 %, and 200 unit-sized devices at a fixed bias spread by 0.522 %, so the estimate itself holds. The mean of six-unit sample sigmas is about 0.95 times the unit sigma, so a row on the mean of unit_sigma_pct over the samples holds it between 0.95/1.5 and 0.95 x 1.5 times the estimate (0.31 % to 0.71 %).
 
 Dead start-up
 -------------
 
-``tests/faults/dead_startup.patch`` takes the start-up branch (the five Mstart devices) out of the schematic and the sizes file. It is a deliberate test bug, applied once by hand to a copy of commit 7820290, whose bias cell is the one above. The startup bench then ran on that copy's schematic with ``signoff sim signoff/frontend.toml startup --schematic --corner CORNER --samples 0``, once with the 10 ms ramp and once with a copy of the bench whose ramp takes 1 us and whose reading is 100 us after it.
+``tests/faults/dead_startup.patch`` takes the start-up branch (the five Mstart devices) out of the schematic and the sizes file. It is a deliberate test bug, applied with patch to a copy of commit 7820290, whose bias cell predates Mbypass. The startup bench then ran on that copy's schematic with ``signoff sim signoff/frontend.toml startup --schematic --corner CORNER --samples 0``, once with the 10 ms ramp and once with a copy of the bench whose ramp takes 1 us and whose reading is 100 us after it.
 
 =========  =================  =================
 corner     10 ms ramp         1 us ramp
@@ -172,4 +172,4 @@ tt         6.007 uA           6.007 uA
 ss_cold    0.0001 uA          0.00001 uA
 =========  =================  =================
 
-At tt the core leaves its zero-current state without the start-up branch on either ramp, on the leakage into its nodes, so tt can't show a dead start-up. At ss_cold it stays off on both ramps. In this cell the fast ramp does not hide the dead start-up at ss_cold, unlike the case that the design review describes (C4), and the ratio and supply benches now ramp over 10 us. The settle bench, which will carry the fault, keeps the 10 ms ramp. With the 10 ms ramp at every corner, the core also started at ss_hot, ff_cold, ff_hot and sf_hot (7.18, 5.23, 9.05 and 8.00 uA). At fs_cold ngspice stopped on a timestep too small at the dump cells after the NaN of the self-heating node, even with gear integration, so that corner gave no value. The patch does not yet take the start-up branch out of the layout, so it no longer builds the views. Its fault entry, against our bias_settle row, comes with the frontend's settle bench, and the patch will then remove the branch from ``layout/bias.tcl`` as well.
+At tt the core leaves its zero-current state without the start-up branch on either ramp, on the leakage into its nodes, so tt can't show a dead start-up. At ss_cold it stays off on both ramps. In this cell the fast ramp does not hide the dead start-up at ss_cold, unlike the case that the design review describes, and the ratio and supply benches now ramp over 10 us. The settle bench, which will carry the fault, keeps the 10 ms ramp. With the 10 ms ramp at every corner, the core also started at ss_hot, ff_cold, ff_hot and sf_hot (7.18, 5.23, 9.05 and 8.00 uA). At fs_cold ngspice stopped on a timestep too small at the dump cells after the NaN of the self-heating node, even with gear integration, so that corner gave no value. The patch does not yet take the start-up branch out of the layout, so it no longer builds the views. Its fault entry, against our bias_settle row, comes with the frontend's settle bench, and the patch will then remove the branch from ``layout/bias.tcl`` as well.

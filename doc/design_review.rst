@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The hazards of this front-end are leakage into the Q1 node, charge moved at the hold edge, settling through r_e of Q1, and benches that can pass on a broken design. Four reviews of the plan found a failing case for each. The tables give the case, the fix in the design and the test or run that covers it. A cover marked *today* runs in CI. One marked *to come* belongs to a cell, bench or tool step that is not built yet, and that step has its row in ``signoff/pending``.
+The hazards of this frontend are leakage into the Q1 node, charge moved at the hold edge, settling through r_e of Q1, and benches that can pass on a broken design. Four reviews of the plan found a failing case for each. The tables give the case, the fix in the design and the test or run that covers it. A cover marked *today* runs in CI. One marked *to come* belongs to a cell, bench or tool step that is not built yet, and that step has its row in ``signoff/pending``.
 
 First review
 ------------
@@ -84,7 +84,7 @@ The first sampler confirmed C1 and C2 in simulation, and the switch was redrawn 
      - A bias cell whose start-up branch is dead. A 1 V/us supply ramp couples enough current into the PMOS gate line to start the core, so every bench passes, while on a 1 ms to 10 ms supply the core may stay off at ss_cold.
      - medium
      - Every bench of a binding frontend row ramps vdd over 10 ms with the clocks still and fails on an unbiased Q1. A startup bench repeats the slow ramp on the bias cell over mismatch.
-     - startup and startup_mismatch rows, met on the schematic and on the extracted layout (today); ``tests/faults/dead_startup.patch`` run by hand on the startup bench, where the core stayed off at ss_cold with a 10 ms ramp and with a 1 us ramp and started at tt with both (today, see the Bias cell document); a fault entry against our bias_settle row (to come with the frontend's settle bench)
+     - startup and startup_mismatch rows, met on the schematic and on the extracted layout (today); ``tests/faults/dead_startup.patch`` applied with patch and run on the startup bench, where the core stayed off at ss_cold with a 10 ms ramp and with a 1 us ramp and started at tt with both (today, see the Bias cell document); a fault entry against our bias_settle row (to come with the frontend's settle bench)
    * - S1
      - Track leakage measured with a source on vout. Current entering the middle node splits between the vin and vout sources, so a thin-oxide pull-up read 1.79 nA at vin while Q1 carried 3.64 nA.
      - high

@@ -39,13 +39,13 @@ In the benches the sequencer runs in ngspice through d_cosim, set up in ``benche
 Benches
 -------
 
-The ratio and supply benches ramp vdd from 0 V over 10 us with no initial condition and start clocking 20 us after the ramp. The settle bench, which will carry the dead_startup fault, keeps a 10 ms ramp. A core without its start-up branch stays off on the fast ramp as well (see the dead core below), and at ss_cold a first DEM edge at 130 us instead of 30 us moved no ratio figure by more than 0.00001 %. The ``.tran`` card of each deck gives a largest step of 1 us, so the ramp takes about 310 time points. The sequencer takes one edge at 1 us, while vdd is still low, so that p = 5 units carry current into Q1 through the ramp. With Q1 left empty until the first DEM step, ngspice stalled there in 2 of 30 samples at ss_cold (timestep too small in QD). A breakpoint 10 ns ahead of each edge keeps ngspice from striding into it from a long step.
+The ratio and supply benches ramp vdd from 0 V over 10 us with no initial condition and start clocking 20 us after the ramp. The settle bench, which will carry the dead_startup fault, keeps a 10 ms ramp. A core without its start-up branch stays off on the fast ramp as well (see the dead core below), and a first DEM edge at 130 us instead of 30 us moved no ratio figure by more than 0.00001 % (the ss_cold deck of ``signoff sim signoff/frontend.toml ratio --corner ss_cold --schematic --samples 0`` on commit 5447451, run again with tfirst at 130 us). The ``.tran`` card of each deck gives a largest step of 1 us, so the ramp takes about 310 time points. The sequencer takes one edge at 1 us, while vdd is still low, so that p = 5 units carry current into Q1 through the ramp. Without that edge Q1 stays empty until the first DEM step, and ngspice stalled just after that step (timestep too small) in 4 of 30 samples at ss_cold, in ``signoff sim signoff/frontend.toml ratio --corner ss_cold --schematic`` on a copy of commit 5447451 with the edge taken out of ``benches/sequencer.inc``. A breakpoint 10 ns ahead of each edge keeps ngspice from striding into it from a long step.
 
 The ratio bench holds the sampler and runs one unmeasured step at p = 5, then 24 DEM steps with p in the order 1, 2, 3, 5, so each p goes once round its own rotation. Each step is one 2 us conversion, and the bench averages the qe current over its last 100 ns, up to the next DEM edge, which is where the readout samples Q1. Each steering edge pumps charge into vcasc, and the divider drains it with a time constant near 1 us, so a shorter step would average inside that transient. error_pN_pct is the mean of the p = N steps over N times the mean of the p = 1 steps, less one. iu_ua is the first measured step, unit 0 alone.
 
 The supply bench holds sample high through the ramp, so that Chold rises with the Q1 node, and then runs one unmeasured conversion and six 2 us conversions at p = 5. The first track from an empty Chold stalled ngspice at ss_cold. The sampler tracks the last 500 ns of each conversion, and clk rises 20 ns after sample falls. idd_ua is the vdd current averaged from the first measured DEM edge to the seventh, and iu_ua is the qe current before the first measured track, over five.
 
-Windows. ngspice writes ``$&var`` with six significant digits, so a window handed to ``meas`` that way lands on a 100 ns grid once the run is 10 ms long. Both benches therefore take their windows from the time vector. The running integral of the current (``integ``) is read at the time points that bound the window, which breakpoints put exactly at its ends, and its difference over the window's length is the average. Each bench prints its windows as a table (window_from, window_until) with twelve digits. ``tests/windows.test`` runs both benches on a stand-in frontend whose figures are known by hand (iu_ua 6.00 uA, and -0.1, -0.2 and -0.4 % for p = 2, 3 and 5) and holds every window within 1 ns of the intended one, also with the first DEM edge moved to 10.0301234 ms. There the ``$&`` form (the planted ``tests/cases/ratio_six_digits.patch``) misses each window by 23 ns and fails. A log that says failed or insertnumber fails the same check. ``tests/frontend.test`` applies it to the benches' runs on the frontend netlist.
+Windows. ngspice writes ``$&var`` with six significant digits, so a window handed to ``meas`` that way lands on a 100 ns grid once the run is 10 ms long. Both benches therefore take their windows from the time vector. The running integral of the current (``integ``) is read at the time points that bound the window, which breakpoints put exactly at its ends, and its difference over the window's length is the average. Each bench prints its windows as a table (window_from, window_until) with twelve digits. ``tests/windows.test`` runs both benches on a stand-in frontend whose figures are known by construction (iu_ua 6.00 uA, and -0.1, -0.2 and -0.4 % for p = 2, 3 and 5) and holds every window within 1 ns of the intended one, also with the first DEM edge moved to 10.0301234 ms. There the ``$&`` form (the planted ``tests/cases/ratio_six_digits.patch``) misses each window by 23 ns and fails. A log that says failed or insertnumber fails the same check. ``tests/frontend.test`` applies it to the benches' runs on the frontend netlist.
 
 Neither bench stops on a dead bias. With ``tests/faults/dead_startup.patch`` applied to a copy, the ratio bench at ss_cold (``signoff sim ... ratio --corner ss_cold --schematic --samples 0``, commit 22312c6) printed iu_ua = 3.7e-6 uA and a p = 5 error of -84 %, and the supply bench iu_ua = 1.6e-6 uA, which fail the bias_ratio, bias_supply and ratio rows. Our own rows bias_ratio and bias_supply hold iu_ua at 3 uA or more on the same runs as the locked rows.
 
@@ -94,21 +94,21 @@ fs_cold    43.28       4.658
 
 The supply current is worst at ff_hot, 82.6 uA against 100 uA. It follows the unit current, which is PTAT and highest with the bcs rppd.
 
-With the stuck_sequencer patch, whose counters never advance, ratio_p5_cold fails at -1.35 % (mean less 3 sigma of 10 samples at ss_cold), because each p then always takes the same units and their mismatch no longer cancels. The fault runs only those 10 runs.
+In the fault run of the same signoff run, with the stuck_sequencer patch, whose counters never advance, ratio_p5_cold fails at -1.35 % (mean less 3 sigma of 10 samples at ss_cold), because each p then always takes the same units and their mismatch no longer cancels. The fault runs only those 10 runs.
 
 Hand checks
 -----------
 
 ``tests/frontend.test`` holds the benches against calculations made from operating points of the same mismatch sample (seed 7 at tt) on the same netlist.
 
-DEM average. Operating points give each unit's current alone and the current of each of the six p = 5 windows. The p = 5 error that DEM should give is the mean of the windows over five times the mean of the units, less one, which keeps the static error from output conductance. With vcasc held by an ideal source at 0.35 V, the bench's first step matches unit 0's operating point to 0.01 %, and its p = 5 error matches the hand figure within 0.005 % (-0.0174 % against -0.0174 %, 0.00004 % apart). Leaving one window or one unit out of the hand figure moves it further than that. On the cell as drawn the bench gives -0.0152 % and the operating points -0.0170 %, also within 0.005 %, because the divider has drained the charge that the steering edges pump into vcasc by the end of each 2 us step. With the 250 ns steps the drawn cell gave -0.0072 % against -0.0170 %, and that case was a listed miss. These figures are from ``make test`` on commit 22312c6.
+DEM average. Operating points give each unit's current alone and the current of each of the six p = 5 windows. The p = 5 error that DEM should give is the mean of the windows over five times the mean of the units, less one, which keeps the static error from output conductance. With vcasc held by an ideal source at 0.35 V, the bench's first step matches unit 0's operating point to 0.01 %, and its p = 5 error matches the one from operating points within 0.005 % (-0.0174 % against -0.0174 %, 0.00004 % apart). Leaving one window or one unit out of the operating points' figure moves it further than that. On the cell as drawn the bench gives -0.0152 % and the operating points -0.0170 %, also within 0.005 %, because the divider has drained the charge that the steering edges pump into vcasc by the end of each 2 us step. These figures are from ``make test`` on commit 22312c6, and ``tclsh tests/frontend.test`` on commit 5447451 printed the same. With the 250 ns steps of commit fc59cbb, the drawn cell gave -0.0072 % against -0.0170 % in its ``make test``, and that case was a listed miss.
 
 Supply. The p = 5 operating point's vdd current plus the charge that the sampler alone draws from vdd in one clocked conversion, over 2 us, comes within 10 % of the bench's idd_ua at tt.
 
 Run times
 ---------
 
-Each run below was timed alone on one core of an 8-core machine (``taskset``). The times of whole sign-off and CI runs are in the README.
+Each run below was timed alone on one core of an 8-core machine. The times of whole sign-off and CI runs are in the README.
 
 ==================================  =====================  ==============================================================
 run                                 time                   source
@@ -117,7 +117,6 @@ one ratio run                       17.2 to 17.4 core-s    tt and ss_cold sample
 one ratio run, 250 ns steps         19.9 core-s            ss_cold, no mismatch, the bench of commit b401cd0 (10 ms ramp)
 one supply run                      13.1 core-s            tt, schematic, commit 22312c6
 one supply run, 10 ms ramp          14.9 core-s            tt, the bench of commit b401cd0
-building the sequencer's library    13 s                   vlnggen with Verilator and g++
 ==================================  =====================  ==============================================================
 
-Most of a ratio run goes to its 25 steering edges, so the longer steps cost nothing, and the fast ramp saves about 2 s. The stuck_sequencer fault now runs 10 ratio runs instead of 90. A supply run costs about as much as the ratio bench's steps, because of its seven track edges, but it runs only seven times. Both will be slower on the extracted frontend.
+Most of a ratio run goes to its 25 steering edges, so the longer steps cost nothing. The fast ramp saves about 2 s of a supply run (the two supply rows above). A supply run costs about as much as the ratio bench's steps, because of its seven track edges, but it runs only seven times. Both will be slower on the extracted frontend.

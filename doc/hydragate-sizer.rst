@@ -1,7 +1,7 @@
 hydragate-sizer
 ===============
 
-hydragate-sizer is our Tcl tool that sizes the Vbe sampling front-end. It reads the specification in ``spec/frontend.spec``, simulates the kit's devices with ngspice into tables, and sizes the sampler and the bias cell from those tables. For each cell it writes the sizes file and the schematic that the layout and LVS use, and it writes one report of its predictions.
+hydragate-sizer is our Tcl tool that sizes the Vbe sampling frontend. It reads the specification in ``spec/frontend.spec``, simulates the kit's devices with ngspice into tables, and sizes the sampler and the bias cell from those tables. For each cell it writes the sizes file and the schematic that the layout and LVS use, and it writes one report of its predictions.
 
 It is a Tcl 8.6 program with tcllib, in packages under ``lib/`` with one namespace each. ``bin/write-sizes`` and ``bin/netlist`` use the same packages.
 
@@ -35,9 +35,9 @@ command                                         what it does
 
 Options may come before or after the specification, for both ``characterise`` and ``size``.
 
-``characterise`` takes ``--jobs N`` (ngspice runs side by side, one a core by default), ``--out`` and ``--runs`` for the two folders, and ``--devices``, ``--corners``, ``--temps`` and ``--lengths`` to narrow the work to part of the grid. The tests use the narrowing options. ``make`` always builds the whole set. Progress is printed as jobs finish, a line for every twentieth of them.
+``characterise`` takes ``--jobs N`` (ngspice runs side by side, one a core by default), ``--out`` and ``--runs`` for the two folders, and ``--devices``, ``--corners``, ``--temps`` and ``--lengths`` to narrow the work to part of the grid. The tests use the narrowing options. ``make`` always builds the whole set. Every option is checked before the first run folder is written. ``--jobs`` must be a whole number from 1 up, and ``--out`` and ``--runs`` must be folders where they exist, otherwise the command fails with one line that names the value, such as ``--jobs takes a positive whole number, not "abc"``. Progress is printed as jobs finish, a line for every twentieth of them.
 
-``size`` reads the tables from ``--char`` (``build/char`` by default) and sizes the sampler and then the bias cell. ``--cells sampler`` or ``--cells bias`` sizes one of them, and the files of the other are left alone. Without ``--out`` it writes the sizes into ``sizes/sampler.tcl`` and ``sizes/bias.tcl`` and into the schematics ``xschem/sampler.sch`` and ``xschem/bias.sch``, the predictions into ``build/size/predictions.tcl`` and ``build/size/bias_predictions.tcl``, and the report into ``build/size/report.rst``. ``--sizes`` and ``--schematic`` name other files for the sampler, ``--bias-sizes`` and ``--bias-schematic`` for the bias cell, ``--predictions`` and ``--bias-predictions`` the two predictions files, and ``--report`` the report. An option of a cell that ``--cells`` leaves out is refused. Each predictions file holds one cell's predictions at every corner, which its predict bench reads, and is written only when that cell is sized. The sampler's feed the predict bench and the bias cell's (``iu_a``, ``ratio_p5_pct`` and the rest of the bias table of the report) feed the predict_bias bench. ``--report`` must name a ``.rst`` file, because a plain-text copy of the whole report is written beside it (``build/size/report.txt``). Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without ``--out``, sizing a specification other than ``spec/frontend.spec`` still rewrites the committed sizes files and schematics, and the command says so in a warning line.
+``size`` reads the tables from ``--char`` (``build/char`` by default) and sizes the sampler and then the bias cell. Like ``characterise``, it first checks that PDK_ROOT holds the ihp-sg13g2 kit, because xschem needs the kit to write the sizes into the schematics, and it fails before any sizing when the kit is missing. While it sizes, it prints a line on stderr as each cell's sizing starts and another as it ends. The bias cell's search also gives its number of candidates and then a line for every twentieth one it tries, because a search that finds no size tries all of them. ``--cells sampler`` or ``--cells bias`` sizes one of them, and the files of the other are left alone. Without ``--out`` it writes the sizes into ``sizes/sampler.tcl`` and ``sizes/bias.tcl`` and into the schematics ``xschem/sampler.sch`` and ``xschem/bias.sch``, the predictions into ``build/size/predictions.tcl`` and ``build/size/bias_predictions.tcl``, and the report into ``build/size/report.rst``. ``--sizes`` and ``--schematic`` name other files for the sampler, ``--bias-sizes`` and ``--bias-schematic`` for the bias cell, ``--predictions`` and ``--bias-predictions`` the two predictions files, and ``--report`` the report. An option of a cell that ``--cells`` leaves out is refused. Each predictions file holds one cell's predictions at every corner, which its predict bench reads, and is written only when that cell is sized. The sampler's feed the predict bench and the bias cell's (``iu_a``, ``ratio_p5_pct`` and the rest of the bias table of the report) feed the predict_bias bench. ``--report`` must name a ``.rst`` file, because a plain-text copy of the whole report is written beside it (``build/size/report.txt``). Whenever the command rewrites a file that git tracks, it says that the file must be committed. Without ``--out``, sizing a specification other than ``spec/frontend.spec`` still rewrites the committed sizes files and schematics, and the command says so in a warning line.
 
 To size a variant of the specification, give ``--out DIR``. The sizes (``DIR/sampler.tcl`` and ``DIR/bias.tcl``), the schematics (``DIR/sampler.sch`` and ``DIR/bias.sch``), the predictions (``DIR/predictions.tcl`` and ``DIR/bias_predictions.tcl``) and the report (``DIR/report.rst`` and ``DIR/report.txt``) then go into DIR, and the committed files are left alone. Each schematic is first copied from the one that ``--schematic`` or ``--bias-schematic`` names, with its ``.sym`` beside it. DIR must exist and be writable, otherwise the command fails with its name and writes nothing. ``--out`` can't be combined with ``--sizes``, ``--bias-sizes``, ``--report``, ``--predictions`` or ``--bias-predictions``. For example::
 
@@ -45,7 +45,62 @@ To size a variant of the specification, give ``--out DIR``. The sizes (``DIR/sam
     cp spec/frontend.spec build/variant/lower_current.spec
     bin/hydragate-sizer size build/variant/lower_current.spec --out build/variant
 
-After a successful ``size`` the command prints a short summary on the terminal. It gives the chosen sizes of the sampler's switch pair, dummy, Chold and Cboost and of the bias cell's main devices, and for each check its worst value, where that occurred (process, simulated temperature and vdd, such as ``ff at 125 C, 1.32 V``), the limit that applies and the margin. Where the tool's budget is tighter than the specification's limit, both are shown, as in ``budget 30 uV (limit 50 uV)``, and a check that holds a figure from below says ``at least``. The report begins with the same summary.
+After a successful ``size`` the command prints a short summary on the terminal. It gives the chosen sizes of the sampler's switch pair, dummy, Chold and Cboost and of the bias cell's main devices, then a line for each check at its worst corner, and it ends with a verdict line. The report (``report.rst`` and ``report.txt``) begins with the same summary and verdict.
+
+==============  ==========================================================================================
+column          content
+==============  ==========================================================================================
+check           the specification's row that the check stands for (leakage, settling, startup), or the name of the tool's own budget (tau, droop, vbc)
+kind            ``binding row``, ``stretch row`` or ``budget``
+corner          the corner where the check is worst, or ``all`` for the held error, which adds up each part at its worst
+predicted at    process, temperature and vdd of the prediction, such as ``ss at 125 C, 1.08 V``. The leakage checks are taken at 125 C at every corner, so the corner's own temperature is added, as in ``ff at 125 C, 1.32 V (ff_cold is -40 C)``
+predicted       the tool's prediction from the characterisation tables, not a simulation
+held to         the tighter of the tool's budget and the specification's limit, with both shown where the budget is tighter (``budget 30 uV (limit 50 uV)``), and ``at least`` for a check that holds a figure from below
+margin          what is left to that bound, and its share of it
+verdict         ``met`` or ``not met``
+==============  ==========================================================================================
+
+The verdict line names the least margin over the lines of both cells, for example::
+
+    verdict: every check met, least margin tau at ss_hot (0.2 %)
+
+When a line is not met, the verdict counts the misses instead (``verdict: 1 of 16 checks not met, least margin ...``). A check row that a cell model returns garbled, with a field missing or a value that is not a number, fails the command instead of being printed.
+
+Sizes files and netlists
+------------------------
+
+A sizes file is plain Tcl that sets ``sizes`` to a dict keyed by the schematic's instance names, without a vector range (``QB`` for the instance ``QB[1:8]``). Its first line names the command that wrote it. The toy cell of the tests (``tests/cases/good.tcl``) reads::
+
+    # Toy cell sizes
+    set sizes {
+        M1 {w 0.2 l 0.13 ng 1 m 1}
+        C1 {w 28.0 l 28.0 m 4}
+    }
+
+======================================================  ===========================================================
+symbol (sg13g2_pr)                                      parameters
+======================================================  ===========================================================
+sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos  w, l, ng, m
+cap_cmim, rppd                                          w, l, m
+npn13G2                                                 nx, m (m cells of Nx = nx in parallel, one vector instance)
+======================================================  ===========================================================
+
+Lengths are in um on the 5 nm grid, tested in integer nanometres, so 0.2 is accepted and 0.203 refused. ``ng``, ``m`` and ``nx`` are positive integers. The file is evaluated in a safe interpreter, and the reader (package ``sizes``) refuses it with the file name and the reason. A file that ends inside an open brace is refused with the line where that brace opened. The layout scripts read the same files through ``sizes::read`` inside Magic.
+
+::
+
+    bin/write-sizes sizes/sampler.tcl xschem/sampler.sch
+    bin/netlist xschem/sampler.sch build/netlist/sampler.spice
+
+Both take ``--help``, and their arguments come in this order. ``write-sizes`` runs xschem in batch mode and sets the properties with ``xschem setprop instance``, so values land as the symbols expect them (``w=0.2u l=0.13u``). It fails when a sized instance is not in the schematic, or when a MOS, cap_cmim, rppd or npn13G2 of the schematic has no sizes. An npn13G2 takes its nx as the property Nx and its m as the width of its vector instance, which the writer renames (``QB[1:8]`` for m 8, ``Q1`` for m 1), because the kit's symbol has no m. The new schematic is saved to a scratch file and read back, and it replaces the old one only when it is complete and different. When it rewrites a schematic that git tracks, it says so in one line, because that schematic must then be committed with the sizes.
+
+``netlist`` runs xschem as below and checks the result::
+
+    xschem -q -x -r --rcfile xschem/xschemrc \
+        --tcl 'set undo_type memory; set top_is_subckt 1' \
+        -n -s -o build/netlist -N sampler.spice xschem/sampler.sch
+
+The ``.sym`` beside the schematic sets the port order of the ``.subckt`` line. The netlist is refused when it holds an ideal element (anything but the kit's X devices) or a missing symbol. ``xschem/xschemrc`` sources the kit's own xschemrc with ``PDK`` pinned to ihp-sg13g2, because the environment may name another kit. Both scripts create ``$HOME/.xschem`` first, because xschem in batch can exit 1 without it.
 
 Specification
 -------------
@@ -53,6 +108,10 @@ Specification
 The file is read in a safe interpreter in which only the keys of the specification exist. Each line gives a key and its value, and every value that has a unit must carry it as a separate word (``track_time 500 ns``). An unknown or missing key, a value without its unit or with a unit of the wrong kind, a value out of range and a line that does not parse are refused with the file, the line and the reason, for example::
 
     spec/frontend.spec:16: 500 has no unit (give one of s, ms, us, ns, ps)
+
+A unit written against its number is named with the spelling to use::
+
+    spec/frontend.spec:16: 500ns: put a space between the number and its unit (500 ns)
 
 ==============  ===========  ======================  ==================================================
 key             kind         range                   note
@@ -255,19 +314,19 @@ droop               the current out of vout in the first 50 ns of hold, over C_H
 
 The unit current follows the PTAT rule, I_u times (T + 273.15) / 300.15, with T in C, over the rppd factor of the corner. The middle-node share of the switch charge matters. Without it the model read Mswitch_out's charge 7 % to 13 % low.
 
-A check holds a prediction to the plan's budget or to the specification's limit, whichever is tighter, so a specification with a tighter limit makes the command fail where it would otherwise pass.
+A check holds a prediction to the plan's budget or to the specification's limit, whichever is tighter, so a specification with a tighter limit makes the command fail where it would otherwise pass. A check that stands for a row of the specification carries the row's name, and the others are the tool's own budgets.
 
 =================  ==========================  =========  ==================
 check              where                       budget     limit
 =================  ==========================  =========  ==================
-hold leakage       125 C, every corner         0.5 nA     leakage, 2 nA
-track leakage      125 C, every corner         0.5 nA     track_leakage, 2 nA
-time constant      ss_hot                      60 ns
-residue            every corner                30 uV      settling, 50 uV
+leakage            125 C, every corner         0.5 nA     2 nA
+track_leakage      125 C, every corner         0.5 nA     2 nA (stretch row)
+tau                ss_hot                      60 ns
+settling           every corner                30 uV      50 uV
 injection          ff_hot, both Q1 levels      40 uV
 spread             tt                          10 uV
 droop              ff_hot                      5 uV
-held error         sum of the four above       85 uV      held_error, 100 uV
+held_error         sum of the four above       85 uV      100 uV
 =================  ==========================  =========  ==================
 
 The outputs are the sizes file, the schematic (through ``bin/write-sizes``), the predictions for the predict bench and the report, as described under Commands. The report begins with the summary, then gives the sizes, every check with the limit that applies, and the predictions corner by corner. When no point passes, the command prints the point that came closest and the check that it misses, and writes nothing.
@@ -345,11 +404,11 @@ The PMOS currents are cubic in vds and vgs between grid points, from the tables'
 check               where                        budget              limit
 ==================  ===========================  ==================  ======================================================
 headroom            every corner, greatest p     vdsat sum + 20 mV   the two vdsat
-QB Vbc              every corner                 0.4 V
-unit current        every corner                                     startup, at least 3 uA
-supply              every corner                                     supply_current, 100 uA, with 3 uA kept for the sampler
-ratio error         the ratio rows' corners      0.05 %              ratio_p2, p3, p5, 0.1 %
-cascode kick        every corner                 25 mV
+vbc                 every corner                 0.4 V
+startup             every corner                                     the unit current, at least 3 uA (stretch row)
+supply_current      every corner                                     100 uA, with 3 uA kept for the sampler
+ratio_p2, p3, p5    the ratio rows' corners      0.05 %              0.1 %
+cascode_kick        every corner                 25 mV
 ==================  ===========================  ==================  ======================================================
 
 The cascode kick is the step of vcasc when all six units switch at once. Each switching unit pulls one steering gate from vdd down to vcasc, and that charge is shared with the bypass gate Mbypass. Both are thin-oxide gates, so the kick is the swing times the steering gate area over the sum of both areas. The tool picks the least number of 10 um by 10 um bypass fingers, in groups of four because the layout draws them so, that holds the kick to 25 mV at every corner. It is 8 fingers for the committed specification.
@@ -368,7 +427,7 @@ ratio error at p = 5, ss_cold           -0.0402 %      -0.0404 %      -0.5 %
 headroom needed, ss_cold (vdsat sum)    230.1 mV       227.1 mV       +1.3 %
 ======================================  =============  =============  ========
 
-The unit current at tt is also held within 5 % of kT/q ln N over Rptat from the same rppd table (5.91 uA by hand), and the bias supply at tt within 10 % of nine unit currents. On commit 1a9b9cb the size command took 13 s to 20 s for both cells on 8 cores, and a bias search that fails took 37 s, because it tries every candidate (``--cells bias`` with a supply limit of 80 uA).
+The unit current at tt is also held within 5 % of kT/q ln N over Rptat from the same rppd table (5.91 uA from that formula), and the bias supply at tt within 10 % of nine unit currents.
 
 The predict_bias bench (``benches/predict_bias``) holds the unit current and the static ratio error at p = 5 to ngspice on every signoff run, at tt, ss_cold and ff_hot, the corners of the ratio rows. It reads ``build/size/bias_predictions.tcl`` and runs two operating points of the bias cell at the corner's supply, one with sel[0] alone high (p = 1) and one with sel[0] to sel[4] high (p = 5). The other steering inputs sit on 0 V sources, and qe goes to vss through a 0 V source whose current is the Q1 current. No .ic or .nodeset is given, so each op must find the running state through the start-up branch. At all seven corners it did, with the unit currents of the startup bench. An op that fails stops the bench with an error, and it prints no figure.
 
@@ -384,11 +443,9 @@ ss_cold    4.0328           4.0357           -0.07 %   -0.040179 %              
 ff_hot     9.0299           9.0807           -0.56 %   -0.0423 %                   -0.040002 %                 +5.75 %
 =========  ===============  ===============  ========  ==========================  ==========================  ========
 
-``tests/predict_bias.test`` runs the bench on a stand-in cell whose currents are known by hand, with predictions 19.9 % and 20.1 % above and below them, and on broken predictions, netlists and ngspice output. It also holds the bench's unit current on the sized schematic at tt within 15 % of kT/q ln N over Rptat, taken from the sizes and the kit's typical rppd sheet resistance (6.035 uA by hand against 6.008 uA).
+``tests/predict_bias.test`` runs the bench on a stand-in cell whose currents are known by construction, with predictions 19.9 % and 20.1 % above and below them, and on broken predictions, netlists and ngspice output. It also holds the bench's unit current on the sized schematic at tt within 15 % of kT/q ln N over Rptat, taken from the sizes and the kit's typical rppd sheet resistance (6.035 uA from that formula against 6.008 uA).
 
 Run time
 --------
 
-The whole characterisation is 516 ngspice jobs: 280 thin-oxide and 200 thick-oxide MOS jobs, and 12 each for npn13G2, rppd and cap_cmim. Inside a whole ``.ci/run`` on commit 81f67d2 it took 146 s on this machine's 8 cores, and 427 s held to two cores (``taskset -c 0,1``) of a ``.ci/run`` that took 13 min 46 s. The pmos jobs have grown since commit dfb947c, where ``make char`` alone took 2 min 20 s on 8 cores, by their four extra vds points. The tables take 1.2 GB, most of it in the MOS ``iv`` folders, and the run folders about 20 MB, because each MOS job deletes its raw sweep once its tables are written.
-
-This is a benchmark figure, not a test. Nothing in CI is timed.
+The whole characterisation is 516 ngspice jobs: 280 thin-oxide and 200 thick-oxide MOS jobs, and 12 each for npn13G2, rppd and cap_cmim. The tables take 1.2 GB, most of it in the MOS ``iv`` folders, and the run folders about 20 MB, because each MOS job deletes its raw sweep once its tables are written. The run times of the characterisation and of ``size`` are in the README.

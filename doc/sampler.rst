@@ -30,7 +30,7 @@ vdd               inout      1.2 V supply (1.08 V to 1.32 V)
 vss               inout      ground and substrate
 ================  =========  ===============================================================
 
-The stage that reads vout must be high-impedance, and it must never reset Chold or share charge with it. Each track phase starts from the previous sample, and the Q1 node could not recover from a reset in time. From 0 V at p = 1 the unit current alone would have to charge Chold to Vbe, which takes about C_H Vbe / I_u. For the 4.4 pF Chold of commit 3c7bc05 that came to about 520 ns at tt and 0.9 us at ss_cold, against a 500 ns track. vout at 0 V is still a leakage condition of the benches, because it occurs after power-up.
+The stage that reads vout must be high-impedance, and it must never reset Chold or share charge with it. Each track phase starts from the previous sample, and the Q1 node could not recover from a reset in time. From 0 V at p = 1 the unit current alone would have to charge Chold to Vbe, which takes about C_H Vbe / I_u. Chold is 4.18 pF at typ, as the sizer prints it. Operating points of the frontend schematic of commit 5447451 with unit 0 alone put the Q1 node at 0.676 V with 6.007 uA at tt and at 0.763 V with 4.036 uA at ss_cold. The charge then takes about 470 ns at tt and 0.79 us at ss_cold, against a 500 ns track that must also leave time to settle. vout at 0 V is still a leakage condition of the benches, because it occurs after power-up.
 
 Devices
 -------
@@ -132,4 +132,4 @@ The same inject bench on the schematic (``signoff sim signoff/frontend.toml inje
 Device voltages
 ---------------
 
-signoff does not check voltages across devices. The study deck ``studies/device_voltages.sp`` runs the extracted netlist at ff (vdd 1.32 V, -40 C) with Q1 at 5 uA and reports the largest voltages. It is run by hand (``cd studies && ngspice -b device_voltages.sp``) and is not part of CI. On the extracted netlist of commit 016163c, after the first pass, the gate rose at most 1.311 V above vin, vout or the middle node, under the supply, and Cboost held 1.32 V. The middle node stood at most 1.12 V above vout at the start of a track. In the very first track after power-up Chold starts empty, so the gate sits up to 1.73 V above vout until vout has charged. The devices on the boosted nodes are thick-oxide and see up to 2.07 V (boost_top).
+signoff does not check voltages across devices. The study deck ``studies/device_voltages.sp`` runs the extracted netlist at ff (vdd 1.32 V, -40 C) with Q1 at 5 uA and reports the largest voltages. It is run on its own (``cd studies && ngspice -b device_voltages.sp``) and is not part of CI. On the extracted netlist of commit 016163c, after the first pass, the gate rose at most 1.311 V above vin, vout or the middle node, under the supply, and Cboost held 1.32 V. The middle node stood at most 1.12 V above vout at the start of a track. In the very first track after power-up Chold starts empty, so the gate sits up to 1.73 V above vout until vout has charged. The devices on the boosted nodes are thick-oxide and see up to 2.07 V (boost_top).
