@@ -66,11 +66,16 @@ proc path_without {left_out} {
         if {$command in $left_out} {
             continue
         }
-        set found [auto_execok $command]
+        set found [lindex [auto_execok $command] 0]
         if {$found eq ""} {
             return -code error "$command is not on PATH"
         }
-        file link -symbolic [file join $folder $command] [lindex $found 0]
+
+        # A pyenv shim needs pyenv on PATH, so python3 is linked to the interpreter itself
+        if {$command eq "python3"} {
+            set found [exec $found -c {import sys; print(sys.executable)}]
+        }
+        file link -symbolic [file join $folder $command] $found
     }
     return $folder
 }
