@@ -40,7 +40,7 @@ namespace eval bias {
     variable divider_length 700.0
 
     # Mbypass holds vcasc, because each steering edge pulls one gate from vdd down to
-    # vcasc, whose divider is some 100 kohm. Without it vcasc jumps 0.3 V at a DEM step
+    # vcasc, whose divider is some 90 kohm. Without it vcasc jumps 0.3 V at a DEM step
     # and the unit currents take over 200 ns to recover. A step of the order 1, 2, 3, 5
     # switches up to all the units. The layout draws the fingers in fours, two rows of
     # two on each gate line.

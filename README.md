@@ -86,9 +86,9 @@ The machine has 8 cores, and the 2-core figures were taken with `taskset -c 0,1`
 | `make test` | 7 min 24 s | | 479 tests, commit 88f27b5 |
 | `hydragate-sizer size`, both cells | 29 s | | 4.5 s of it for the sampler, commit 3ddb76b |
 | `hydragate-sizer size --cells bias`, a search that fails | 58 s | | all 120 candidates, with the supply_current limit set to 80 uA, commit 3ddb76b |
-| `make char` from an empty `build/char` | 2 min 26 s | 7 min 7 s | inside the whole `.ci/run`, commit 81f67d2 |
-| `signoff run` alone | 5 min 59 s | 20 min 25 s | 8 cores on the tree of commit 22312c6, 2 cores as the sum of signoff's checks inside the 2-core `.ci/run` below |
+| `make char` from an empty `build/char` | 4 min 54 s on 6 cores | 13 min 48 s | inside the two `.ci/run` of commit 07068bf below |
+| `signoff run` alone | 5 min 59 s | 26 min 53 s | 8 cores on the tree of commit 22312c6, 2 cores as the sum of signoff's checks inside the 2-core `.ci/run` below |
 | one startup run (10 ms ramp) | 2.7 s to 3.2 s on one core | | `signoff sim` at ss_cold and ff_hot, commit 81f67d2 |
-| whole `.ci/run` | 17 min 42 s on 6 cores | 37 min 58 s | clean clones with an empty HOME, run side by side (commit 22312c6 on cores 2 to 7 under `env -i`, commit 0024fd6 on cores 0 and 1), so both read long |
+| whole `.ci/run` | 22 min 30 s on 6 cores | 47 min 55 s | clean clones of commit 07068bf with an empty HOME, the 6-core one under `env -i` beside another CI on cores 0 and 1, the 2-core one alone |
 
 The run times of single ratio and supply runs are in the Frontend document.
