@@ -61,7 +61,7 @@ proc run {args} {
     return [list code $code stdout [slurp $out] stderr [slurp $err]]
 }
 
-# The size command's progress lines, as each cell's sizing starts and ends
+# The size command's progress lines
 set progress_pattern {^size: (sizing the (sampler|bias cell)|(sampler|bias cell) sized in [0-9]+\.[0-9] s|bias cell: [0-9]+ candidates, smallest first|bias cell: [0-9]+ of [0-9]+ candidates tried)$}
 
 proc progress_lines {text} {
