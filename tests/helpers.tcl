@@ -101,6 +101,20 @@ proc write_sizes {sizes schematic} {
         leftovers [llength [glob -nocomplain -directory $folder -types {f hidden} .$cell.*]]]
 }
 
+# Copy of some project files in a scratch tree, with a case patch applied
+proc patched_copy {patch args} {
+    set tree [scratch]
+    foreach name $args {
+        file mkdir [file dirname [file join $tree $name]]
+        file copy [file join $::root $name] [file join $tree $name]
+    }
+    set outcome [run patch -s -d $tree -p1 -i [case $patch]]
+    if {[dict get $outcome code] != 0} {
+        return -code error "$patch does not apply: [dict get $outcome stdout][dict get $outcome stderr]"
+    }
+    return $tree
+}
+
 # Kit models, temperature and supply of a specification corner, ahead of a deck.
 # With seed > 0 the mismatch sections are loaded and the seed is set.
 proc kit_header {name corner {seed 0}} {
@@ -122,13 +136,20 @@ proc kit_header {name corner {seed 0}} {
 
 # Whether the reason of a signoff/pending row names a case. The row is given by the
 # start of its key, so that frontend:spec:ratio_p5 finds frontend:spec:ratio_p5*.
-proc listed_in {row name} {
-    set pending [slurp [file join $::root signoff pending]]
-    set pattern "^[regsub -all {[][\\*+?.^$(){}|]} $row {\\&}]\\S*\\s+(.*)\$"
-    if {![regexp -line $pattern $pending -> reason]} {
-        return 0
+proc listed_in {row name {pending {}}} {
+    return [regexp "\\m$name\\M" [pending_reason $row $pending]]
+}
+
+# Reason of a signoff/pending row, or ""
+proc pending_reason {row {pending {}}} {
+    if {$pending eq ""} {
+        set pending [file join $::root signoff pending]
     }
-    return [regexp "\\m$name\\M" $reason]
+    set pattern "^[regsub -all {[][\\*+?.^$(){}|]} $row {\\&}]\\S*\\s+(.*)\$"
+    if {![regexp -line $pattern [slurp $pending] -> reason]} {
+        return {}
+    }
+    return $reason
 }
 
 # Printed figures by name

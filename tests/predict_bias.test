@@ -54,8 +54,38 @@ proc predict_bias {predictions {corner tt} {netlist {}} {header {}} {ngspice {}}
     return [list code [dict get $outcome code] figures $figures lines $lines complaints $complaints]
 }
 
-# Judged figures against 20 %
-proc judged {outcome} {
+# Greatest values of the bench's figures, from the rows that signoff judges them by
+proc agreement_limits {path} {
+    if {![file exists $path]} {
+        return -code error "[file tail $path]: no such file"
+    }
+    set script {
+import sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    rows = tomllib.load(handle).get("spec", [])
+for name in ("iu_error_pct", "ratio_p5_error_pct"):
+    found = [row for row in rows if row.get("figure") == "predict_bias." + name]
+    if len(found) != 1:
+        sys.exit("%d rows judge predict_bias.%s" % (len(found), name))
+    limit = found[0].get("max")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)):
+        sys.exit("the row of predict_bias.%s has no numeric max" % name)
+    print(name, limit)
+}
+    set outcome [run python3 -c $script $path]
+    if {[dict get $outcome code] != 0} {
+        return -code error "[file tail $path]: [string trim [dict get $outcome stderr]]"
+    }
+    return [string trim [dict get $outcome stdout]]
+}
+
+set limits [agreement_limits [file join $root signoff frontend.toml]]
+
+# Judged figures against the limits
+proc judged {outcome {limits {}}} {
+    if {$limits eq ""} {
+        set limits $::limits
+    }
     set result {}
     foreach name {iu_error_pct ratio_p5_error_pct} {
         if {![dict exists $outcome figures $name]} {
@@ -63,7 +93,7 @@ proc judged {outcome} {
             continue
         }
         set value [dict get $outcome figures $name]
-        lappend result $name [format %.1f $value] [expr {$value <= 20.0 ? "within" : "beyond"}]
+        lappend result $name [format %.1f $value] [expr {$value <= [dict get $limits $name] ? "within" : "beyond"}]
     }
     return $result
 }
@@ -91,6 +121,28 @@ test above-inside {predictions 19.9 % above the simulation are within the limit}
 test above-outside {predictions 20.1 % above the simulation are beyond the limit} -body {
     judged [predict_bias predict_bias_corners.tcl ss_cold]
 } -result {iu_error_pct 20.1 beyond ratio_p5_error_pct 20.1 beyond}
+
+test above-outside-planted {with both bias agreement rows raised to 40 % (agreement_40.patch), the judgement of above-outside changes} -body {
+    set tree [patched_copy agreement_40.patch signoff/frontend.toml]
+    judged [predict_bias predict_bias_corners.tcl ss_cold] [agreement_limits [file join $tree signoff frontend.toml]]
+} -result {iu_error_pct 20.1 within ratio_p5_error_pct 20.1 within}
+
+test limits-locked {the bias agreement rows hold the 20 % of the locked agreement rows of the sampler} -body {
+    set script {
+import sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    rows = tomllib.load(handle).get("spec", [])
+print(*sorted({row["max"] for row in rows if row["name"] in ("ron_agreement", "leakage_agreement", "injection_agreement")}))
+}
+    set outcome [run python3 -c $script [file join $root signoff frontend.limits.toml]]
+    list [string trim [dict get $outcome stdout]] [dict values $limits]
+} -result {20.0 {20.0 20.0}}
+
+test limits-broken {a configuration without a bias agreement row, or with a max that is not a number, fails} -body {
+    lmap name {agreement_no_row.toml agreement_garbled.toml nokit.toml} {
+        list [catch {agreement_limits [case $name]} message] $message
+    }
+} -result {{1 {agreement_no_row.toml: 0 rows judge predict_bias.ratio_p5_error_pct}} {1 {agreement_garbled.toml: the row of predict_bias.iu_error_pct has no numeric max}} {1 {nokit.toml: no such file}}}
 
 test below-inside {predictions 19.9 % below the simulation are within the limit} -body {
     judged [predict_bias predict_bias_corners.tcl ff_cold]

@@ -297,6 +297,18 @@ test size-options {options and quoted words are in the first lines, and every fi
     1 1 \
     {{out folder/predictions.tcl} out/report.rst out/report.txt sizes/other.tcl sizes/sampler.tcl spec/frontend.spec xschem/toy.sch xschem/toy.sym}]
 
+# The output of a run whose sizes and schematic stay as they were, or what differs
+proc unchanged_output {stdout} {
+    set pattern {^size: sampler sized in [0-9]+\.[0-9] s \(sizes/sampler.tcl unchanged, xschem/toy.sch unchanged\)\n(.*)$}
+    if {![regexp $pattern $stdout -> summary]} {
+        return "no unchanged line first: $stdout"
+    }
+    if {$summary ne $::toy_summary} {
+        return "the summary after it differs: $summary"
+    }
+    return {}
+}
+
 test size-again {a second run with the same answer leaves every file, its time stamp and its inode} -body {
     set work [work_copy]
     set tool [tool_copy]
@@ -304,14 +316,12 @@ test size-again {a second run with the same answer leaves every file, its time s
     set_back $work
     set before [snapshot $work]
     set outcome [toy_size $work $tool]
-    list [dict get $outcome code] [dict get $outcome stderr] \
-        [regexp {\(sizes/sampler.tcl unchanged, xschem/toy.sch unchanged\)\n} [dict get $outcome stdout]] \
+    list [dict get $outcome code] [dict get $outcome stderr] [unchanged_output [dict get $outcome stdout]] \
         [expr {[snapshot $work] eq $before}]
-} -result {0 {} 1 1}
+} -result {0 {} {} 1}
 
-test size-one-change {a new answer replaces only the files whose bytes change} -body {
+proc one_change {tool} {
     set work [work_copy]
-    set tool [tool_copy]
     toy_size $work $tool
     set_back $work
     set before [dict create {*}[snapshot $work]]
@@ -319,10 +329,26 @@ test size-one-change {a new answer replaces only the files whose bytes change} -
     spill [file join $tool lib sampler answer.tcl] [string map {"ron_ohm 6012.3 injection_c" "ron_ohm 5000 injection_c"} $good]
     set outcome [toy_size $work $tool]
     set after [dict create {*}[snapshot $work]]
-    list [dict get $outcome code] \
-        [regexp {\(sizes/sampler.tcl unchanged, xschem/toy.sch unchanged\)\n} [dict get $outcome stdout]] \
+    list [dict get $outcome code] [unchanged_output [dict get $outcome stdout]] \
         [lmap name [files_below $work] {expr {[dict get $before $name] eq [dict get $after $name] ? "same" : "new"}}]
-} -result {0 1 {new same same same same same same}}
+}
+
+test size-one-change {a new answer replaces only the files whose bytes change} -body {
+    one_change [tool_copy]
+} -result {0 {} {new same same same same same same}}
+
+test size-unchanged-planted {with the summary left out while a file is unchanged (size_summary_dropped.patch), size-again and size-one-change fail} -body {
+    set tool [tool_copy]
+    set outcome [run patch -s -d $tool -p1 -i [case size_summary_dropped.patch]]
+    if {[dict get $outcome code] != 0} {
+        error "size_summary_dropped.patch does not apply: [dict get $outcome stdout][dict get $outcome stderr]"
+    }
+    set work [work_copy]
+    toy_size $work $tool
+    set_back $work
+    set again [unchanged_output [dict get [toy_size $work $tool] stdout]]
+    list [string match "the summary after it differs: *" $again] [string match "the summary after it differs: *" [lindex [one_change $tool] 1]]
+} -result {1 1}
 
 test size-report-text {the plain-text report beside the report has the same sections} -body {
     set work [work_copy]

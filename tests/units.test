@@ -22,6 +22,22 @@ proc outcome {script} {
     return [list ok $result]
 }
 
+# A script in a child interpreter that has the patched copy of lib/mismatch sourced
+proc in_copy {tree script} {
+    set child [interp create]
+    try {
+        $child eval [list set auto_path $::auto_path]
+        $child eval [list set typical $::typical]
+        $child eval [list proc scratch {} [info body scratch]]
+        $child eval [list set scratch_root $::scratch_root]
+        $child eval [list source [file join $tree lib mismatch mismatch.tcl]]
+        $child eval [list proc outcome {script} [info body outcome]]
+        return [$child eval [list outcome $script]]
+    } finally {
+        interp delete $child
+    }
+}
+
 proc near {value expected {tolerance 1e-9}} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
@@ -40,8 +56,11 @@ proc kit_case {parameters {models units_kit_models.lib}} {
 }
 
 # The units bench on a stand-in cell, as signoff would run it at tt
-proc bench {standin} {
-    set lines [split [slurp [file join $::root benches units.sp]] \n]
+proc bench {standin {source {}}} {
+    if {$source eq ""} {
+        set source [file join $::root benches units.sp]
+    }
+    set lines [split [slurp $source] \n]
     set deck [join [list "* units bench on [file rootname $standin]" ".param vdd=1.2" \
         [slurp [case $standin]] {*}[lrange $lines 1 end]] \n]
     set folder [scratch]
@@ -51,7 +70,11 @@ proc bench {standin} {
 }
 
 proc pelgrom {args} {
-    set outcome [run tclsh $::script {*}$args]
+    pelgrom_script $::script {*}$args
+}
+
+proc pelgrom_script {script args} {
+    set outcome [run tclsh $script {*}$args]
     set figures {}
     foreach {- name value} [regexp -all -inline -line {^(unit_\w+) = (\S+)$} [dict get $outcome stdout]] {
         dict set figures $name $value
@@ -146,7 +169,13 @@ test units-gm-id-tables {gm/Id of the unit at 6 uA and tt lies within 10 % of th
 
 test units-gm-id-corner {a corner whose process the kit lacks (nokit) fails with ngspice's complaint} -body {
     outcome {mismatch::gm_over_id [dict replace $typical process nokit] 6e-6 {w 20.0 l 2.0 ng 4 m 1} [scratch]}
-} -match glob -result {error MISMATCH *}
+} -match glob -result {error MISMATCH {*: ngspice exited with 1: ERROR, library file */cornerMOSlv.lib, section definition mos_nokit not found}}
+
+test units-gm-id-corner-planted {with ngspice's complaint dropped (gm_id_complaint.patch), the message of units-gm-id-corner is not matched} -body {
+    set tree [patched_copy gm_id_complaint.patch lib/mismatch/mismatch.tcl]
+    set outcome [in_copy $tree {mismatch::gm_over_id [dict replace $::typical process nokit] 6e-6 {w 20.0 l 2.0 ng 4 m 1} [scratch]}]
+    list [lrange $outcome 0 1] [string match {*: ngspice exited with 1: ERROR, library file */cornerMOSlv.lib, section definition mos_nokit not found} [lindex $outcome 2]]
+} -result {{error MISMATCH} 0}
 
 # Wrong inputs must move the estimate by more than the 1.5 that the bench is held to
 test units-estimate-doubled {twice the kit's A_VT gives an estimate more than 1.5 times the right one} -body {
@@ -172,6 +201,21 @@ test units-pooled {four samples of 0.3 to 0.6 % pool to the root of their mean s
         [dict get $found tt least_pct] [dict get $found tt greatest_pct]
 } -result {tt 4 1 0.3 0.6}
 
+test units-pooled-descending {samples that fall from 0.6 to 0.3 % give the same least and greatest} -body {
+    set found [mismatch::pooled [case units_values_descending.csv]]
+    list [dict get $found tt least_pct] [dict get $found tt greatest_pct]
+} -result {0.3 0.6}
+
+test units-pooled-planted {with first and last in place of least and greatest (pooled_ends.patch), units-pooled-descending fails} -body {
+    set tree [patched_copy pooled_ends.patch lib/mismatch/mismatch.tcl]
+    set both {}
+    foreach name {units_values.csv units_values_descending.csv} {
+        lassign [in_copy $tree [list mismatch::pooled [case $name]]] status found
+        lappend both [dict get $found tt least_pct] [dict get $found tt greatest_pct]
+    }
+    return $both
+} -result {0.3 0.6 0.6 0.3}
+
 test units-pooled-corners {samples of two corners in any order are pooled apart} -body {
     set found [mismatch::pooled [case units_values_two_corners.csv]]
     list [lsort [dict keys $found]] [near [dict get $found tt pooled_pct] [expr {sqrt(0.125)}]] \
@@ -193,9 +237,23 @@ test units-bench-hand {on a stand-in of 6.0 to 6.5 uA the bench prints sigma 2.9
         [dict get $figures unit_sigma_pct] [dict get $figures unit_spread_pct]
 } -result {0 6 6.5 6.25 2.99333 8}
 
+test units-bench-hand-descending {on a stand-in of 6.5 down to 6.0 uA the bench prints the same sigma and spread} -body {
+    lassign [bench units_standin_descending.cir] code figures
+    list $code [dict get $figures iu0_ua] [dict get $figures iu5_ua] [dict get $figures iu_ua] \
+        [dict get $figures unit_sigma_pct] [dict get $figures unit_spread_pct]
+} -result {0 6.5 6 6.25 2.99333 8}
+
+test units-bench-planted {with the spread taken as unit 5 less unit 0 (units_spread_ends.patch), units-bench-hand-descending fails} -body {
+    set tree [patched_copy units_spread_ends.patch benches/units.sp]
+    set source [file join $tree benches units.sp]
+    lmap standin {units_standin.cir units_standin_descending.cir} {
+        dict get [lindex [bench $standin $source] 1] unit_spread_pct
+    }
+} -result {8 -8}
+
 test units-bench-failed-op {an operating point that fails stops the run with its unit and prints no figure} -body {
     lassign [bench units_standin_stuck.cir] code message log
-    list $code [string match "*ngspice exited with 1" $message] [regexp -line {^units: the operating point of unit 3 failed$} $log] \
+    list $code [string match "*ngspice exited with 1: Error: *" $message] [regexp -line {^units: the operating point of unit 3 failed$} $log] \
         [regexp -line {^(iu\d?_ua|unit_\w+) = } $log]
 } -result {1 1 1 0}
 
@@ -215,6 +273,41 @@ test units-script-apart {pooled samples under the estimate divided by 1.5 fail} 
     lassign [pelgrom [case units_values_low.csv]] code figures stderr
     list $code [expr {[dict get $figures unit_ratio] < 1 / 1.5}] $stderr
 } -match glob -result {1 1 {units_pelgrom: the pooled sigma at tt is 0.4* times the Pelgrom estimate, outside a factor of 1.5}}
+
+# Values file of two tt samples at one sigma, in %
+proc values_at {sigma} {
+    set path [file join [scratch] values.csv]
+    spill $path [join [list row,where,value,unit,netlist \
+        "unit_sigma_samples,tt sample 1,$sigma,%,schematic" "unit_sigma_samples,tt sample 2,$sigma,%,schematic"] \n]\n
+    return $path
+}
+
+# Verdicts at ratios just inside and just past 1.5 and 1 / 1.5
+proc bounds {script} {
+    set estimate [dict get [lindex [pelgrom_script $script] 1] unit_pelgrom_pct]
+    lmap ratio {1.49 1.51 0.67 0.66} {
+        lassign [pelgrom_script $script [values_at [expr {$ratio * $estimate}]]] code figures stderr
+        if {$code == 0} {
+            set verdict pass
+        } elseif {[string match "units_pelgrom: * outside a factor of 1.5" $stderr]} {
+            set verdict outside
+        } else {
+            set verdict $stderr
+        }
+    }
+}
+
+test units-script-bounds {pooled samples at 1.49 and 0.67 times the estimate pass, at 1.51 and 0.66 times fail} -body {
+    bounds $script
+} -result {pass outside pass outside}
+
+test units-script-bounds-planted {with the bounds of units_pelgrom_bounds.patch (0.5 and no upper bound), units-script-bounds fails} -body {
+    set tree [patched_copy units_pelgrom_bounds.patch benches/units_pelgrom]
+    foreach name {lib spec sizes} {
+        file link -symbolic [file join $tree $name] [file join $root $name]
+    }
+    bounds [file join $tree benches units_pelgrom]
+} -result {pass pass pass pass}
 
 test units-script-inputs {garbled sizes and a broken values file fail with their messages} -body {
     list [pelgrom --sizes [case units_sizes_garbled.tcl]] [lindex [pelgrom [case units_values_gap.csv]] 2] \

@@ -128,10 +128,13 @@ proc ngspice::run {folder {expect {}}} {
     }
 
     set text [slurp $log]
+    set complaint [complaint $text]
+    if {$code != 0 && $complaint ne ""} {
+        return -code error "$folder: ngspice exited with $code: $complaint"
+    }
     if {$code != 0} {
         return -code error "$folder: ngspice exited with $code"
     }
-    set complaint [complaint $text]
     if {$complaint ne ""} {
         return -code error "$folder: ngspice says \"$complaint\""
     }
