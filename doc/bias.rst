@@ -145,7 +145,7 @@ We hold the simulated spread against a Pelgrom estimate, which ``benches/units_p
     sigma(I)/I = sqrt((gm/Id * A_VT / sqrt(2 W L m))^2 + (A_beta / sqrt(2 W L m))^2
                       + (sigma_W / W)^2 + (sigma_L / L)^2)
 
-The kit draws a threshold shift and a mobility factor for every device, with sigmas of 2.2 mV and 0.33 % at 1 um2 for sg13_lv_pmos (sg13g2_lv_pmos_delvto_mm and sg13g2_lv_pmos_factuo_mm), scaled by 1/sqrt(W L m). A_VT and A_beta describe the difference of a pair, so they are sqrt(2) times these. The kit also draws W and L with absolute sigmas of 4 nm and 2 nm, and on the 2 um unit length that is the second largest part. Given signoff's spec/values.csv, the script also pools the per-sample sigmas of the unit_sigma_samples row as the root of their mean square and fails when the pooled sigma and the estimate differ by more than a factor of 1.5, which is enough to show a factor of 2 in A_VT or W and L swapped. The figures below are from ``signoff sim signoff/frontend.toml units --schematic`` on commit 5447451 and from ``benches/units_pelgrom`` on that run's ``spec/values.csv``.
+The kit draws a threshold shift and a mobility factor for every device, with sigmas of 2.2 mV and 0.33 % at 1 um2 for sg13_lv_pmos (sg13g2_lv_pmos_delvto_mm and sg13g2_lv_pmos_factuo_mm), scaled by 1/sqrt(W L m). A_VT and A_beta describe the difference of a pair, so they are sqrt(2) times these. The kit also draws W and L with absolute sigmas of 4 nm and 2 nm, and on the 2 um unit length that is the second largest part. Given signoff's spec/values.csv, the script also pools the per-sample sigmas of the unit_sigma_samples row as the root of their mean square and fails when the pooled sigma and the estimate differ by more than a factor of 1.5, which is enough to show a factor of 2 in A_VT or W and L swapped. ``tests/units.test`` runs it on pooled samples at 1.49 and 0.67 times the estimate, which pass, and at 1.51 and 0.66 times, which fail. The figures below are from ``signoff sim signoff/frontend.toml units --schematic`` on commit 5447451 and from ``benches/units_pelgrom`` on that run's ``spec/values.csv``.
 
 =====================================================  ======================
 figure                                                 value

@@ -101,9 +101,32 @@ Hand checks
 
 ``tests/frontend.test`` holds the benches against calculations made from operating points of the same mismatch sample (seed 7 at tt) on the same netlist.
 
-DEM average. Operating points give each unit's current alone and the current of each of the six p = 5 windows. The p = 5 error that DEM should give is the mean of the windows over five times the mean of the units, less one, which keeps the static error from output conductance. With vcasc held by an ideal source at 0.35 V, the bench's first step matches unit 0's operating point to 0.01 %, and its p = 5 error matches the one from operating points within 0.005 % (-0.0174 % against -0.0174 %, 0.00004 % apart). Leaving one window or one unit out of the operating points' figure moves it further than that. On the cell as drawn the bench gives -0.0152 % and the operating points -0.0170 %, also within 0.005 %, because the divider has drained the charge that the steering edges pump into vcasc by the end of each 2 us step. These figures are from ``make test`` on commit 22312c6, and ``tclsh tests/frontend.test`` on commit 5447451 printed the same. With the 250 ns steps of commit fc59cbb, the drawn cell gave -0.0072 % against -0.0170 % in its ``make test``, and that case was a listed miss.
+DEM average. Operating points give each unit's current alone and the current of each of the six windows of p = 2, 3 and 5, as the sequencer selects them. The error that DEM should give at p is the mean of the windows over p times the mean of the units, less one, which keeps the static error from output conductance. With vcasc held by an ideal source at 0.35 V, the bench's first step matches unit 0's operating point to 0.01 %, and each of its three errors matches the one from operating points within 0.005 %. Leaving one window or one unit out of the operating points' figure moves the p = 5 figure further than that. On the cell as drawn the three also agree within 0.005 %, because the divider has drained the charge that the steering edges pump into vcasc by the end of each 2 us step. A miss on the drawn cell would have to be listed on the row of its p in ``signoff/pending`` as dem_hand, with both figures, and the case then fails once either figure moves by more than 0.002 % from its record, so a listed miss can neither grow nor turn. With the 250 ns steps of commit fc59cbb, the drawn cell gave -0.0072 % against -0.0170 % at p = 5 in its ``make test``, and that case was a listed miss.
 
-Supply. The p = 5 operating point's vdd current plus the charge that the sampler alone draws from vdd in one clocked conversion, over 2 us, comes within 10 % of the bench's idd_ua at tt.
+=====  =====================  =====================
+p      vcasc held, bench/op   drawn, bench/op
+=====  =====================  =====================
+2      -0.0063 / -0.0060 %    -0.0024 / -0.0061 %
+3      -0.0107 / -0.0106 %    -0.0063 / -0.0103 %
+5      -0.0174 / -0.0174 %    -0.0152 / -0.0170 %
+=====  =====================  =====================
+
+The figures are from ``tclsh tests/frontend.test`` on commit b770a52. On the drawn cell p = 2 and p = 3 lie 0.004 % apart, closer to the tolerance than p = 5.
+
+Supply. The supply bench's iu_ua is a fifth of the operating point of its window's units (2 to 0), 6.0056 uA against 6.0058 uA, within the 0.01 % it is held to. The bench's idd_ua is the p = 5 operating point's vdd current plus the charge that the sampler alone draws from vdd in one clocked conversion, over 2 us, within 10 % at tt. That charge is small (39 fC, some 20 nA against 55 uA), so it is checked on its own. Averaged over three clocked conversions it gives 39.15 fC, and integrated over one track pulse in a second run 39.09 fC, and the two must agree within 5 %.
+
+Planted bugs. Each patch below is applied to a copy of the file it changes, and the check of the case named beside it must then fail on that copy. The planted cases run the copies on the stand-in frontend of ``tests/windows.test``, where a run takes about half a second, and the clock charge on the sampler alone.
+
+===============================  ===================================================  ===============================
+patch                            bug                                                  failing case
+===============================  ===================================================  ===============================
+``ratio_p2_sign.patch``          error_p2_pct with its sign flipped                   frontend-dem-hand-p2
+``ratio_p3_doubled.patch``       error_p3_pct doubled                                 frontend-dem-hand-p3
+``dem_hand_one_unit.patch``      the p = 1 reference taken from unit 0 alone, with    frontend-dem-drawn
+                                 dem_hand listed at -0.0072 / -0.0170 %
+``supply_unit_halved.patch``     iu_ua over 2.5 instead of 5                          frontend-supply-unit
+``clock_charge_period.patch``    the clock charge taken over 4 us (sampler alone)     frontend-clock-charge
+===============================  ===================================================  ===============================
 
 Run times
 ---------
