@@ -38,17 +38,7 @@ proc inject {standin {figures {error_uv pullup_on_margin_ns pullup_off_margin_ns
 
 # Bench with a planted bug
 proc planted {bench patch} {
-    set folder [scratch]
-    file mkdir [file join $folder benches]
-    file copy [file join $::root benches $bench] [file join $folder benches]
-    set here [pwd]
-    cd $folder
-    try {
-        exec git apply [case $patch] << "" 2>@1
-    } finally {
-        cd $here
-    }
-    return [file join $folder benches $bench]
+    file join [patched_copy [case $patch] benches/$bench] benches $bench
 }
 
 # Hand values: first.cir draws (vin - 2 V)/1 G plus 1 nS times vout, last.cir vin/1 G plus 1 nS times vout

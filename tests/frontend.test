@@ -151,7 +151,7 @@ set standin_points [points 0 $standin]
 set standin_run [dem $standin $standin_points {} 0]
 
 proc planted_dem {patch} {
-    set tree [patched_copy $patch benches/ratio.sp]
+    set tree [patched_copy [case $patch] benches/ratio.sp]
     dem $::standin $::standin_points [file join $tree benches ratio.sp] 0
 }
 
@@ -352,7 +352,7 @@ test frontend-supply-unit-standin {on the stand-in the supply bench's iu_ua is i
 } -result {}
 
 test frontend-supply-unit-planted {with the divisor of iu_ua halved (supply_unit_halved.patch), the unit check fails on the stand-in} -body {
-    set tree [patched_copy supply_unit_halved.patch benches/supply.sp]
+    set tree [patched_copy [case supply_unit_halved.patch] benches/supply.sp]
     supply_unit_miss [simulate [bench_deck [file join $tree benches supply.sp] 0 $standin] {iu_ua}] $standin_static
 } -result {bench 12.0078 uA, from the operating point 6.00388 uA}
 
@@ -388,7 +388,7 @@ test frontend-clock-charge-edges {4.9 % above or below passes, 5.1 % fails, and 
 } -result {{} {} {1.051 C averaged against 1 C integrated} {0.949 C averaged against 1 C integrated} {a clock charge that is not positive: 0.0 C averaged, 1.0 C integrated} {a clock charge that is not positive: 1.0 C averaged, -1.0 C integrated}}
 
 test frontend-clock-charge-planted {with the conversion taken as 4 us (clock_charge_period.patch), the clock charge check fails} -body {
-    set tree [patched_copy clock_charge_period.patch tests/cases/clock_cycles.sp]
+    set tree [patched_copy [case clock_charge_period.patch] tests/cases/clock_cycles.sp]
     clock_miss [clock_charge [file join $tree tests cases clock_cycles.sp]] $clock_integrated
 } -match glob -result {* C averaged against * C integrated}
 

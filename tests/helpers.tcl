@@ -101,17 +101,22 @@ proc write_sizes {sizes schematic} {
         leftovers [llength [glob -nocomplain -directory $folder -types {f hidden} .$cell.*]]]
 }
 
-# Copy of some project files in a scratch tree, with a case patch applied
+# A patch applied to a tree
+proc apply_patch {tree patch} {
+    set outcome [run patch -s -d $tree -p1 -i $patch]
+    if {[dict get $outcome code] != 0} {
+        return -code error "[file tail $patch] does not apply: [dict get $outcome stdout][dict get $outcome stderr]"
+    }
+}
+
+# Copy of some project files in a scratch tree, with a patch applied
 proc patched_copy {patch args} {
     set tree [scratch]
     foreach name $args {
         file mkdir [file dirname [file join $tree $name]]
         file copy [file join $::root $name] [file join $tree $name]
     }
-    set outcome [run patch -s -d $tree -p1 -i [case $patch]]
-    if {[dict get $outcome code] != 0} {
-        return -code error "$patch does not apply: [dict get $outcome stdout][dict get $outcome stderr]"
-    }
+    apply_patch $tree $patch
     return $tree
 }
 

@@ -72,19 +72,7 @@ proc failure {outcome} {
 
 # Bench with a planted bug
 proc planted {patch} {
-    set folder [scratch]
-    file mkdir [file join $folder benches]
-    foreach name {predict predict.tcl} {
-        file copy [file join $::root benches $name] [file join $folder benches]
-    }
-    set here [pwd]
-    cd $folder
-    try {
-        exec git apply [case $patch] << "" 2>@1
-    } finally {
-        cd $here
-    }
-    return [file join $folder benches predict]
+    file join [patched_copy [case $patch] benches/predict benches/predict.tcl] benches predict
 }
 
 # Hand values of the stand-in at vin 0.7 V: the 5 k switch gives R_on = 5000 ohm, the 1 G

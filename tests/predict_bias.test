@@ -123,7 +123,7 @@ test above-outside {predictions 20.1 % above the simulation are beyond the limit
 } -result {iu_error_pct 20.1 beyond ratio_p5_error_pct 20.1 beyond}
 
 test above-outside-planted {with both bias agreement rows raised to 40 % (agreement_40.patch), the judgement of above-outside changes} -body {
-    set tree [patched_copy agreement_40.patch signoff/frontend.toml]
+    set tree [patched_copy [case agreement_40.patch] signoff/frontend.toml]
     judged [predict_bias predict_bias_corners.tcl ss_cold] [agreement_limits [file join $tree signoff frontend.toml]]
 } -result {iu_error_pct 20.1 within ratio_p5_error_pct 20.1 within}
 

@@ -46,14 +46,7 @@ proc simulate {rtl} {
 
 # Copy of the RTL in a scratch tree, patched with a patch under tests
 proc planted {patch} {
-    set tree [scratch]
-    file mkdir [file join $tree rtl]
-    file copy $::rtl [file join $tree rtl]
-    set outcome [run patch -s -d $tree -p1 -i [file join $::root tests $patch]]
-    if {[dict get $outcome code] != 0} {
-        return -code error "$patch does not apply: [dict get $outcome stdout][dict get $outcome stderr]"
-    }
-    return [file join $tree rtl dem_sequencer.v]
+    file join [patched_copy [file join $::root tests $patch] rtl/dem_sequencer.v] rtl dem_sequencer.v
 }
 
 # The RTL

@@ -339,10 +339,7 @@ test size-one-change {a new answer replaces only the files whose bytes change} -
 
 test size-unchanged-planted {with the summary left out while a file is unchanged (size_summary_dropped.patch), size-again and size-one-change fail} -body {
     set tool [tool_copy]
-    set outcome [run patch -s -d $tool -p1 -i [case size_summary_dropped.patch]]
-    if {[dict get $outcome code] != 0} {
-        error "size_summary_dropped.patch does not apply: [dict get $outcome stdout][dict get $outcome stderr]"
-    }
+    apply_patch $tool [case size_summary_dropped.patch]
     set work [work_copy]
     toy_size $work $tool
     set_back $work

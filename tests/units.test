@@ -172,7 +172,7 @@ test units-gm-id-corner {a corner whose process the kit lacks (nokit) fails with
 } -match glob -result {error MISMATCH {*: ngspice exited with 1: ERROR, library file */cornerMOSlv.lib, section definition mos_nokit not found}}
 
 test units-gm-id-corner-planted {with ngspice's complaint dropped (gm_id_complaint.patch), the message of units-gm-id-corner is not matched} -body {
-    set tree [patched_copy gm_id_complaint.patch lib/mismatch/mismatch.tcl]
+    set tree [patched_copy [case gm_id_complaint.patch] lib/mismatch/mismatch.tcl]
     set outcome [in_copy $tree {mismatch::gm_over_id [dict replace $::typical process nokit] 6e-6 {w 20.0 l 2.0 ng 4 m 1} [scratch]}]
     list [lrange $outcome 0 1] [string match {*: ngspice exited with 1: ERROR, library file */cornerMOSlv.lib, section definition mos_nokit not found} [lindex $outcome 2]]
 } -result {{error MISMATCH} 0}
@@ -207,7 +207,7 @@ test units-pooled-descending {samples that fall from 0.6 to 0.3 % give the same 
 } -result {0.3 0.6}
 
 test units-pooled-planted {with first and last in place of least and greatest (pooled_ends.patch), units-pooled-descending fails} -body {
-    set tree [patched_copy pooled_ends.patch lib/mismatch/mismatch.tcl]
+    set tree [patched_copy [case pooled_ends.patch] lib/mismatch/mismatch.tcl]
     set both {}
     foreach name {units_values.csv units_values_descending.csv} {
         lassign [in_copy $tree [list mismatch::pooled [case $name]]] status found
@@ -244,7 +244,7 @@ test units-bench-hand-descending {on a stand-in of 6.5 down to 6.0 uA the bench 
 } -result {0 6.5 6 6.25 2.99333 8}
 
 test units-bench-planted {with the spread taken as unit 5 less unit 0 (units_spread_ends.patch), units-bench-hand-descending fails} -body {
-    set tree [patched_copy units_spread_ends.patch benches/units.sp]
+    set tree [patched_copy [case units_spread_ends.patch] benches/units.sp]
     set source [file join $tree benches units.sp]
     lmap standin {units_standin.cir units_standin_descending.cir} {
         dict get [lindex [bench $standin $source] 1] unit_spread_pct
@@ -302,7 +302,7 @@ test units-script-bounds {pooled samples at 1.49 and 0.67 times the estimate pas
 } -result {pass outside pass outside}
 
 test units-script-bounds-planted {with the bounds of units_pelgrom_bounds.patch (0.5 and no upper bound), units-script-bounds fails} -body {
-    set tree [patched_copy units_pelgrom_bounds.patch benches/units_pelgrom]
+    set tree [patched_copy [case units_pelgrom_bounds.patch] benches/units_pelgrom]
     foreach name {lib spec sizes} {
         file link -symbolic [file join $tree $name] [file join $root $name]
     }

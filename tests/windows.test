@@ -57,10 +57,7 @@ test windows-ratio-late {late and off the 100 ns grid, the windows still lie wit
 } -result {{} {}}
 
 test windows-six-digits {windows handed to meas through $& fail the window check} -body {
-    set folder [scratch]
-    file mkdir [file join $folder benches]
-    file copy [file join $root benches ratio.sp] [file join $folder benches]
-    exec patch -s -p1 -d $folder -i [case ratio_six_digits.patch]
+    set folder [patched_copy [case ratio_six_digits.patch] benches/ratio.sp]
     set run [standin ratio 10.0301234m [file join $folder benches ratio.sp]]
     set faults [window_faults [dict get $run log] [ratio_windows 10.0301234e-3]]
     regexp {^window \S+ to \S+ s is not an intended one} $faults
