@@ -83,12 +83,12 @@ The machine has 8 cores, and the 2-core figures were taken with `taskset -c 0,1`
 
 | Run | 8 cores | 2 cores | Source |
 | --- | --- | --- | --- |
-| `make test` | 7 min 24 s | | 479 tests, commit 88f27b5 |
+| `make test` | 8 min 43 s | | 507 tests of commit 4b7692d, one file after another pinned to one core beside other runs; the 479 tests of commit 709c646 took 8 min 17 s the same way |
 | `hydragate-sizer size`, both cells | 29 s | | 4.5 s of it for the sampler, commit 3ddb76b |
 | `hydragate-sizer size --cells bias`, a search that fails | 58 s | | all 120 candidates, with the supply_current limit set to 80 uA, commit 3ddb76b |
 | `make char` from an empty `build/char` | 4 min 54 s on 6 cores | 13 min 48 s | inside the two `.ci/run` of commit 07068bf below |
 | `signoff run` alone | 5 min 59 s | 26 min 53 s | 8 cores on the tree of commit 22312c6, 2 cores as the sum of signoff's checks inside the 2-core `.ci/run` below |
 | one startup run (10 ms ramp) | 2.7 s to 3.2 s on one core | | `signoff sim` at ss_cold and ff_hot, commit 81f67d2 |
-| whole `.ci/run` | 22 min 30 s on 6 cores | 47 min 55 s | clean clones of commit 07068bf with an empty HOME, the 6-core one under `env -i` beside another CI on cores 0 and 1, the 2-core one alone |
+| whole `.ci/run` | 27 min 53 s on 4 cores | 41 min 54 s | clean clones of commit 4b7692d with an empty HOME, the 4-core one on cores 4 to 7, the 2-core one under `env -i` on cores 0 and 1 beside it; commit 07068bf took 47 min 55 s on 2 cores alone |
 
 The run times of single ratio and supply runs are in the Frontend document.
