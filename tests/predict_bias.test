@@ -54,8 +54,9 @@ proc predict_bias {predictions {corner tt} {netlist {}} {header {}} {ngspice {}}
     return [list code [dict get $outcome code] figures $figures lines $lines complaints $complaints]
 }
 
-# Greatest values of the bench's figures, from the rows that signoff judges them by
-proc agreement_limits {path} {
+# Spec rows of a configuration, through python3's tomllib, as name, figure and max,
+# with "-" for a missing max and "?" for one that is not a number
+proc spec_rows {path} {
     if {![file exists $path]} {
         return -code error "[file tail $path]: no such file"
     }
@@ -63,20 +64,35 @@ proc agreement_limits {path} {
 import sys, tomllib
 with open(sys.argv[1], "rb") as handle:
     rows = tomllib.load(handle).get("spec", [])
-for name in ("iu_error_pct", "ratio_p5_error_pct"):
-    found = [row for row in rows if row.get("figure") == "predict_bias." + name]
-    if len(found) != 1:
-        sys.exit("%d rows judge predict_bias.%s" % (len(found), name))
-    limit = found[0].get("max")
-    if isinstance(limit, bool) or not isinstance(limit, (int, float)):
-        sys.exit("the row of predict_bias.%s has no numeric max" % name)
-    print(name, limit)
+for row in rows:
+    limit = row.get("max", "-")
+    if limit != "-" and (isinstance(limit, bool) or not isinstance(limit, (int, float))):
+        limit = "?"
+    print(row.get("name", "-"), row.get("figure", "-"), limit)
 }
     set outcome [run python3 -c $script $path]
     if {[dict get $outcome code] != 0} {
         return -code error "[file tail $path]: [string trim [dict get $outcome stderr]]"
     }
-    return [string trim [dict get $outcome stdout]]
+    return [split [string trim [dict get $outcome stdout]] \n]
+}
+
+# Greatest values of the bench's figures, from the rows that signoff judges them by
+proc agreement_limits {path} {
+    set rows [spec_rows $path]
+    set limits {}
+    foreach name {iu_error_pct ratio_p5_error_pct} {
+        set found [lsearch -all -inline -index 1 -exact $rows predict_bias.$name]
+        if {[llength $found] != 1} {
+            return -code error "[file tail $path]: [llength $found] rows judge predict_bias.$name"
+        }
+        set limit [lindex $found 0 2]
+        if {![string is double -strict $limit]} {
+            return -code error "[file tail $path]: the row of predict_bias.$name has no numeric max"
+        }
+        dict set limits $name $limit
+    }
+    return $limits
 }
 
 set limits [agreement_limits [file join $root signoff frontend.toml]]
@@ -128,14 +144,10 @@ test above-outside-planted {with both bias agreement rows raised to 40 % (agreem
 } -result {iu_error_pct 20.1 within ratio_p5_error_pct 20.1 within}
 
 test limits-locked {the bias agreement rows hold the 20 % of the locked agreement rows of the sampler} -body {
-    set script {
-import sys, tomllib
-with open(sys.argv[1], "rb") as handle:
-    rows = tomllib.load(handle).get("spec", [])
-print(*sorted({row["max"] for row in rows if row["name"] in ("ron_agreement", "leakage_agreement", "injection_agreement")}))
-}
-    set outcome [run python3 -c $script [file join $root signoff frontend.limits.toml]]
-    list [string trim [dict get $outcome stdout]] [dict values $limits]
+    set locked [lmap row [spec_rows [file join $root signoff frontend.limits.toml]] {
+        expr {[lindex $row 0] in {ron_agreement leakage_agreement injection_agreement} ? [lindex $row 2] : [continue]}
+    }]
+    list [lsort -unique $locked] [dict values $limits]
 } -result {20.0 {20.0 20.0}}
 
 test limits-broken {a configuration without a bias agreement row, or with a max that is not a number, fails} -body {

@@ -22,17 +22,14 @@ proc outcome {script} {
     return [list ok $result]
 }
 
-# A script in a child interpreter that has the patched copy of lib/mismatch sourced
-proc in_copy {tree script} {
+# The outcome of a command in a child interpreter that has the patched copy of
+# lib/mismatch sourced
+proc in_copy {tree command} {
     set child [interp create]
     try {
         $child eval [list set auto_path $::auto_path]
-        $child eval [list set typical $::typical]
-        $child eval [list proc scratch {} [info body scratch]]
-        $child eval [list set scratch_root $::scratch_root]
         $child eval [list source [file join $tree lib mismatch mismatch.tcl]]
-        $child eval [list proc outcome {script} [info body outcome]]
-        return [$child eval [list outcome $script]]
+        return [outcome [list $child eval $command]]
     } finally {
         interp delete $child
     }
@@ -173,7 +170,7 @@ test units-gm-id-corner {a corner whose process the kit lacks (nokit) fails with
 
 test units-gm-id-corner-planted {with ngspice's complaint dropped (gm_id_complaint.patch), the message of units-gm-id-corner is not matched} -body {
     set tree [patched_copy [case gm_id_complaint.patch] lib/mismatch/mismatch.tcl]
-    set outcome [in_copy $tree {mismatch::gm_over_id [dict replace $::typical process nokit] 6e-6 {w 20.0 l 2.0 ng 4 m 1} [scratch]}]
+    set outcome [in_copy $tree [list mismatch::gm_over_id [dict replace $typical process nokit] 6e-6 {w 20.0 l 2.0 ng 4 m 1} [scratch]]]
     list [lrange $outcome 0 1] [string match {*: ngspice exited with 1: ERROR, library file */cornerMOSlv.lib, section definition mos_nokit not found} [lindex $outcome 2]]
 } -result {{error MISMATCH} 0}
 
