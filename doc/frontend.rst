@@ -78,7 +78,7 @@ ss_cold    -0.0018 to -0.0003    -0.0119 to -0.0078    -0.0396 to -0.0278    3.7
 ff_hot     -0.0208 to -0.0168    -0.0296 to -0.0245    -0.0401 to -0.0340    8.46 to 10.00
 =========  ====================  ====================  ====================  ===================
 
-The worst is p = 5 at ff_hot, -0.040 % against 0.1 %. The spread over mismatch is small, because DEM cancels the units' mismatch. What is left is mostly the static error from the units' output conductance, which grows with the change of Vbe between p and 1, so every figure is negative and p = 5 is the largest. ratio_p5_cold, the same figure over the first 10 samples at ss_cold, gives -0.0398 % to -0.0285 %. Before Mbypass the 250 ns bench gave +0.116 % at p = 5 at tt with no mismatch at all (see the Bias cell document).
+Among the corners of the ratio rows the worst is p = 5 at ff_hot, -0.040 % against 0.1 %. At 1.08 V and -40 C, crossings of the ranges, p = 5 fails the 0.1 % row at ff (even with no mismatch) and at sf with crossed passives, because the steering switches run out of headroom there, and the case is listed under the crossings study. The spread over mismatch is small, because DEM cancels the units' mismatch. What is left is mostly the static error from the units' output conductance, which grows with the change of Vbe between p and 1, so every figure is negative and p = 5 is the largest. ratio_p5_cold, the same figure over the first 10 samples at ss_cold, gives -0.0398 % to -0.0285 %. Before Mbypass the 250 ns bench gave +0.116 % at p = 5 at tt with no mismatch at all (see the Bias cell document).
 
 =========  ==========  ======
 corner     idd_ua      iu_ua

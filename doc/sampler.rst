@@ -132,4 +132,6 @@ The same inject bench on the schematic (``signoff sim signoff/frontend.toml inje
 Device voltages
 ---------------
 
-signoff does not check voltages across devices. The study deck ``studies/device_voltages.sp`` runs the extracted netlist at ff (vdd 1.32 V, -40 C) with Q1 at 5 uA and reports the largest voltages. It is run on its own (``cd studies && ngspice -b device_voltages.sp``) and is not part of CI. On the extracted netlist of commit 016163c, after the first pass, the gate rose at most 1.311 V above vin, vout or the middle node, under the supply, and Cboost held 1.32 V. The middle node stood at most 1.12 V above vout at the start of a track. In the very first track after power-up Chold starts empty, so the gate sits up to 1.73 V above vout until vout has charged. The devices on the boosted nodes are thick-oxide and see up to 2.07 V (boost_top).
+signoff does not check voltages across devices. The study deck ``studies/device_voltages.sp`` runs the extracted netlist at ff (vdd 1.32 V, -40 C) with Q1 at 5 uA and reports the largest voltages across the switch pair, its gate and Cboost. It covers those alone and does not probe the delay stage. It is run on its own (``cd studies && ngspice -b device_voltages.sp``) and is not part of CI. On the extracted netlist of commit 016163c, after the first pass, the gate rose at most 1.311 V above vin, vout or the middle node, under the supply, and Cboost held 1.32 V. The middle node stood at most 1.12 V above vout at the start of a track. In the very first track after power-up Chold starts empty, so the gate sits up to 1.73 V above vout until vout has charged. The devices on the boosted nodes are thick-oxide and see up to 2.07 V (boost_top).
+
+The delay stage fails its rating. On the extracted sampler, with sample driven from a standard-cell buffer, node delay3 overshoots both rails at every sample edge, so Mdelay3 and Mdelay4 exceed the 1.65 V thin-oxide rating of the process specification (sections 2.1 and 2.2) at tt and at every 1.32 V corner. This is not mended yet.
